@@ -230,7 +230,12 @@ def via_stack(top, columns, rows, net="N"):
                 shapes.add("via", x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
         met1_x = max(met1_x, vwidth / 2 + RULES["via.5a"])
         met1_y = max(met1_y, vheight / 2 + RULES["via.4a"])
-        shapes.add("met2", -vwidth / 2 - RULES["m2.5"], -vheight / 2 - RULES["m2.4"],
-                   vwidth / 2 + RULES["m2.5"], vheight / 2 + RULES["m2.4"], net)
+        met2_x = vwidth / 2 + RULES["m2.5"]
+        met2_y = vheight / 2 + RULES["m2.4"]
+        met2_x = max(met2_x, snap(RULES["m2.6"] / (4 * met2_y) + 0.0025))
+        shapes.add("met2", -met2_x, -met2_y, met2_x, met2_y, net)
+
+    # Stretch a small landing to the minimum metal area
+    met1_x = max(met1_x, snap(RULES["m1.6"] / (4 * met1_y) + 0.0025))
     shapes.add("met1", -met1_x, -met1_y, met1_x, met1_y, net)
     return shapes

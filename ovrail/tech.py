@@ -76,6 +76,7 @@ RULES = {
     "via.5a": 0.085,         # met1 enclosure of via, one direction
     "m2.4": 0.055,           # met2 enclosure of via
     "m2.5": 0.085,           # met2 enclosure of via, one direction
+    "m2.6": 0.0676,          # met2 area
     "nwell.1": 0.84,         # n-well width
     "nwell.2a": 1.27,        # n-well spacing
     "nsd.5a": 0.125,         # implant enclosure of diff
