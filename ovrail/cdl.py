@@ -64,7 +64,7 @@ def _length(text, where):
     return float(match.group(1)) * _SCALE[match.group(2).lower()]
 
 
-def _logical_lines(text):
+def _logical_lines(text, path):
     """Join '+' continuations, keeping the number of each line's first physical line."""
     lines = []
     for number, raw in enumerate(text.splitlines(), start=1):
@@ -73,7 +73,7 @@ def _logical_lines(text):
             continue
         if stripped.startswith("+"):
             if not lines:
-                raise SchematicError(f"line {number}: continuation with nothing before it")
+                raise SchematicError(f"{path}:{number}: continuation with nothing before it")
             lines[-1][1] += " " + stripped[1:]
             continue
         lines.append([number, stripped])
@@ -84,7 +84,8 @@ def parse(text, path="<text>"):
     """Read every .SUBCKT of a CDL or SPICE text."""
     circuits = {}
     current = None
-    for number, line in _logical_lines(text):
+    opened = 0
+    for number, line in _logical_lines(text, path):
         where = f"{path}:{number}"
         words = line.split()
         head = words[0].lower()
@@ -97,6 +98,7 @@ def parse(text, path="<text>"):
                 raise SchematicError(f"{where}: .SUBCKT without a name")
             ports = [w for w in words[2:] if "=" not in w]
             current = Circuit(words[1], ports, path=str(path))
+            opened = number
             continue
         if head == ".ends":
             if current is None:
@@ -142,7 +144,7 @@ def parse(text, path="<text>"):
             name, model, drain, gate, source, body,
             _length(params["w"], where), _length(params["l"], where), int(nf), number)
     if current is not None:
-        raise SchematicError(f"{path}: .SUBCKT {current.name} has no .ENDS")
+        raise SchematicError(f"{path}:{opened}: .SUBCKT {current.name} has no .ENDS")
     return circuits
 
 

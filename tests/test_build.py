@@ -1,0 +1,82 @@
+"""Cell build"""
+
+from pathlib import Path
+
+import pytest
+
+from ovrail import build, cdl
+from ovrail.draw import PlanError, draw
+from ovrail.layouts import PLANS
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ("ovr_tap_2h", "ovr_dxor2_1")
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("build")
+    status = build.main(["--out", str(out), *CELLS])
+    return out, status
+
+
+def edited_cells(folder, device, edit):
+    """A cells folder holding ovr_dxor2_1.cdl with one device line edited or dropped."""
+    folder.mkdir()
+    lines = []
+    for line in (ROOT / "cells" / "ovr_dxor2_1.cdl").read_text().splitlines(keepends=True):
+        if line.startswith(f"X{device} "):
+            line = edit(line)
+        lines.append(line)
+    (folder / "ovr_dxor2_1.cdl").write_text("".join(lines))
+    return folder
+
+
+# Normal build
+def test_build_writes_views(built):
+    out, status = built
+    assert status == 0
+    for name in CELLS:
+        assert (out / "gds" / f"{name}.gds").stat().st_size > 0
+        assert (out / "lef" / f"{name}.lef").stat().st_size > 0
+
+
+@pytest.mark.parametrize("name", ["ovr_dh", *CELLS])
+def test_built_lef_matches_committed(built, name):
+    out, _ = built
+    assert (out / "lef" / f"{name}.lef").read_bytes() == (ROOT / "lef" / f"{name}.lef").read_bytes()
+
+
+# Failures reported by main
+def test_missing_pdk_fails(tmp_path, monkeypatch, capsys):
+    empty = tmp_path / "pdk"
+    empty.mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(empty))
+    assert build.main(["--out", str(tmp_path / "out"), *CELLS]) == 1
+    error = capsys.readouterr().err
+    assert "error" in error
+    assert str(empty / "sky130A") in error
+
+
+def test_schematic_without_device_fails(tmp_path, capsys):
+    cells = edited_cells(tmp_path / "cells", "MN3B_f", lambda line: "")
+    status = build.main(["--out", str(tmp_path / "out"), "--cells-dir", str(cells), "ovr_dxor2_1"])
+    assert status == 1
+    assert "MN3B_f" in capsys.readouterr().err
+
+
+def test_schematic_with_other_width_fails(tmp_path, capsys):
+    cells = edited_cells(tmp_path / "cells", "MN1B_f", lambda line: line.replace("w=0.65", "w=0.70"))
+    status = build.main(["--out", str(tmp_path / "out"), "--cells-dir", str(cells), "ovr_dxor2_1"])
+    assert status == 1
+    error = capsys.readouterr().err
+    assert "MN1B_f" in error
+    assert "W 0.7" in error
+
+
+# Plan checked against the schematic
+def test_draw_rejects_device_missing_from_schematic():
+    circuit = cdl.read(ROOT / "cells" / "ovr_dxor2_1.cdl")
+    plan = PLANS["ovr_dxor2_1"](circuit)
+    del circuit.devices["MP2B_t"]
+    with pytest.raises(PlanError, match="MP2B_t"):
+        draw(plan, circuit)
