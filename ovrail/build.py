@@ -28,7 +28,8 @@ def build_cell(name, out, cells_dir=ROOT / "cells"):
     gds.parent.mkdir(parents=True, exist_ok=True)
     lef.parent.mkdir(parents=True, exist_ok=True)
     write_gds([shapes.to_cell(name)], gds)
-    lef.write_text(cell_lef(name, shapes, circuit.ports, f"{GENERATOR} from cells/{name}.cdl"))
+    lef.write_text(cell_lef(name, shapes, circuit.ports, f"{GENERATOR} from cells/{name}.cdl",
+                            tap=plan.taps))
     return shapes, plan
 
 

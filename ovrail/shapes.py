@@ -77,7 +77,8 @@ class Shapes:
 
 
 def write_gds(cells, path):
-    library = gdstk.Library(unit=1e-6, precision=5e-9)
+    # The kit's layouts use a 1 nm database unit, and def2stream merges without rescaling
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
     for cell in cells:
         library.add(cell)
     library.write_gds(str(path))

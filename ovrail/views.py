@@ -16,7 +16,7 @@ def _direction(port):
     return "OUTPUT" if port.startswith(("Y", "Q")) else "INPUT"
 
 
-def cell_lef(name, shapes, ports, generator):
+def cell_lef(name, shapes, ports, generator, tap=False):
     """A macro whose pins hold every li1 and met1 shape of their own net, the rest as OBS."""
     width = shapes.bbox("boundary")[2]
     lines = [
@@ -26,7 +26,7 @@ def cell_lef(name, shapes, ports, generator):
         'DIVIDERCHAR "/" ;',
         "",
         f"MACRO {name}",
-        "  CLASS CORE ;",
+        "  CLASS CORE WELLTAP ;" if tap else "  CLASS CORE ;",
         f"  FOREIGN {name} ;",
         "  ORIGIN 0.000 0.000 ;",
         f"  SIZE {width:.3f} BY {CELL_HEIGHT:.3f} ;",

@@ -1,0 +1,115 @@
+# Tour block place and route
+
+set here [file dirname [info script]]
+set platform $::env(FLOW_HOME)/platforms/sky130hd
+set out $::env(RUN_DIR)
+source $here/taps.tcl
+source $here/pdn.tcl
+
+set tap_limit 14.0
+set fillers {
+  sky130_fd_sc_hd__fill_8 sky130_fd_sc_hd__fill_4
+  sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_1
+}
+
+proc step {name} {
+  puts "\n== $name [clock format [clock seconds] -format %H:%M:%S]"
+}
+
+# Fail on any signal net that is unrouted or reaches a kit cell
+proc check_signal_nets {} {
+  set faults 0
+  set nets 0
+  foreach net [[ord::get_db_block] getNets] {
+    if {[$net getSigType] ne "SIGNAL"} {
+      continue
+    }
+    incr nets
+    foreach iterm [$net getITerms] {
+      set master [[$iterm getInst] getMaster]
+      if {[string match sky130_fd_sc_* [$master getName]]} {
+        puts "Net [$net getName] reaches kit cell [[$iterm getInst] getName]"
+        incr faults
+      }
+    }
+    set ends [expr {[llength [$net getITerms]] + [llength [$net getBTerms]]}]
+    if {$ends > 1 && [$net getWire] eq "NULL"} {
+      puts "Net [$net getName] has no wire"
+      incr faults
+    }
+  }
+  if {$faults > 0 || $nets == 0} {
+    error "signal net check failed: $faults faults in $nets nets"
+  }
+  puts "Signal nets: $nets routed, none on a kit cell"
+}
+
+step "read design"
+read_lef $platform/lef/sky130_fd_sc_hd.tlef
+read_lef $platform/lef/sky130_fd_sc_hd_merged.lef
+read_lef $::env(SITE_LEF)
+foreach lef $::env(CELL_LEFS) {
+  read_lef $lef
+}
+read_verilog $here/tour.v
+link_design tour
+
+step "floorplan"
+# Three double-height rows of 100 sites, with room for pins around the core
+initialize_floorplan -site unithd -additional_sites ovr_dh \
+  -die_area {0 0 55.2 27.2} -core_area {4.6 5.44 50.6 21.76}
+source $platform/make_tracks.tcl
+place_pins -hor_layers met3 -ver_layers met2
+
+step "taps"
+place_double_taps ovr_tap_2h ovr_dh $tap_limit
+
+step "power grid"
+connect_supplies
+build_power_grid ovr_dh
+check_rails unithd
+
+step "placement"
+global_placement -density 0.6
+detailed_placement
+check_placement -verbose
+
+# Fill the gaps with kit spacers and tie them to the rails
+filler_placement $fillers
+global_connect
+check_placement -verbose
+check_cell_rails unithd
+check_tap_distance ovr_tap_2h unithd $tap_limit
+
+step "routing"
+set_routing_layers -signal met1-met5
+set_global_routing_layer_adjustment met1-met5 0.2
+global_route -guide_file $out/route.guide
+detailed_route -output_drc $out/route_drc.rpt -droute_end_iter 64
+set violations [detailed_route_num_drvs]
+puts "Detailed routing left $violations violations"
+if {$violations != 0} {
+  error "detailed routing left $violations violations, see $out/route_drc.rpt"
+}
+
+step "final checks"
+check_signal_nets
+check_rails unithd
+check_cell_rails unithd
+check_tap_distance ovr_tap_2h unithd $tap_limit
+
+step "write results"
+write_db $out/6_final.odb
+write_def $out/6_final.def
+write_verilog $out/6_final.v
+
+# Report the die and the cells by master
+report_design_area
+puts "Die [ord::get_die_area], core [ord::get_core_area]"
+set counts {}
+foreach inst [[ord::get_db_block] getInsts] {
+  dict incr counts [[$inst getMaster] getName]
+}
+dict for {master count} $counts {
+  puts [format "Cells: %-26s %4d" $master $count]
+}
