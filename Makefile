@@ -6,6 +6,9 @@ PY := $(VENV)/bin/python
 CELLS := ovr_tap_2h ovr_dxor2_1
 CONFIGS := signoff/ovrail.toml
 
+# Print a stage's wall time when its recipe line ends, also on failure
+STAGE = @echo "stage $(1): start"; start=$$(date +%s); trap 'echo "stage $(1): $$(( $$(date +%s) - start )) s"' EXIT;
+
 .PHONY: all test venv cells tour unit signoff clean
 
 all: venv cells tour signoff
@@ -16,25 +19,25 @@ test: venv unit cells tour signoff
 venv: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
-	$(PYTHON) -m venv $(VENV)
-	$(PY) -m pip install --quiet --upgrade pip
-	$(PY) -m pip install --quiet -e '.[test]'
+	$(call STAGE,install) $(PYTHON) -m venv $(VENV) && \
+		$(PY) -m pip install --quiet --upgrade pip && \
+		$(PY) -m pip install --quiet -e '.[test]'
 	touch $@
 
 # Cell layouts and abstracts
 cells: venv
-	$(PY) -m ovrail.build --out build $(CELLS)
+	$(call STAGE,build cells) $(PY) -m ovrail.build --out build $(CELLS)
 
 # Routed block
 tour: cells
-	$(MAKE) -C blocks/tour
+	$(call STAGE,place and route) $(MAKE) -C blocks/tour
 
 unit: venv
-	$(PY) -m pytest -q tests
+	$(call STAGE,unit tests) $(PY) -m pytest -q tests
 
 # Sign-off of every configuration
 signoff:
-	@for config in $(CONFIGS); do \
+	$(call STAGE,sign-off) for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit $$?; \
 	done

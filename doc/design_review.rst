@@ -1,0 +1,191 @@
+Design review
+=============
+
+The plan of Ovrail went through one review round that looked for failures in
+ordinary operation (O), at limits, errors and mode changes (L), and against the
+time budgets (B). Two probes on the build machine, one placing ovr_dh cells with
+OpenROAD and one timing the sign-off with kit cells as stand-ins, added R13 and
+R14. The first table lists every finding with its fix and the test or run that
+covers it. A part that has not been built yet has no test yet, and its row says
+so. Each later part adds the tests for the findings it touches.
+
+Findings
+--------
+
+The parts built so far are the device PCells (all but the guard ring), the
+cell template with ovr_tap_2h and ovr_dxor2_1, and the routed block blocks/tour
+with its floorplan, PDN script and tap script.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1 (O1, L3)
+     - Over all 16 plaintexts HW(p xor g) is affine in the plaintext bits, so
+       the correct key ties with its complement by \|rho\| and the ranking
+       follows the signs of four per-bit leakage coefficients. A kit xor2_1
+       that leaks less at output 1 ranks the correct key last.
+     - high
+     - The key-rank gate uses HW(S(p xor g)) ranked by \|rho\|. The
+       reference's XOR-output model is reported beside it, with the
+       complement tie stated.
+     - Not built yet (unit tests with synthetic traces of both leakage signs
+       and the complement case).
+   * - R2 (O2, B2)
+     - The stage estimates filled the 60 minutes of CI without the leakage
+       study, and 32 block transients would take about an hour on 2 cores.
+     - high
+     - Stopped-clock states come from a logic simulation of the routed
+       netlist, are set by .nodeset and solved as DC operating points with the
+       models loaded once per deck. One transient cross-checks the method.
+     - Not built yet. The CI log prints each stage's time, and the README
+       table will carry the measured figures.
+   * - R3 (O3a)
+     - ovr_ddff_1 stores one rail in each branch. With D = (1, 1) at CKD rise
+       both branches store 1 and the next evaluation gives Q = (1, 1), which a
+       one-bit model cannot show.
+     - high
+     - Verilog and Liberty hold one state bit per branch, and the order bench
+       tests the TEL behaviour.
+     - Not built yet (signoff logic on ovr_ddff_1 with invalid codes among the
+       vectors).
+   * - R4 (O3b, L5)
+     - D to Y_F of ovr_conv_1 is negative unate, and D was transparent from CK
+       rise to CKD rise. A D that moves during evaluation can make a downstream
+       flip-flop store (1, 1).
+     - high
+     - Unateness follows each function, and ovr_conv_1 latches D while CK is
+       low, so D needs only setup and hold around CK rise.
+     - Not built yet (signoff liberty and arcs on ovr_conv_1, and an order
+       bench case with D moving one clock-to-output after CK rise).
+   * - R5 (O4, B3)
+     - In ovr_dand2_1, A_T crosses under the VPWR met1 rail and A_F does not.
+       Equal length, layers and vias still leave A_F about 8 to 10% short in
+       capacitance.
+     - high
+     - The router matches each pair class by class (li1 in the open, li1
+       under a met1 rail, met1, vias) and adds a stub to the shorter rail.
+     - Not built yet (pairs_ovr_dand2_1 within 2% on the clean cell, and the
+       symmetry-dropped fault).
+   * - R6 (O5)
+     - The flow buffers the ports of the TEL slice with kit cells, whose
+       leakage depends on the data (buf_2 leaks 2.27 nW with A high and
+       5.60 nW with A low).
+     - medium
+     - DONT_BUFFER_PORTS = 1, TEL data nets dont_touch, and no kit cell on a
+       TEL data net.
+     - For the TEL slice not built yet. The flow of blocks/tour already stops
+       when a signal net reaches a kit cell.
+   * - R7 (L1)
+     - Inside areaid.standardc Magic extracts a 0.36 um nfet as
+       sky130_fd_pr__special_nfet_01v8, and nfet_01v8 has no model bin below
+       0.42 um, so LVS and ngspice both fail on such a device.
+     - high
+     - The fingered FET PCell writes special_nfet_01v8 for 0.36 to 0.415 um
+       inside the standard-cell marker and rejects anything smaller, or below
+       0.42 um outside it. Library cells use nfets of 0.42 um or more.
+     - Rejection of W = 0.35 um inside the marker and 0.41 um outside:
+       tests/test_pcells.py. Grid points at 0.36 and 0.42 um in
+       signoff/pcells.toml: not built yet.
+   * - R8 (L2)
+     - A fault patch in a schematic never reaches the layout or the extracted
+       netlist, so LVS fails on the size instead of the intended check.
+     - high
+     - Every [[fault]] has a build step that regenerates the cell it touches,
+       and the generator places counterparts of unequal size.
+     - Not built yet (the faults check of signoff, with the intended item
+       failing).
+   * - R9 (L4)
+     - The kit's Liberty leakage differs from its own netlist by factors of 3
+       to 6, so it cannot serve as the second calculation of the leakage
+       bench.
+     - medium
+     - One state of one kit cell is compared with the sum of single-device
+       currents (two off pfet_01v8_hvt of about 2.25 pA each for and2_1 at
+       A = B = 1).
+     - Not built yet (a unit test of the leakage bench against that sum,
+       within 20%).
+   * - R10 (B1)
+     - One ngspice process per characterisation point would start about 3,100
+       processes at about 10 s of CPU each.
+     - high
+     - One ngspice process per cell and corner, with sweeps and constraint
+       searches inside .control.
+     - Not built yet (the characterisation time in the CI log).
+   * - R11 (B4)
+     - A doubled nfet for the resize fault does not fit the 0.73 um nfet band
+       of a half row, so the fault would not build and would count as no
+       catch.
+     - medium
+     - The patch resizes one named slave or output-stage device in place,
+       where its off current dominates one stored state.
+     - Not built yet (a unit test that the patched ovr_ddff_1 builds).
+   * - R12 (B5)
+     - A floorplan of ovr_dh rows only leaves n-well gaps below 1.27 um
+       between cells, and the flow's fill, CTS and port buffering need
+       unithd sites.
+     - medium
+     - The floorplan uses ``-site unithd -additional_sites ovr_dh``, and hd
+       fill cells fill the gaps.
+     - The routed block's DRC in ``signoff run`` (blocks/tour).
+   * - R13 (probe)
+     - With ovr_dh rows present, pdngen draws VPWR followpins on VGND
+       boundaries and reports nothing, and detailed routing does not flag it.
+     - not rated
+     - The project's PDN script removes the ovr_dh rows before pdngen,
+       recreates them afterwards and checks the rails.
+     - The rail check in the flow log of blocks/tour, and the routed block's
+       LVS in ``signoff run``.
+   * - R14 (probe)
+     - tapcell at 14 um with the library's own tap leaves an n-well 27.8 um from
+       a tap, because each ovr_dh row holds one n-well.
+     - not rated
+     - The project's tap script places ovr_tap_2h so that every cell lies
+       within 14 um of a tap on both wells.
+     - The distance check of the tap script, and the row-cells-between-taps
+       rule of the routed block's DRC in ``signoff run``.
+
+R13 and R14 came from probes and were given no severity.
+
+Cases from the second review of the plan
+----------------------------------------
+
+A second reading of the plan found three more cases. None of them has been
+simulated yet, and every fix below is planned, not built. Each is listed in
+signoff/pending until its part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 46 20
+
+   * - Failing case
+     - Planned fix
+     - Status
+   * - A state register in a feedback loop built from ovr_dmux2_1 and
+       ovr_ddff_1 can power up holding (0, 0) in both branches. Every gate
+       uses complete minterms and no cell has a reset, so the loop never
+       leaves that state.
+     - An asynchronous reset on ovr_ddff_1 forces S_T = 0 and S_F = 1. Both
+       branches get set and reset devices so that they stay identical, and
+       the unused ones are tied off.
+     - Not built yet, listed in signoff/pending.
+   * - With CK stopped high, an ovr_conv_1 whose D differs from the latched
+       bit leaks differently from one where D matches. Both branches differ
+       in the same way, so the branch swap doubles the difference instead of
+       cancelling it.
+     - A gated latch NAND2(D, CK'), NAND2(D', CK') drives cross-coupled
+       NAND2 gates, with a balanced inverter for D. leak_ovr_conv_1 covers all
+       four (D, S) states at CK = 1.
+     - Not built yet, listed in signoff/pending.
+   * - Default static timing checks setup against the next clock edge, so a
+       TEL path longer than teval passes STA.
+     - In the block SDC, paths launched by CK get a setup multicycle of 0,
+       and paths launched by CKD keep the same-edge hold check. CI fails on
+       negative routed slack at either corner.
+     - Not built yet, listed in signoff/pending. The tour block has no
+       sequential cells.

@@ -1,0 +1,296 @@
+Ovrail user guide
+=================
+
+Ovrail is a library of dual-rail cells for time-enclosed logic (TEL) on the
+SKY130 PDK (sky130A). The circuit style is the standard-cell delay-based
+precharge logic of "SC-DDPL as a Countermeasure against Static Power
+Side-Channel Attacks" (section 3). Every bit travels on a rail pair named X_T
+and X_F, and the value is the order in which the two rails rise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - CK
+     - CKD
+     - Every rail pair
+   * - precharge
+     - 0
+     - 0
+     - (0, 0)
+   * - evaluation
+     - 1
+     - 0
+     - X_T rises first for 1, X_F rises first for 0
+   * - post-charge
+     - 1
+     - 1
+     - (1, 1)
+   * - discharge
+     - 0
+     - 1
+     - (1, 1), falling to (0, 0) after CKD falls
+
+CKD is CK delayed by the evaluation window. When the clock is stopped at either
+level, every combinational gate rests in precharge or post-charge whatever the
+data, so its leakage does not depend on the data. Inversion needs no cell,
+because you invert a pair by swapping its rails.
+
+Cell template
+-------------
+
+Every cell is two sky130_fd_sc_hd rows high. The true branch is drawn in the
+top row and the false branch in the bottom row, mirrored about the VPWR rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - height
+     - 5.44 um
+   * - site
+     - ovr_dh, 0.46 x 5.44 um, CLASS CORE, SYMMETRY X Y
+   * - width
+     - a multiple of 0.46 um
+   * - VGND
+     - met1, 0.48 um wide, centred on y = 0 and y = 5.44 um
+   * - VPWR
+     - met1, 0.48 um wide, centred on y = 2.72 um
+   * - n-well
+     - one well from y = 1.305 to 4.135 um, extended 0.19 um past each side
+       of the cell so that it merges with its neighbours
+   * - bodies
+     - VPB (n-well) and VNB (substrate) are ports, and the cells are tapless
+   * - devices
+     - sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt, W of 0.42 um
+       or more
+   * - marker
+     - areaid.standardc over the whole cell
+   * - pins
+     - li1, on the hd li1 tracks (x = 0.23 + 0.46 k, y = 0.17 + 0.34 j)
+
+Devices stay at 0.42 um or more because Magic extracts a narrower nfet inside
+areaid.standardc as sky130_fd_pr__special_nfet_01v8, for which the nfet_01v8
+model has no bin.
+
+Cells
+-----
+
+The library contains two cells so far. The logic cells have the supply ports
+VPWR and VGND and the body ports VPB and VNB. The tap has VPWR and VGND only,
+and ties the bodies to them inside the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Function
+     - Nearest kit cell
+   * - ovr_dxor2_1
+     - Y = A xor B on rail pairs
+     - sky130_fd_sc_hd__xor2_1
+   * - ovr_tap_2h
+     - ties VPB to VPWR and VNB to VGND in both rows
+     - sky130_fd_sc_hd__tapvpwrvgnd_1
+
+ovr_dxor2_1 is built from 24 devices in two NAND-NAND branches:
+Y_T = NAND2(NAND2(A_T, B_F), NAND2(A_F, B_T)) and
+Y_F = NAND2(NAND2(A_T, B_T), NAND2(A_F, B_F)). Each output rail rises only
+after both input pairs have evaluated, so its delay does not depend on the data.
+The nfets are 0.65 um and the pfets 0.79 um wide.
+
+Each half holds three NAND2 stages of four sites. A_T, B_T and A_F run through
+both halves on vertical li1 trunks, which also carry their pins. The false
+branch is the true branch mirrored and moved one stage (1.84 um) to the right,
+so B_F is needed on the left trunk in the top half and on the right trunk in
+the bottom half, and the two are joined by poly under the VPWR rail. The output
+stage sits between the two input stages of its half and is fed on met1. Note
+that this layout is an explicit plan, and that B_F carries more capacitance
+than B_T because of the poly link (see signoff/pending).
+
+.. list-table:: Area from the lvs check of ``signoff run signoff/ovrail.toml``
+   :header-rows: 1
+
+   * - Cell
+     - Sites
+     - Area (um2)
+   * - ovr_dxor2_1
+     - 17
+     - 42.54
+   * - ovr_tap_2h
+     - 1
+     - 2.50
+
+.. list-table:: ovr_dxor2_1 ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - A_T, A_F
+     - input
+     - rail pair A
+   * - B_T, B_F
+     - input
+     - rail pair B
+   * - Y_T, Y_F
+     - output
+     - rail pair Y
+   * - VPWR
+     - supply
+     - power
+   * - VGND
+     - ground
+     - ground
+   * - VPB
+     - body
+     - n-well, tied to VPWR by ovr_tap_2h
+   * - VNB
+     - body
+     - substrate, tied to VGND by ovr_tap_2h
+
+.. list-table:: ovr_tap_2h ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VPWR
+     - supply
+     - power, also tied to the n-well in both rows
+   * - VGND
+     - ground
+     - ground, also tied to the substrate in both rows
+
+Using the cells in a block
+--------------------------
+
+The bottom half of a cell sits in an hd row of orientation N and the top half
+in the FS row above it. You must create the floorplan with
+``initialize_floorplan -site unithd -additional_sites ovr_dh``, so that
+OpenROAD legalises the cells with their rails on the right parity and hd fill
+cells can fill the gaps.
+
+Two steps of the standard flow are replaced by the scripts in blocks/tour:
+
+- pdngen draws VPWR followpins on VGND boundaries when ovr_dh rows exist, and
+  reports nothing. The PDN script removes the ovr_dh rows before pdngen,
+  recreates them afterwards and checks the rails.
+- Each ovr_dh row holds one n-well, so the standard tapcell step leaves wells
+  too far from a tap. The tap script places ovr_tap_2h so that every cell lies
+  within 14 um of a tap on both wells, and checks the distances.
+
+Cells still to come
+-------------------
+
+The other cells of the library are not built yet. Their descriptions already
+carry these rules:
+
+- ovr_ddff_1 gets an asynchronous reset that forces S_T = 0 and S_F = 1 in
+  master and slave, with set and reset devices in both branches and the unused
+  ones tied off. Without it, a register in a feedback loop that powers up at
+  (0, 0) never leaves that state, because every gate uses complete minterms.
+- ovr_conv_1 latches D in a gated latch, NAND2(D, CK') and NAND2(D', CK')
+  driving cross-coupled NAND2 gates, with a balanced inverter for D. Its
+  leakage bench covers all four combinations of D and the latched bit at
+  CK = 1, because a D that differs from the latched bit changes the leakage of
+  both branches alike.
+- A block with TEL registers constrains CK-launched paths with a setup
+  multicycle of 0, so that static timing checks them against the CKD rise of
+  the same cycle, and its routed slack at either corner gates CI.
+
+Device PCells
+-------------
+
+The package ovrail draws its devices from its own PCells. A rejected parameter
+raises an error that names the rule and the value. W is the width of one
+finger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - PCell
+     - Parameters
+     - Rejected
+   * - fingered FET
+     - type (nfet_01v8, pfet_01v8_hvt), W, L, nf, inside areaid.standardc or
+       not
+     - nfet W below 0.36 um inside areaid.standardc and below 0.42 um
+       outside, pfet W below 0.42 um, L below 0.15 um, nf below 1, any value
+       off the 0.005 um grid
+   * - substrate and well tap
+     - type, length
+     - below the minimum tap width and length
+   * - guard ring
+     - type, inner width and height
+     - an inner size that leaves no room for one contact row
+   * - via stack
+     - from li1 to met1 or met2, columns, rows
+     - an array that breaks the via enclosure rules
+
+An nfet of 0.36 to 0.415 um inside areaid.standardc is written as
+sky130_fd_pr__special_nfet_01v8 in its netlist, as in the kit's own latches.
+The guard ring PCell is not built yet.
+
+Building
+--------
+
+You need ``signoff``, OpenROAD, Magic, Netgen, KLayout, ngspice and Yosys on
+PATH, OpenROAD-flow-scripts in ``$FLOW_HOME`` and the PDK in
+``$PDK_ROOT/sky130A``. From the top of the repository, run::
+
+   make
+
+This installs the Python packages into .venv, builds every cell, places and
+routes blocks/tour and runs ``signoff run`` on every configuration. Run
+``make test`` to run the unit tests before the same build and sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Contents
+   * - build/gds/CELL.gds
+     - layout of each cell
+   * - build/lef/
+     - LEF abstracts of the cells and the ovr_dh site
+   * - build/tour/
+     - the placed and routed block and its flow logs
+   * - build/signoff/NAME/
+     - report.json of the last sign-off run, with each tool's script,
+       command line and log
+
+Every cell starts from its CDL schematic in cells/, and the layout generator
+reads that schematic, so a layout never holds a device that the schematic
+lacks. The committed abstracts are in lef/.
+
+Reading the sign-off verdict
+----------------------------
+
+The last line of ``signoff run`` is the verdict.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Verdict
+     - Exit code
+     - Meaning
+   * - SIGNOFF PASS
+     - 0
+     - every check passed or had nothing to judge
+   * - SIGNOFF OPEN
+     - 0
+     - every failure is listed in signoff/pending
+   * - SIGNOFF FAIL
+     - 1
+     - a check failed that is not listed
+   * - SIGNOFF ERROR
+     - 2
+     - a configuration could not be read
+
+Only SIGNOFF PASS is signed off. Each row of signoff/pending names an item as
+NAME:CHECK or NAME:CHECK:ITEM, followed by the reason it is still open. A row
+under which nothing fails any more must be removed. Add ``-v`` to see the
+items that passed, and read build/signoff/NAME/report.json for the figures of
+every check.

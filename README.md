@@ -1,0 +1,56 @@
+# Ovrail
+
+Ovrail is a SKY130 standard-cell library for time-enclosed logic (TEL), drawn by a Python package from its own device PCells upwards. Every bit travels on a rail pair (X_T, X_F). Both rails are low in precharge, one rail rises first during evaluation and the order of arrival is the value, and both rails are high in post-charge. A delayed clock CKD closes the evaluation window, so a stopped clock leaves every combinational gate in precharge or post-charge whatever the data. Cells that hold data are designed as two identical branches that store complementary values, so their stopped-clock leakage does not depend on the data. The circuit style follows "SC-DDPL as a Countermeasure against Static Power Side-Channel Attacks" (section 3).
+
+The cells are double height (5.44 um, two sky130_fd_sc_hd rows) on the site ovr_dh and are placed among hd cells by OpenROAD. The user guide in doc/ describes the template, the cells, the PCells and the flow.
+
+## Requirements
+
+- `signoff`, the project's sign-off tool, on PATH.
+- OpenROAD, Magic, Netgen, KLayout, ngspice and Yosys on PATH.
+- OpenROAD-flow-scripts in `$FLOW_HOME`.
+- The sky130A PDK in `$PDK_ROOT/sky130A`.
+- Python 3.11 (`python3`) with its venv module, and GNU make.
+
+The Python packages (gdstk, ortools, z3-solver, numpy, pytest) are installed from PyPI into `.venv` by the build itself.
+
+## Building and testing
+
+On a fresh machine you run:
+
+```
+make
+make test
+```
+
+`make` installs the Python packages into `.venv`, builds every cell, places and routes the routed block (blocks/tour) and runs `signoff run` on every configuration listed in the Makefile. `make test` runs the unit tests with pytest and then the same build and sign-off.
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, one row per item with its reason, and the command exits 0. `SIGNOFF FAIL` (exit 1) and `SIGNOFF ERROR` (exit 2) make `make` and `make test` fail. The full report of a run is in build/signoff/NAME/report.json.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| ovrail/ | the Python package (technology rules, PCells, placement and routing, drawing, views) |
+| cells/ | hand-written CDL schematics and Verilog models, one of each per cell |
+| lef/ | committed LEF abstracts, compared with the rebuilt ones |
+| lib/ | committed Liberty files (none yet, because characterisation is not built yet) |
+| blocks/ | routed blocks (tour) with their netlists, flow configuration, SDC, tap and PDN scripts |
+| signoff/ | sign-off configurations, the locked specification limits and the pending list |
+| tests/ | pytest unit tests, with tests/cases (inputs written by the project), tests/fixtures (files from elsewhere) and tests/faults (deliberate fault patches) |
+| doc/ | user guide and design review table |
+
+Everything that the build writes goes to build/, which is not committed.
+
+## CI run times
+
+CI runs `.ci/run`, which installs the system packages it needs, checks the tools and the PDK, and calls `make test` with a limit of 60 minutes for the whole run. It prints the time of each stage as it goes, the sign-off verdicts and signoff/pending.
+
+| stage | time |
+|---|---|
+| install (system packages and .venv) | not measured yet |
+| unit tests | not measured yet |
+| build cells | not measured yet |
+| place and route (blocks/tour) | not measured yet |
+| sign-off | not measured yet |
+| whole CI run | not measured yet |
