@@ -9,6 +9,15 @@ proc connect_supplies {} {
   global_connect
 }
 
+# Define met1 followpins and met4 straps
+proc define_power_grid {} {
+  set_voltage_domain -name CORE -power VPWR -ground VGND
+  define_pdn_grid -name grid -voltage_domains CORE -pins met4
+  add_pdn_stripe -grid grid -layer met1 -width 0.48 -pitch 5.44 -offset 0 -followpins
+  add_pdn_stripe -grid grid -layer met4 -width 1.6 -pitch 27.14 -offset 13.57
+  add_pdn_connect -grid grid -layers {met1 met4}
+}
+
 # Build the grid with the double-height rows out of sight
 proc build_power_grid {hidden_site} {
   set block [ord::get_db_block]
@@ -27,12 +36,7 @@ proc build_power_grid {hidden_site} {
   }
   puts "Hid [llength $saved] $hidden_site rows for pdngen"
 
-  # Draw followpins and straps
-  set_voltage_domain -name CORE -power VPWR -ground VGND
-  define_pdn_grid -name grid -voltage_domains CORE -pins met4
-  add_pdn_stripe -grid grid -layer met1 -width 0.48 -pitch 5.44 -offset 0 -followpins
-  add_pdn_stripe -grid grid -layer met4 -width 1.6 -pitch 27.14 -offset 13.57
-  add_pdn_connect -grid grid -layers {met1 met4}
+  define_power_grid
   pdngen
 
   # Restore the rows as they were
@@ -109,7 +113,13 @@ proc check_rails {unit_site} {
           incr faults
           continue
         }
-        set found([expr {$offset / $pitch}]) $name
+        set boundary [expr {$offset / $pitch}]
+        if {$boundary < 0 || $boundary >= $boundaries} {
+          puts "Rail check: $name followpin at y = [expr {double($offset) / $units}] um from the first row lies outside the rows"
+          incr faults
+          continue
+        }
+        set found($boundary) $name
         incr rails
       }
     }

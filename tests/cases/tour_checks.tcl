@@ -8,28 +8,7 @@ set limit [expr {[info exists ::env(TAP_LIMIT)] ? $::env(TAP_LIMIT) : 14.0}]
 
 source $tour/taps.tcl
 source $tour/pdn.tcl
-
-# Load one proc from a script that cannot be sourced whole
-proc load_proc {path name} {
-  set chan [open $path]
-  set lines [split [read $chan] \n]
-  close $chan
-  set command ""
-  foreach line $lines {
-    if {$command eq "" && ![string match "proc $name *" $line]} {
-      continue
-    }
-    append command $line \n
-    if {[info complete $command]} {
-      uplevel #0 $command
-      return
-    }
-  }
-  error "no proc $name in $path"
-}
-
-# Take check_signal_nets from flow.tcl, which runs the whole flow when sourced
-load_proc $tour/flow.tcl check_signal_nets
+source $tour/checks.tcl
 
 # Read the kit and the ovr cells
 read_lef $platform/lef/sky130_fd_sc_hd.tlef
@@ -58,16 +37,17 @@ proc rows_of {site} {
   return [lmap entry [lsort -integer -index 0 $rows] {lindex $entry 1}]
 }
 
+proc unit_height {} {
+  [[lindex [rows_of unithd] 0] getSite] getHeight
+}
+
 # Place an instance at a site of a row, raised by a number of unit rows
 proc put {name site row {site_name ovr_dh} {raise 0}} {
-  set block [ord::get_db_block]
-  set inst [$block findInst $name]
+  set inst [[ord::get_db_block] findInst $name]
   set row [lindex [rows_of $site_name] $row]
   lassign [$row getOrigin] x y
-  set unit [[lindex [rows_of unithd] 0] getSite]
   $inst setOrient [$row getOrient]
-  $inst setLocation [expr {$x + $site * [$row getSpacing]}] \
-    [expr {$y + $raise * [$unit getHeight]}]
+  $inst setLocation [expr {$x + $site * [$row getSpacing]}] [expr {$y + $raise * [unit_height]}]
   $inst setPlacementStatus PLACED
 }
 
@@ -84,6 +64,7 @@ proc tap {name site row {raise 0}} {
   [[ord::get_db_block] findInst $name] setPlacementStatus FIRM
 }
 
+# Print the cells in database order
 proc report_cells {} {
   set names [lmap inst [[ord::get_db_block] getInsts] {$inst getName}]
   puts "Cells in order: $names"
@@ -91,7 +72,7 @@ proc report_cells {} {
 
 # Tap distance
 
-# The n-well line of the middle row has only the far tap, while taps in the rows above and below cover both substrate lines
+# Leave the n-well line of the middle row to the far tap, as the taps above and below reach only its substrate lines
 proc scenario_tap_nwell {} {
   floorplan single
   put left 70 1
@@ -101,7 +82,8 @@ proc scenario_tap_nwell {} {
   check_tap_distance ovr_tap_2h unithd $::limit
 }
 
-# Raise the near tap by one unit row so that it covers the lower substrate line and the n-well line but not the upper substrate line
+# Raise the near tap by one unit row, so that it reaches the lower substrate line and the n-well line but not the upper
+# substrate line. No legal placement of double-height taps leaves a substrate line farther from a tap than an n-well line.
 proc scenario_tap_substrate {} {
   floorplan single
   put left 70 1
@@ -130,12 +112,14 @@ proc scenario_tap_far_first {} {
   tap_order far near
 }
 
+# Place a cell and no tap
 proc scenario_tap_none {} {
   floorplan single
   put left 10 0
   check_tap_distance ovr_tap_2h unithd $::limit
 }
 
+# Place taps and no cell
 proc scenario_tap_only {} {
   floorplan empty
   tap first 0 0
@@ -143,6 +127,7 @@ proc scenario_tap_only {} {
   check_tap_distance ovr_tap_2h unithd $::limit
 }
 
+# Leave the right cell unplaced
 proc scenario_tap_unplaced {} {
   floorplan chain
   tap middle 50 0
@@ -152,10 +137,19 @@ proc scenario_tap_unplaced {} {
 
 # Power rails
 
+# Print the double-height rows
+proc report_rows {when} {
+  foreach row [rows_of ovr_dh] {
+    puts "Rows $when: [$row getName] [$row getOrigin] [$row getOrient] [$row getSiteCount] [$row getSpacing]"
+  }
+}
+
 proc scenario_rails_grid {} {
   floorplan single
   connect_supplies
+  report_rows before
   build_power_grid ovr_dh
+  report_rows after
   check_rails unithd
 }
 
@@ -163,12 +157,38 @@ proc scenario_rails_grid {} {
 proc scenario_rails_r13 {} {
   floorplan single
   connect_supplies
-  set_voltage_domain -name CORE -power VPWR -ground VGND
-  define_pdn_grid -name grid -voltage_domains CORE -pins met4
-  add_pdn_stripe -grid grid -layer met1 -width 0.48 -pitch 5.44 -offset 0 -followpins
-  add_pdn_stripe -grid grid -layer met4 -width 1.6 -pitch 27.14 -offset 13.57
-  add_pdn_connect -grid grid -layers {met1 met4}
+  define_power_grid
   pdngen
+  check_rails unithd
+}
+
+# Move the VGND followpin off the middle boundary to the die top, two boundaries above the top row
+proc scenario_rails_stray {} {
+  floorplan single
+  connect_supplies
+  build_power_grid ovr_dh
+  set block [ord::get_db_block]
+  set units [$block getDbUnitsPerMicron]
+  set base [rail_base unithd]
+  set from [expr {2 * [unit_height]}]
+  set to [expr {8 * [unit_height]}]
+  foreach swire [[$block findNet VGND] getSWires] {
+    foreach wire [$swire getWires] {
+      if {[$wire isVia] || [[$wire getTechLayer] getName] ne "met1"} {
+        continue
+      }
+      if {([$wire yMin] + [$wire yMax]) / 2 != $base + $from} {
+        continue
+      }
+      set layer [$wire getTechLayer]
+      set xlo [$wire xMin]
+      set xhi [$wire xMax]
+      set half [expr {([$wire yMax] - [$wire yMin]) / 2}]
+      odb::dbSBox_destroy $wire
+      odb::dbSBox_create $swire $layer $xlo [expr {$base + $to - $half}] $xhi [expr {$base + $to + $half}] FOLLOWPIN
+      puts "Moved VGND followpin from y = [expr {double($from) / $units}] to [expr {double($to) / $units}] um from the first row"
+    }
+  }
   check_rails unithd
 }
 
@@ -178,6 +198,7 @@ proc scenario_rails_none {} {
   check_rails unithd
 }
 
+# Place two cells and taps, raising the right cell by a number of unit rows
 proc cell_rails {raise} {
   floorplan chain
   tap first 0 0
@@ -198,7 +219,9 @@ proc scenario_cell_rails_raised {} {
 
 # Signal nets
 
+# Route the signal nets in one pass, as the check looks for wires and not for clean ones
 proc route {} {
+  set_thread_count [cpu_count]
   source $::platform/make_tracks.tcl
   place_pins -hor_layers met3 -ver_layers met2
   set_routing_layers -signal met1-met5

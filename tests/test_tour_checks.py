@@ -1,0 +1,185 @@
+"""Tour block checks"""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+HERE = Path(__file__).resolve().parent
+SCRIPT = HERE / "cases" / "tour_checks.tcl"
+CELLS = ("ovr_tap_2h", "ovr_dxor2_1")
+OPENROAD = shutil.which("openroad")
+
+
+@pytest.fixture(scope="module")
+def lef(tmp_path_factory):
+    out = tmp_path_factory.mktemp("cells")
+    result = subprocess.run(
+        [sys.executable, "-m", "ovrail.build", "--out", str(out), *CELLS],
+        capture_output=True, text=True,
+    )
+    assert result.returncode == 0, result.stdout + result.stderr
+    return out / "lef"
+
+
+def run(lef, scenario, limit=None):
+    """Run one scenario in its own OpenROAD and return the exit status and output lines."""
+    assert OPENROAD, "openroad is not on PATH"
+    assert os.environ.get("FLOW_HOME"), "FLOW_HOME is not set"
+    env = dict(
+        os.environ,
+        SCENARIO=scenario,
+        SITE_LEF=str(lef / "ovr_dh.lef"),
+        CELL_LEFS=" ".join(str(lef / f"{name}.lef") for name in CELLS),
+    )
+    if limit is not None:
+        env["TAP_LIMIT"] = f"{limit:.2f}"
+    result = subprocess.run(
+        [OPENROAD, "-exit", "-no_init", str(SCRIPT)],
+        env=env, capture_output=True, text=True, timeout=120,
+    )
+    lines = (result.stdout + result.stderr).splitlines()
+    assert f"Scenario {scenario}" in lines, "\n".join(lines[-20:])
+    return result.returncode, lines
+
+
+def starting(lines, prefix):
+    return [line for line in lines if line.startswith(prefix)]
+
+
+def error(lines):
+    found = starting(lines, "Error:")
+    assert len(found) == 1, "\n".join(lines[-20:])
+    return found[0]
+
+
+# Tap distance at the limit
+WELLS = [("tap_nwell", "n-well", "substrate"), ("tap_substrate", "substrate", "n-well")]
+
+
+@pytest.mark.parametrize("scenario, well, other", WELLS)
+def test_tap_distance_at_limit_passes(lef, scenario, well, other):
+    status, lines = run(lef, scenario, limit=13.34)
+    assert status == 0, "\n".join(lines[-20:])
+    assert f"Tap check: worst {well} distance 13.34 um (left), limit 13.34 um" in lines
+    assert f"Tap check: worst {other} distance 4.60 um (left), limit 13.34 um" in lines
+    assert "Tap check passed for 1 cells" in lines
+
+
+@pytest.mark.parametrize("scenario, well, other", WELLS)
+def test_tap_distance_past_limit_fails(lef, scenario, well, other):
+    status, lines = run(lef, scenario, limit=13.33)
+    assert status == 1
+    assert starting(lines, "Tap check: left lies") == [f"Tap check: left lies 13.34 um from a {well} tap"]
+    assert f"Tap check: worst {well} distance 13.34 um (left), limit 13.33 um" in lines
+    assert "tap check failed: 1 cell wells too far from a tap" in error(lines)
+
+
+# Worst cell in either creation order
+@pytest.mark.parametrize("scenario, order", [
+    ("tap_near_first", "middle near far"),
+    ("tap_far_first", "middle far near"),
+])
+def test_tap_distance_reports_farther_cell(lef, scenario, order):
+    status, lines = run(lef, scenario)
+    assert status == 0, "\n".join(lines[-20:])
+    assert f"Cells in order: {order}" in lines
+    for well in ("n-well", "substrate"):
+        assert f"Tap check: worst {well} distance 11.96 um (far), limit 14.00 um" in lines
+    assert "Tap check passed for 2 cells" in lines
+
+
+# Tap check refusals
+@pytest.mark.parametrize("scenario, message", [
+    ("tap_none", "tap check: found 0 tapped rail lines and 1 cells"),
+    ("tap_only", "tap check: found 3 tapped rail lines and 0 cells"),
+    ("tap_unplaced", "tap check: right is not placed"),
+])
+def test_tap_distance_refuses(lef, scenario, message):
+    status, lines = run(lef, scenario)
+    assert status == 1
+    assert message in error(lines)
+
+
+# Followpins
+def test_power_grid_passes_rail_check(lef):
+    status, lines = run(lef, "rails_grid")
+    assert status == 0, "\n".join(lines[-20:])
+    before = sorted(line.split(":", 1)[1] for line in starting(lines, "Rows before:"))
+    after = sorted(line.split(":", 1)[1] for line in starting(lines, "Rows after:"))
+    assert len(before) == 3
+    assert after == before
+    assert ("Rail check passed: 7 met1 followpins on 7 boundaries, "
+            "VGND on y = 5.44k and VPWR on y = 2.72 + 5.44k um") in lines
+
+
+def test_pdngen_with_double_rows_fails_rail_check(lef):
+    status, lines = run(lef, "rails_r13")
+    assert status == 1
+    wrong = starting(lines, "Rail check: VPWR followpin")
+    assert sorted(wrong) == [
+        "Rail check: VPWR followpin at y = 16.32 um from the first row is on the wrong boundary",
+        "Rail check: VPWR followpin at y = 5.44 um from the first row is on the wrong boundary",
+    ]
+    assert "Rail check: followpins cover 5 of 7 row boundaries" in lines
+    assert "rail check failed" in error(lines)
+
+
+def test_stray_followpin_fails_rail_check(lef):
+    status, lines = run(lef, "rails_stray")
+    assert "Moved VGND followpin from y = 5.44 to 21.76 um from the first row" in lines
+    assert status == 1, "a followpin above the top row was counted for the boundary it left"
+    assert "rail check failed" in error(lines)
+
+
+def test_missing_grid_fails_rail_check(lef):
+    status, lines = run(lef, "rails_none")
+    assert status == 1
+    assert "Rail check: followpins cover 0 of 7 row boundaries" in lines
+    assert "rail check failed: 1 faults in 0 met1 followpins" in error(lines)
+
+
+# Cell supply pins
+def test_placed_cells_pass_cell_rail_check(lef):
+    status, lines = run(lef, "cell_rails_placed")
+    assert status == 0, "\n".join(lines[-20:])
+    assert "Rail check passed: 12 supply pin shapes of 4 cells sit on their own rails" in lines
+
+
+def test_raised_cell_fails_cell_rail_check(lef):
+    status, lines = run(lef, "cell_rails_raised")
+    assert status == 1
+    assert sorted(starting(lines, "Rail check: ")) == [
+        "Rail check: right/VGND lies at y = 13.6 um, off its rail",
+        "Rail check: right/VGND lies at y = 8.16 um, off its rail",
+        "Rail check: right/VPWR lies at y = 10.88 um, off its rail",
+    ]
+    assert "cell rail check failed: 3 faults in 12 supply pin shapes" in error(lines)
+
+
+# Signal nets
+def test_routed_nets_pass_signal_check(lef):
+    status, lines = run(lef, "signal_clean")
+    assert status == 0, "\n".join(lines[-20:])
+    assert "Signal nets: 10 routed, none on a kit cell" in lines
+
+
+def test_kit_cell_fails_signal_check(lef):
+    status, lines = run(lef, "signal_kit")
+    assert status == 1
+    assert sorted(starting(lines, "Net ")) == [
+        "Net k_t reaches kit cell kit",
+        "Net s_t reaches kit cell kit",
+    ]
+    assert "signal net check failed: 2 faults in 11 nets" in error(lines)
+
+
+def test_unrouted_nets_fail_signal_check(lef):
+    status, lines = run(lef, "signal_unrouted")
+    assert status == 1
+    assert len(starting(lines, "Net ")) == 10
+    assert all(line.endswith(" has no wire") for line in starting(lines, "Net "))
+    assert "signal net check failed: 10 faults in 10 nets" in error(lines)
