@@ -4,16 +4,15 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := ovr_tap_2h ovr_dxor2_1
-CONFIGS := signoff/ovrail.toml
 
 # Print a stage's wall time when its recipe line ends, also on failure
 STAGE = @echo "stage $(1): start"; start=$$(date +%s); trap 'echo "stage $(1): $$(( $$(date +%s) - start )) s"' EXIT;
 
-.PHONY: all test venv cells tour unit signoff clean
+.PHONY: all test venv cells pcells tour unit signoff signoff-library signoff-pcells clean
 
-all: venv cells tour signoff
+all: venv cells pcells tour signoff
 
-test: venv unit cells tour signoff
+test: venv unit cells pcells tour signoff
 
 # Python environment
 venv: $(VENV)/.installed
@@ -28,6 +27,10 @@ $(VENV)/.installed: pyproject.toml
 cells: venv
 	$(call STAGE,build cells) $(PY) -m ovrail.build --out build $(CELLS)
 
+# Device PCell grid
+pcells: venv
+	$(call STAGE,build pcell grid) $(PY) -m ovrail.pcell_grid --out build/pcells
+
 # Routed block
 tour: cells
 	$(call STAGE,place and route) $(MAKE) -C blocks/tour
@@ -35,12 +38,14 @@ tour: cells
 unit: venv
 	$(call STAGE,unit tests) $(PY) -m pytest -q tests
 
-# Sign-off of every configuration
-signoff:
-	$(call STAGE,sign-off) for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit $$?; \
-	done
+# Sign-off of every configuration, the library first
+signoff: signoff-library signoff-pcells
+
+signoff-library:
+	$(call STAGE,sign-off library) signoff run signoff/ovrail.toml
+
+signoff-pcells: signoff-library
+	$(call STAGE,sign-off pcells) signoff run signoff/pcells.toml
 
 clean:
 	rm -rf build

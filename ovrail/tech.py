@@ -29,6 +29,8 @@ LAYERS = {
     "met1_pin": (68, 16),
     "via": (68, 44),
     "met2": (69, 20),
+    "met2_label": (69, 5),
+    "met2_pin": (69, 16),
     "areaid_sc": (81, 4),
     "boundary": (235, 4),
 }
@@ -80,6 +82,7 @@ RULES = {
     "nwell.1": 0.84,         # n-well width
     "nwell.2a": 1.27,        # n-well spacing
     "nsd.5a": 0.125,         # implant enclosure of diff
+    "psd.10b": 0.07011,      # p+ tap area (and nsd.10b for n+)
     "hvtp.1": 0.38,          # hvtp width
 }
 
@@ -139,7 +142,8 @@ KIT_LAYER_NAMES = {
     "hvtp": "hvtp.drawing", "li1": "li1.drawing", "li1_label": "li1.label",
     "li1_pin": "li1.pin", "mcon": "mcon.drawing", "met1": "met1.drawing",
     "met1_label": "met1.label", "met1_pin": "met1.pin", "via": "via.drawing",
-    "met2": "met2.drawing", "areaid_sc": "areaid.standardc",
+    "met2": "met2.drawing", "met2_label": "met2.label", "met2_pin": "met2.pin",
+    "areaid_sc": "areaid.standardc",
     "boundary": "prBoundary.boundary",
 }
 

@@ -88,14 +88,15 @@ def test_fet_unknown_type_rejected():
 # Taps
 @pytest.mark.parametrize("kind", ["substrate", "well"])
 def test_tap_minimum_length_accepted(kind):
-    shapes = pcells.tap(kind, 0.41)
+    shapes = pcells.tap(kind, 0.415)
     assert len(shapes.boxes("licon")) == 1
-    assert shapes.boxes("tap") == [(-0.085, 0.0, 0.085, 0.41)]
+    assert shapes.boxes("tap") == [(-0.085, 0.0, 0.085, 0.415)]
 
 
 @pytest.mark.parametrize("kind", ["substrate", "well"])
 def test_tap_short_length_rejected(kind):
-    assert_rejected(lambda: pcells.tap(kind, 0.405), "licon.7", 0.405)
+    rule = "psd.10b" if kind == "substrate" else "nsd.10b"
+    assert_rejected(lambda: pcells.tap(kind, 0.41), rule, 0.41)
 
 
 @pytest.mark.parametrize("length", ["0.41", math.nan, -0.41, math.inf, True])
@@ -131,3 +132,58 @@ def test_via_stack_met1_meets_minimum_area():
     shapes = pcells.via_stack("met1", 1, 1)
     for x0, y0, x1, y1 in shapes.boxes("met1"):
         assert (x1 - x0) * (y1 - y0) >= RULES["m1.6"] - 1e-9, "m1.6"
+
+
+# Guard rings
+@pytest.mark.parametrize("kind", ["substrate", "well"])
+def test_guard_ring_minimum_accepted(kind):
+    minimum = pcells.ring_minimum()
+    shapes = pcells.guard_ring(kind, minimum, minimum)
+    assert minimum == 0.79
+    assert len(shapes.boxes("tap")) == 4
+    assert shapes.boxes("licon")
+
+
+@pytest.mark.parametrize("width, height", [(0.785, 0.79), (0.79, 0.785)])
+def test_guard_ring_too_small_rejected(width, height):
+    small = width if width < height else height
+    assert_rejected(lambda: pcells.guard_ring("substrate", width, height), "difftap.3", small)
+
+
+@pytest.mark.parametrize("size", ["1.0", math.nan, -1.0, True])
+def test_guard_ring_garbled_size_rejected(size):
+    assert_rejected(lambda: pcells.guard_ring("well", size, 1.0), "inner width", size)
+
+
+def test_guard_ring_unknown_kind_rejected():
+    assert_rejected(lambda: pcells.guard_ring("nokit_ring", 1.0, 1.0), "guard ring", "nokit_ring")
+
+
+# Via stacks with a given landing
+@pytest.mark.parametrize("top, columns, rows, width, height", [
+    ("met1", 1, 1, 0.37, 0.23), ("met1", 2, 3, 0.65, 0.95),
+    ("met2", 1, 1, 0.32, 0.26), ("met2", 2, 3, 0.64, 0.92),
+])
+def test_via_stack_landing_at_enclosure_accepted(top, columns, rows, width, height):
+    shapes = pcells.via_stack(top, columns, rows, width=width, height=height)
+    box = shapes.bbox(top)
+    assert round(box[2] - box[0], 3) == width
+    assert round(box[3] - box[1], 3) == height
+
+
+@pytest.mark.parametrize("top, width, height, rule, value", [
+    ("met1", 0.365, 0.23, "m1.5", 0.365), ("met1", 0.37, 0.225, "m1.4", 0.225),
+    ("met2", 0.315, 0.26, "m2.5", 0.315), ("met2", 0.32, 0.255, "m2.4", 0.255),
+])
+def test_via_stack_landing_past_enclosure_rejected(top, width, height, rule, value):
+    assert_rejected(lambda: pcells.via_stack(top, 1, 1, width=width, height=height), rule, value)
+
+
+def test_via_stack_garbled_landing_rejected():
+    assert_rejected(lambda: pcells.via_stack("met1", 1, 1, width="wide"), "width", "wide")
+
+
+def test_off_grid_ring_and_landing_rejected():
+    assert_rejected(lambda: pcells.guard_ring("substrate", 1.0025, 1.0), "grid", 1.0025)
+    assert_rejected(lambda: pcells.via_stack("met2", 1, 1, height=0.3025), "grid", 0.3025)
+    assert_rejected(lambda: pcells.tap("well", 0.5025), "grid", 0.5025)

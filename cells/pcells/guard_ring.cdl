@@ -1,0 +1,4 @@
+* Guard ring, judged as the only body tie of a minimum FET inside it
+.SUBCKT {name} D G S B
+XM1 D G S B {model} w=0.42 l=0.15
+.ENDS {name}
