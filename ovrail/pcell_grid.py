@@ -100,7 +100,7 @@ def _ringed(kind, width, height):
     margin = pcells.RULES["difftap.3"] + 0.1
     if x1 - x0 + 2 * margin > width or y1 - y0 + 2 * margin > height:
         raise ValueError(f"a {width} x {height} um guard ring cannot hold its FET")
-    ring.extend(device, dx=(width - x1 - x0) / 2, dy=(height - y1 - y0) / 2)
+    ring.extend(device, dx=tech.snap((width - x1 - x0) / 2), dy=tech.snap((height - y1 - y0) / 2))
     return ring, model
 
 

@@ -66,12 +66,16 @@ def contact_pitch(l):
 
 
 def licon_stack(y0, y1, enclosure):
-    """Centres of licons that fit between y0 and y1 with the given end enclosure."""
+    """Centres of licons that fit between y0 and y1 with the given end enclosure.
+
+    The stack is centred to the grid below, so every centre is an exact grid step.
+    """
     size, space = RULES["licon.1"], RULES["licon.2"]
     room = (y1 - y0) - 2 * enclosure
     count = max(1, int((room - size) // (size + space) + 1 + 1e-9))
     span = count * size + (count - 1) * space
-    first = (y0 + y1) / 2 - span / 2 + size / 2
+    slack = math.floor(max(room - span, 0) / 2 / GRID + 1e-6) * GRID
+    first = snap(y0 + enclosure + size / 2 + slack)
     return [snap(first + k * (size + space)) for k in range(count)]
 
 
@@ -169,7 +173,7 @@ def fet(kind, w, l=0.15, nf=1, standard_cell=False, nets=("D", "G", "S", "B"),
     for xg in gates:
         shapes.add("poly", xg - l / 2, -RULES["poly.8"], xg + l / 2, bar[1], gate)
     shapes.add("poly", gates[0] - l / 2, bar[0], gates[-1] + l / 2, bar[1], gate)
-    xc = (gates[0] + gates[-1]) / 2
+    xc = snap((gates[0] + gates[-1]) / 2)
     poly_contact(shapes, xc, pad_y, gate, vertical=False)
     gate_box = (xc - half - RULES["li.5"], pad_y - half, xc + half + RULES["li.5"], pad_y + half)
 
@@ -273,10 +277,12 @@ def guard_ring(kind, inner_width, inner_height, net="B", label=False):
     for box in sides:
         shapes.add("tap", *box, net)
         shapes.add("li1", *box, net)
+    # Keep each end licon licon.7 inside the ring's length
     pitch = RULES["licon.1"] + RULES["licon.2"]
+    reach = inner_width + 2 * (band - RULES["licon.7"]) - RULES["licon.1"]
     for y_side in (-band / 2, inner_height + band / 2):
-        count = int((inner_width + band - RULES["licon.1"]) // pitch) + 1
-        start = (inner_width - (count - 1) * pitch) / 2
+        count = int(reach // pitch + 1e-9) + 1
+        start = snap((inner_width - (count - 1) * pitch) / 2)
         for k in range(count):
             x = start + k * pitch
             shapes.add("licon", x - band / 2, y_side - band / 2, x + band / 2, y_side + band / 2, net)

@@ -187,3 +187,28 @@ def test_off_grid_ring_and_landing_rejected():
     assert_rejected(lambda: pcells.guard_ring("substrate", 1.0025, 1.0), "grid", 1.0025)
     assert_rejected(lambda: pcells.via_stack("met2", 1, 1, height=0.3025), "grid", 0.3025)
     assert_rejected(lambda: pcells.tap("well", 0.5025), "grid", 0.5025)
+
+
+# Shapes on the grid for odd parameters that random draws once broke
+ODD_CASES = [
+    lambda: pcells.fet("pfet_01v8_hvt", 1.505, l=0.975, nf=1)[0],
+    lambda: pcells.fet("pfet_01v8_hvt", 1.745, l=0.625, nf=1)[0],
+    lambda: pcells.guard_ring("well", 3.785, 3.525),
+    lambda: pcells.guard_ring("substrate", 1.655, 3.51),
+    lambda: pcells.fet("nfet_01v8", 0.36, l=0.15, nf=2, standard_cell=True)[0],
+]
+
+
+@pytest.mark.parametrize("case", range(len(ODD_CASES)))
+def test_odd_parameters_stay_on_grid(case):
+    shapes = ODD_CASES[case]()
+    for layer in shapes.rects:
+        for box in shapes.boxes(layer):
+            assert all(abs(v / 0.005 - round(v / 0.005)) < 1e-6 for v in box), (layer, box)
+    licons = sorted(shapes.boxes("licon"))
+    for box in licons:
+        assert round(box[2] - box[0], 3) == round(box[3] - box[1], 3) == 0.17
+    for first, second in itertools.combinations(licons, 2):
+        gap_x = max(second[0] - first[2], first[0] - second[2])
+        gap_y = max(second[1] - first[3], first[1] - second[3])
+        assert max(gap_x, gap_y) >= 0.17 - 1e-9, (first, second)
