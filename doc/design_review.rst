@@ -12,7 +12,7 @@ so. Each later part adds the tests for the findings it touches.
 Findings
 --------
 
-The parts built so far are the device PCells (all but the guard ring), the
+The parts built so far are the device PCells with their acceptance grid, the
 cell template with ovr_tap_2h and ovr_dxor2_1, and the routed block blocks/tour
 with its floorplan, PDN script and tap script.
 
@@ -90,8 +90,11 @@ with its floorplan, PDN script and tap script.
        inside the standard-cell marker and rejects anything smaller, or below
        0.42 um outside it. Library cells use nfets of 0.42 um or more.
      - Rejection of W = 0.35 um inside the marker and 0.41 um outside:
-       tests/test_pcells.py. Grid points at 0.36 and 0.42 um in
-       signoff/pcells.toml: not built yet.
+       test_fet_narrow_width_rejected in tests/test_pcells.py, with the
+       accepted limits in test_fet_width_limit_accepted. The grid points
+       nfet_sc_w0p36_l0p15_nf1 and nfet_sc_w0p36_l0p15_nf2 (special_nfet_01v8)
+       and the 0.42 um points in signoff/pcells.toml pass DRC and LVS in
+       ``signoff run signoff/pcells.toml``.
    * - R8 (L2)
      - A fault patch in a schematic never reaches the layout or the extracted
        netlist, so LVS fails on the size instead of the intended check.
@@ -139,16 +142,18 @@ with its floorplan, PDN script and tap script.
      - not rated
      - The project's PDN script removes the ovr_dh rows before pdngen,
        recreates them afterwards and checks the rails.
-     - The rail check in the flow log of blocks/tour, and the routed block's
-       LVS in ``signoff run``.
+     - The rail check in the flow log of blocks/tour, the routed block's LVS
+       in ``signoff run``, and tests/test_tour_checks.py, whose R13 scenario
+       runs pdngen with the ovr_dh rows present and must fail the check.
    * - R14 (probe)
      - tapcell at 14 um with the library's own tap leaves an n-well 27.8 um from
        a tap, because each ovr_dh row holds one n-well.
      - not rated
      - The project's tap script places ovr_tap_2h so that every cell lies
        within 14 um of a tap on both wells.
-     - The distance check of the tap script, and the row-cells-between-taps
-       rule of the routed block's DRC in ``signoff run``.
+     - The distance check of the tap script with its cases in
+       tests/test_tour_checks.py, and the row-cells-between-taps rule of the
+       routed block's DRC in ``signoff run``.
 
 R13 and R14 came from probes and were given no severity.
 

@@ -204,8 +204,8 @@ Device PCells
 -------------
 
 The package ovrail draws its devices from its own PCells. A rejected parameter
-raises an error that names the rule and the value. W is the width of one
-finger.
+raises ``ovrail.pcells.PCellError`` with a message that names the rule and the
+value. Every length must lie on the 0.005 um grid.
 
 .. list-table::
    :header-rows: 1
@@ -213,25 +213,41 @@ finger.
    * - PCell
      - Parameters
      - Rejected
-   * - fingered FET
-     - type (nfet_01v8, pfet_01v8_hvt), W, L, nf, inside areaid.standardc or
-       not
+   * - ``fet``
+     - type (nfet_01v8, pfet_01v8_hvt), W of one finger, L, nf, inside
+       areaid.standardc or not
      - nfet W below 0.36 um inside areaid.standardc and below 0.42 um
-       outside, pfet W below 0.42 um, L below 0.15 um, nf below 1, any value
-       off the 0.005 um grid
-   * - substrate and well tap
-     - type, length
-     - below the minimum tap width and length
-   * - guard ring
-     - type, inner width and height
-     - an inner size that leaves no room for one contact row
-   * - via stack
-     - from li1 to met1 or met2, columns, rows
-     - an array that breaks the via enclosure rules
+       outside (difftap.2), pfet W below 0.42 um (difftap.2), L below 0.15 um
+       (poly.1a), nf below 1
+   * - ``tap``
+     - type (substrate or well), length
+     - a length below 0.415 um, set by the tap area of psd.10b and nsd.10b
+   * - ``guard_ring``
+     - type (p+ ring in the substrate or n+ ring in an n-well), inner width
+       and height
+     - an inner size below 0.79 um, which leaves no room for one contacted
+       diffusion row 0.27 um from the ring (difftap.3)
+   * - ``via_stack``
+     - top (met1 or met2), columns, rows, and optionally the top landing's
+       width and height
+     - a count below 1, and a landing that cannot enclose the array (m1.4,
+       m1.5, m2.4, m2.5)
 
+A FET is drawn with its sources joined on li1 below the diffusion, its drains
+above it, its gates on a poly bar with one contact, and a body tap on its left.
 An nfet of 0.36 to 0.415 um inside areaid.standardc is written as
-sky130_fd_pr__special_nfet_01v8 in its netlist, as in the kit's own latches.
-The guard ring PCell is not built yet.
+sky130_fd_pr__special_nfet_01v8 in its netlist, as Magic extracts it and as in
+the kit's own latches.
+
+The acceptance grid in signoff/pcells.toml holds 38 points: every combination
+of type, W in {0.42, 1.00}, L in {0.15, 0.50} and nf in {1, 2, 3}, the
+0.36 um nfet inside the marker at nf 1 and 2, and two sizes of each type of tap,
+guard ring and via stack. Each point's schematic is rendered from the
+hand-written template of its kind in cells/pcells. Because the sign-off's LVS
+cannot judge a cell without a device, every tap, guard ring and via stack is
+drawn as the only body tie, or the drain pin, of a minimum FET, so LVS proves
+that it connects. The sign-off checks each point with the kit's DRC (KLayout
+and Magic) and with netgen LVS.
 
 Building
 --------

@@ -27,6 +27,29 @@ make test
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, one row per item with its reason, and the command exits 0. `SIGNOFF FAIL` (exit 1) and `SIGNOFF ERROR` (exit 2) make `make` and `make test` fail. The full report of a run is in build/signoff/NAME/report.json.
 
+## Drawing a device
+
+The device PCells can be used on their own from Python in the project's environment:
+
+```python
+from ovrail import pcells
+from ovrail.shapes import write_gds
+
+shapes, model = pcells.fet("nfet_01v8", 1.0, l=0.15, nf=2)
+write_gds([shapes.to_cell("my_nfet")], "my_nfet.gds")
+```
+
+`model` is the SPICE model that the drawn device extracts to (here sky130_fd_pr__nfet_01v8). A parameter past a rule raises `pcells.PCellError`, whose message names the rule and the value (`difftap.2: pfet W 0.41 um is below 0.42 um`). `pcells.tap`, `pcells.guard_ring` and `pcells.via_stack` work the same way.
+
+The acceptance grid (signoff/pcells.toml) is drawn by `make pcells` and judged by `signoff run signoff/pcells.toml`. To score the PCells on random legal parameters, draw a set from a seed and run the sign-off on it:
+
+```
+.venv/bin/python -m ovrail.pcell_grid --random 40 --seed 1 --out build/pcells_random --config signoff/pcells_random.toml
+signoff run signoff/pcells_random.toml
+```
+
+A random draw is a score and is not part of CI. Do not commit its configuration.
+
 ## Repository
 
 | folder | contents |
@@ -51,6 +74,8 @@ CI runs `.ci/run`, which installs the system packages it needs, checks the tools
 | install (system packages and .venv) | not measured yet |
 | unit tests | not measured yet |
 | build cells | not measured yet |
+| build PCell grid | not measured yet |
 | place and route (blocks/tour) | not measured yet |
-| sign-off | not measured yet |
+| sign-off of the library | not measured yet |
+| sign-off of the PCell grid | not measured yet |
 | whole CI run | not measured yet |
