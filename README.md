@@ -69,13 +69,16 @@ Everything that the build writes goes to build/, which is not committed.
 
 CI runs `.ci/run`, which installs the system packages it needs, checks the tools and the PDK, and calls `make test` with a limit of 60 minutes for the whole run. It prints the time of each stage as it goes, the sign-off verdicts and signoff/pending.
 
+The figures below are from one run of `.ci/run` on a clean clone on an 8-core machine (2026-12-20). Expect two to three times as long on 2 cores.
+
 | stage | time |
 |---|---|
-| install (system packages and .venv) | not measured yet |
-| unit tests | not measured yet |
-| build cells | not measured yet |
-| build PCell grid | not measured yet |
-| place and route (blocks/tour) | not measured yet |
-| sign-off of the library | not measured yet |
-| sign-off of the PCell grid | not measured yet |
-| whole CI run | not measured yet |
+| system packages | 4 s |
+| install (.venv) | 38 s |
+| unit tests | 14 s |
+| build cells | 0 s |
+| build PCell grid | 0 s |
+| place and route (blocks/tour) | 9 s |
+| sign-off of the library | 13 s |
+| sign-off of the PCell grid | 8 s |
+| whole CI run | 87 s |
