@@ -69,7 +69,7 @@ Everything that the build writes goes to build/, which is not committed.
 
 CI runs `.ci/run`, which installs the system packages it needs, checks the tools and the PDK, and calls `make test` with a limit of 60 minutes for the whole run. It prints the time of each stage as it goes, the sign-off verdicts and signoff/pending.
 
-The figures below are from one run of `.ci/run` on a clean clone on an 8-core machine (2026-12-20). Expect two to three times as long on 2 cores.
+The figures below are from one run of `.ci/run` on a clean clone on an 8-core machine (2026-12-20). Times on a 2-core machine have not been measured.
 
 | stage | time |
 |---|---|
