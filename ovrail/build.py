@@ -4,9 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import cdl, tech
+from . import cdl, synth, tech
 from .draw import draw
-from .layouts import PLANS
 from .shapes import write_gds
 from .template import site_lef
 from .views import cell_lef
@@ -15,12 +14,10 @@ ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = "ovrail.build"
 
 
-def build_cell(name, out, cells_dir=ROOT / "cells"):
-    """Draw one cell from its schematic and write its GDS and LEF."""
-    if name not in PLANS:
-        raise ValueError(f"no plan for cell {name}")
+def build_cell(name, out, cells_dir=ROOT / "cells", settings=None, width=None):
+    """Synthesise one cell from its schematic and write its GDS and LEF."""
     circuit = cdl.read(Path(cells_dir) / f"{name}.cdl", name)
-    plan = PLANS[name](circuit)
+    plan, report = synth.synthesise(circuit, settings, width)
     shapes = draw(plan, circuit)
 
     gds = Path(out) / "gds" / f"{name}.gds"
@@ -30,7 +27,7 @@ def build_cell(name, out, cells_dir=ROOT / "cells"):
     write_gds([shapes.to_cell(name)], gds)
     lef.write_text(cell_lef(name, shapes, circuit.ports, f"{GENERATOR} from cells/{name}.cdl",
                             tap=plan.taps))
-    return shapes, plan
+    return shapes, report
 
 
 def main(argv=None):
@@ -38,7 +35,12 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--out", default="build")
     parser.add_argument("--cells-dir", default=str(ROOT / "cells"))
+    parser.add_argument("--width", type=int, help="sites, instead of the narrowest that routes")
+    parser.add_argument("--seed", type=int, default=synth.Settings.seed)
+    parser.add_argument("--routing-limit", type=float, default=synth.Settings.routing_limit,
+                        help="deterministic seconds for the router")
     args = parser.parse_args(argv)
+    settings = synth.Settings(seed=args.seed, routing_limit=args.routing_limit)
 
     try:
         tech.check_layers()
@@ -46,9 +48,9 @@ def main(argv=None):
         site.parent.mkdir(parents=True, exist_ok=True)
         site.write_text(site_lef())
         for name in args.cells:
-            shapes, plan = build_cell(name, args.out, args.cells_dir)
-            print(f"built {name}: {plan.width:.2f} x {tech.CELL_HEIGHT:.2f} um, "
-                  f"{len(plan.strips)} strips")
+            shapes, report = build_cell(name, args.out, args.cells_dir, settings, args.width)
+            print(f"built {name}: {report.width_sites} sites, placement {report.placement or '-'}, "
+                  f"routing {report.routing or '-'}")
     except (ValueError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass, field
 
+import datetime
+
 import gdstk
 
 from .tech import LAYERS, snap
@@ -81,4 +83,5 @@ def write_gds(cells, path):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     for cell in cells:
         library.add(cell)
-    library.write_gds(str(path))
+    # A fixed timestamp keeps rebuilt files byte-identical
+    library.write_gds(str(path), timestamp=datetime.datetime(2026, 1, 1))

@@ -6,17 +6,14 @@ import pytest
 
 from ovrail import build, cdl
 from ovrail.draw import PlanError, draw
-from ovrail.layouts import PLANS
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("ovr_tap_2h", "ovr_dxor2_1")
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("build")
-    status = build.main(["--out", str(out), *CELLS])
-    return out, status
+def built(built_cells):
+    return built_cells
 
 
 def edited_cells(folder, device, edit):
@@ -65,7 +62,7 @@ def test_schematic_without_device_fails(tmp_path, capsys):
 
 
 def test_schematic_with_other_width_fails(tmp_path, capsys):
-    cells = edited_cells(tmp_path / "cells", "MN1B_f", lambda line: line.replace("w=0.65", "w=0.70"))
+    cells = edited_cells(tmp_path / "cells", "MN1B_f", lambda line: line.replace("w=0.42", "w=0.70"))
     status = build.main(["--out", str(tmp_path / "out"), "--cells-dir", str(cells), "ovr_dxor2_1"])
     assert status == 1
     error = capsys.readouterr().err
@@ -74,9 +71,9 @@ def test_schematic_with_other_width_fails(tmp_path, capsys):
 
 
 # Plan checked against the schematic
-def test_draw_rejects_device_missing_from_schematic():
+def test_draw_rejects_device_missing_from_schematic(dxor2_plan):
     circuit = cdl.read(ROOT / "cells" / "ovr_dxor2_1.cdl")
-    plan = PLANS["ovr_dxor2_1"](circuit)
+    plan = dxor2_plan
     del circuit.devices["MP2B_t"]
     with pytest.raises(PlanError, match="MP2B_t"):
         draw(plan, circuit)

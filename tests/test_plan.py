@@ -1,4 +1,4 @@
-"""Cell plans"""
+"""Synthesised cell plans"""
 
 from collections import Counter
 from pathlib import Path
@@ -6,7 +6,6 @@ from pathlib import Path
 import pytest
 
 from ovrail import cdl
-from ovrail.layouts import PLANS
 from ovrail.tech import SITE_WIDTH, TRACK_PITCH_X, TRACK_PITCH_Y, TRACK_X0, TRACK_Y0
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,8 +18,8 @@ def circuit():
 
 
 @pytest.fixture(scope="module")
-def plan(circuit):
-    return PLANS["ovr_dxor2_1"](circuit)
+def plan(dxor2_plan):
+    return dxor2_plan
 
 
 def on_pitch(value, origin, pitch):
@@ -40,6 +39,11 @@ def test_signal_pins_cover_track_point(plan):
         covered = [(x, y) for x in xs for y in ys
                    if x0 - 1e-6 <= x <= x1 + 1e-6 and y0 - 1e-6 <= y <= y1 + 1e-6]
         assert covered, f"pin {net} {boxes[0]} covers no track point"
+
+
+def test_gate_pads_on_track_points(plan):
+    for x, y, _, _ in plan.poly_contacts:
+        assert on_pitch(x, TRACK_X0, TRACK_PITCH_X) and on_pitch(y, TRACK_Y0, TRACK_PITCH_Y)
 
 
 def test_every_device_has_one_gate(plan, circuit):

@@ -3,7 +3,6 @@
 import os
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -15,13 +14,9 @@ OPENROAD = shutil.which("openroad")
 
 
 @pytest.fixture(scope="module")
-def lef(tmp_path_factory):
-    out = tmp_path_factory.mktemp("cells")
-    result = subprocess.run(
-        [sys.executable, "-m", "ovrail.build", "--out", str(out), *CELLS],
-        capture_output=True, text=True,
-    )
-    assert result.returncode == 0, result.stdout + result.stderr
+def lef(built_cells):
+    out, status = built_cells
+    assert status == 0
     return out / "lef"
 
 
