@@ -98,16 +98,13 @@ ovr_dxor2_1 is built from 24 devices in two NAND-NAND branches:
 Y_T = NAND2(NAND2(A_T, B_F), NAND2(A_F, B_T)) and
 Y_F = NAND2(NAND2(A_T, B_T), NAND2(A_F, B_F)). Each output rail rises only
 after both input pairs have evaluated, so its delay does not depend on the data.
-The nfets are 0.65 um and the pfets 0.79 um wide.
+The nfets are 0.42 um and the pfets 0.79 um wide.
 
-Each half holds three NAND2 stages of four sites. A_T, B_T and A_F run through
-both halves on vertical li1 trunks, which also carry their pins. The false
-branch is the true branch mirrored and moved one stage (1.84 um) to the right,
-so B_F is needed on the left trunk in the top half and on the right trunk in
-the bottom half, and the two are joined by poly under the VPWR rail. The output
-stage sits between the two input stages of its half and is fed on met1. Note
-that this layout is an explicit plan, and that B_F carries more capacitance
-than B_T because of the poly link (see signoff/pending).
+The layout is placed and routed by the CP-SAT synthesiser (doc/synthesis.md).
+The true branch in the top half mirrors the false branch in the bottom half,
+device for device. Inputs cross between the halves on li1 under the VPWR rail,
+and the stages are joined on li1 and met1. Note that the synthesiser does not
+balance the rail pairs yet (see signoff/pending).
 
 .. list-table:: Area from the lvs check of ``signoff run signoff/ovrail.toml``
    :header-rows: 1

@@ -412,7 +412,10 @@ def route(circuit, layout, settings):
             else:
                 wires[kind].append((net, head[2], tail[2]))
             points.update((head, tail))
-    return wires, points, _figures(model, solver, status)
+    figures = _figures(model, solver, status)
+    figures.update({"objective": int(solver.objective_value), "li1_segments": len(wires["li1"]),
+                    "met1_segments": len(wires["met1"]), "vias": len(wires["via"])})
+    return wires, points, figures
 
 
 def _tree(net, links, groups):

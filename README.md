@@ -61,7 +61,7 @@ A random draw is a score and is not part of CI. Do not commit its configuration.
 | blocks/ | routed blocks (tour) with their netlists, flow configuration, SDC, tap and PDN scripts |
 | signoff/ | sign-off configurations, the locked specification limits and the pending list |
 | tests/ | pytest unit tests, with tests/cases (inputs written by the project), tests/fixtures (files from elsewhere) and tests/faults (deliberate fault patches) |
-| doc/ | user guide and design review table |
+| doc/ | user guide, design review table and synthesis report |
 
 Everything that the build writes goes to build/, which is not committed.
 
