@@ -1,7 +1,6 @@
 """Render a cell plan"""
 
 from . import pcells, template
-from .shapes import Shapes
 from .tech import RULES, snap
 
 POWER = ("VPWR", "VGND", "VPB", "VNB")

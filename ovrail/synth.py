@@ -1,7 +1,6 @@
 """In-cell placement and routing with CP-SAT"""
 
 import itertools
-import re
 from collections import Counter
 from dataclasses import dataclass, field
 
@@ -104,7 +103,7 @@ def _branches(circuit):
         if device.branch is None:
             raise SynthesisError(f"{circuit.name}: device {device.name} belongs to no branch (_t or _f)")
         if device.branch == "f":
-            twin = re.sub(r"_f$", "_t", device.name)
+            twin = twin_name(device.name)
             if twin not in circuit.devices:
                 raise SynthesisError(f"{circuit.name}: {device.name} has no counterpart {twin}")
             pairs.append((device, circuit.devices[twin]))
@@ -121,7 +120,7 @@ def _branches(circuit):
     paired = {d.name for pair in pairs for d in pair}
     alone = sorted(set(circuit.devices) - paired)
     if alone:
-        wanted = [twin_net(name) for name in alone]
+        wanted = [twin_name(name) for name in alone]
         raise SynthesisError(f"{circuit.name}: {alone} lack their counterparts {wanted} in the other branch")
     return pairs
 
@@ -203,16 +202,16 @@ def place(circuit, width, settings):
     for false, true in pairs:
         placed[false.name] = placed[true.name] = (solver.value(track[false.name]),
                                                   bool(solver.value(flip[false.name])))
-    series |= {twin_net(net) for net in series}
+    series |= {twin_name(net) for net in series}
     return placed, solver.value(right) + 3, _figures(model, solver, status), series
 
 
-def twin_net(net):
-    """The counterpart of an internal net in the other branch."""
+def twin_name(name):
+    """The counterpart of a device or internal net in the other branch."""
     for ours, theirs in (("_f", "_t"), ("_t", "_f")):
-        if net.endswith(ours):
-            return net[: -len(ours)] + theirs
-    return net
+        if name.endswith(ours):
+            return name[: -len(ours)] + theirs
+    return name
 
 
 # Terminals
@@ -481,9 +480,7 @@ def to_plan(circuit, layout, wires, points):
             raise SynthesisError(f"{circuit.name}: a {kind}fet of W {w} um does not fit its contact rows")
 
     for point, net in layout.contacts.items():
-        rows = sorted(p[1] for p in layout.contacts if p[0] == point[0] and layout.contacts[p] == net)
-        box = _box(point, 0.085, 0.085)
-        plan.li1.append((box, net))
+        plan.li1.append((_box(point, 0.085, 0.085), net))
 
     # Gate lines from each diffusion to its column's pad
     for half, track, kind, device in layout.gates:
