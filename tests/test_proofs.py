@@ -1,0 +1,97 @@
+"""Rail function proofs"""
+
+from pathlib import Path
+
+import pytest
+import z3
+
+from ovrail import proofs
+from ovrail.proofs import FAILED, NOTHING, PROVED, UNDECIDED, ModelError
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def statuses(results):
+    for result in results:
+        print(result)
+    return {result.name: result for result in results}
+
+
+# Committed cells
+def test_dxor2_proved():
+    results = statuses(proofs.prove(proofs.read(CELLS / "ovr_dxor2_1.v")))
+    assert {name: result.status for name, result in results.items()} == {
+        "monotonic": PROVED, "complementary": PROVED, "complete": PROVED}
+
+
+def test_tap_has_nothing_to_prove():
+    [result] = proofs.prove(proofs.read(CELLS / "ovr_tap_2h.v"))
+    print(result)
+    assert result.status == NOTHING
+    assert not result.passed and not result.failed
+
+
+# Broken rail functions, each caught by its own property
+def test_inverted_rail_is_not_monotonic():
+    results = statuses(proofs.prove(proofs.read(CASES / "proof_nonmonotone.v")))
+    monotonic = results["monotonic"]
+    assert monotonic.status == FAILED
+    assert "Y_T falls when B_T rises" in monotonic.detail
+    values = monotonic.counterexample
+    assert (values["A_T"], values["A_F"], values["B_T"]) == (True, False, False)
+
+
+def test_equal_rails_are_not_complementary():
+    results = statuses(proofs.prove(proofs.read(CASES / "proof_uncomplemented.v")))
+    assert results["monotonic"].passed and results["complete"].passed
+    complementary = results["complementary"]
+    assert complementary.status == FAILED
+    values = complementary.counterexample
+    assert values["A_T"] != values["A_F"] and values["B_T"] != values["B_F"]
+
+
+def test_early_rail_is_incomplete():
+    results = statuses(proofs.prove(proofs.read(CASES / "proof_incomplete.v")))
+    assert results["monotonic"].passed and results["complementary"].passed
+    complete = results["complete"]
+    assert complete.status == FAILED
+    values = complete.counterexample
+    assert not (values["A_T"] or values["A_F"]) or not (values["B_T"] or values["B_F"])
+
+
+def test_undecided_query_fails(monkeypatch):
+    monkeypatch.setattr(z3.Solver, "check", lambda self, *args: z3.unknown)
+    results = statuses(proofs.prove(proofs.read(CELLS / "ovr_dxor2_1.v")))
+    assert all(result.status == UNDECIDED and result.failed for result in results.values())
+
+
+# Models that cannot be read, each with the line that breaks it
+@pytest.mark.parametrize("case, line, words", [
+    ("proof_unknown_operator", 11, "unsupported operator '^'"),
+    ("proof_missing_semicolon", 11, "missing ';'"),
+    ("proof_unpaired", 6, "no partner input rail B_F"),
+])
+def test_unreadable_model_rejected(case, line, words):
+    path = CASES / f"{case}.v"
+    with pytest.raises(ModelError) as caught:
+        proofs.read(path)
+    message = str(caught.value)
+    print(message)
+    assert f"{path}:{line}" in message
+    assert words in message
+
+
+# Command line
+def test_command_line(capsys):
+    assert proofs.main(["ovr_dxor2_1", "ovr_tap_2h"]) == 0
+    assert proofs.main([str(CASES / "proof_incomplete.v")]) == 1
+    assert proofs.main(["ovr_missing_1"]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:4] == ["ovr_dxor2_1 monotonic: proved",
+                         "ovr_dxor2_1 complementary: proved",
+                         "ovr_dxor2_1 complete: proved",
+                         "ovr_tap_2h: nothing to prove (no rail pairs)"]
+    assert "proof_incomplete complete: FAILED" in lines[6]
+    assert "missing model" in lines[-1]
