@@ -3,16 +3,18 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := ovr_tap_2h ovr_dxor2_1
+CELLS := ovr_tap_2h ovr_dxor2_1 ovr_dand2_1
+LOGIC_CELLS := ovr_dxor2_1 ovr_dand2_1
 
 # Print a stage's wall time when its recipe line ends, also on failure
 STAGE = @echo "stage $(1): start"; start=$$(date +%s); trap 'echo "stage $(1): $$(( $$(date +%s) - start )) s"' EXIT;
 
-.PHONY: all test venv cells pcells tour unit signoff signoff-library signoff-pcells clean
+.PHONY: all test venv proofs cells pcells tour unit signoff signoff-library signoff-pcells clean
 
-all: venv cells pcells tour signoff
+all: venv proofs cells pcells tour signoff
 
-test: venv unit cells pcells tour signoff
+# The unit tests read the built cells, so the cells come first
+test: venv proofs cells unit pcells tour signoff
 
 # Python environment
 venv: $(VENV)/.installed
@@ -22,6 +24,10 @@ $(VENV)/.installed: pyproject.toml
 		$(PY) -m pip install --quiet --upgrade pip && \
 		$(PY) -m pip install --quiet -e '.[test]'
 	touch $@
+
+# Rail functions of the Verilog models
+proofs: venv
+	$(call STAGE,proofs) $(PY) -m ovrail.proofs $(LOGIC_CELLS)
 
 # Cell layouts and abstracts
 cells: venv

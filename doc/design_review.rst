@@ -70,8 +70,10 @@ with its floorplan, PDN script and tap script.
      - high
      - The router matches each pair class by class (li1 in the open, li1
        under a met1 rail, met1, vias) and adds a stub to the shorter rail.
-     - Not built yet (pairs_ovr_dand2_1 within 2% on the clean cell, and the
-       symmetry-dropped fault).
+     - Not built yet. ovr_dand2_1 and the pairs bench exist, and the bench
+       measures 49.92% on it in ``signoff run`` (2026-12-20), because the
+       router has no pair constraints yet. The symmetry-dropped fault waits
+       for those constraints.
    * - R6 (O5)
      - The flow buffers the ports of the TEL slice with kit cells, whose
        leakage depends on the data (buf_2 leaks 2.27 nW with A high and

@@ -77,7 +77,7 @@ model has no bin.
 Cells
 -----
 
-The library contains two cells so far. The logic cells have the supply ports
+The library contains three cells so far. The logic cells have the supply ports
 VPWR and VGND and the body ports VPB and VNB. The tap has VPWR and VGND only,
 and ties the bodies to them inside the cell.
 
@@ -90,6 +90,9 @@ and ties the bodies to them inside the cell.
    * - ovr_dxor2_1
      - Y = A xor B on rail pairs
      - sky130_fd_sc_hd__xor2_1
+   * - ovr_dand2_1
+     - Y = A and B on rail pairs
+     - sky130_fd_sc_hd__and2_1
    * - ovr_tap_2h
      - ties VPB to VPWR and VNB to VGND in both rows
      - sky130_fd_sc_hd__tapvpwrvgnd_1
@@ -106,6 +109,17 @@ device for device. Inputs cross between the halves on li1 under the VPWR rail,
 and the stages are joined on li1 and met1. Note that the synthesiser does not
 balance the rail pairs yet (see signoff/pending).
 
+ovr_dand2_1 has 36 devices. Its false branch is
+Y_F = NAND3(NAND2(A_F, B_F), NAND2(A_F, B_T), NAND2(A_T, B_F)), and its true
+branch Y_T = NAND3(NAND2(A_T, B_T), n2_t, n3_t) holds the same devices, because
+its two other NAND2 stages have their inputs tied low and drive n2_t and n3_t
+high. Each tied gate drops from its pad straight to the VGND rail. The ports
+are those of ovr_dxor2_1.
+
+Every rail of both cells is proved positive-monotonic, complementary for every
+valid code and complete by ``python -m ovrail.proofs``, which reads the Verilog
+models with z3.
+
 .. list-table:: Area from the lvs check of ``signoff run signoff/ovrail.toml``
    :header-rows: 1
 
@@ -115,6 +129,9 @@ balance the rail pairs yet (see signoff/pending).
    * - ovr_dxor2_1
      - 17
      - 42.54
+   * - ovr_dand2_1
+     - 23
+     - 57.56
    * - ovr_tap_2h
      - 1
      - 2.50

@@ -13,6 +13,9 @@ from .views import cell_lef
 ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = "ovrail.build"
 
+# Deterministic seconds of routing where a cell needs more than the default
+ROUTING_LIMITS = {"ovr_dand2_1": 6.0}
+
 
 def build_cell(name, out, cells_dir=ROOT / "cells", settings=None, width=None):
     """Synthesise one cell from its schematic and write its GDS and LEF."""
@@ -37,10 +40,9 @@ def main(argv=None):
     parser.add_argument("--cells-dir", default=str(ROOT / "cells"))
     parser.add_argument("--width", type=int, help="sites, instead of the narrowest that routes")
     parser.add_argument("--seed", type=int, default=synth.Settings.seed)
-    parser.add_argument("--routing-limit", type=float, default=synth.Settings.routing_limit,
-                        help="deterministic seconds for the router")
+    parser.add_argument("--routing-limit", type=float,
+                        help="deterministic seconds for the router, for every cell")
     args = parser.parse_args(argv)
-    settings = synth.Settings(seed=args.seed, routing_limit=args.routing_limit)
 
     try:
         tech.check_layers()
@@ -48,6 +50,8 @@ def main(argv=None):
         site.parent.mkdir(parents=True, exist_ok=True)
         site.write_text(site_lef())
         for name in args.cells:
+            limit = args.routing_limit or ROUTING_LIMITS.get(name, synth.Settings.routing_limit)
+            settings = synth.Settings(seed=args.seed, routing_limit=limit)
             shapes, report = build_cell(name, args.out, args.cells_dir, settings, args.width)
             print(f"built {name}: {report.width_sites} sites, placement {report.placement or '-'}, "
                   f"routing {report.routing or '-'}")

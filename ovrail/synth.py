@@ -227,6 +227,7 @@ class Layout:
     contacts: dict = field(default_factory=dict)    # (track, row) -> net, li1 over a contact
     drops: list = field(default_factory=list)       # (track, half, net)
     terminals: dict = field(default_factory=dict)   # net -> [[(track, row), ...], ...]
+    ties: list = field(default_factory=list)        # (track, half) of gate columns tied to VGND
 
 
 def terminals(circuit, placed, series, width):
@@ -278,8 +279,18 @@ def terminals(circuit, placed, series, width):
             point = (track, mirror_row(PAD_ROW, top))
             if layout.pads.get(point, device.gate) != device.gate:
                 raise SynthesisError(f"{circuit.name}: two gate nets meet in column {track}")
-            if point not in layout.pads:
-                layout.pads[point] = device.gate
+            if point in layout.pads:
+                continue
+            layout.pads[point] = device.gate
+
+            # A gate tied low drops from its pad straight to the VGND rail over its own column
+            if device.gate == "VGND":
+                for j in NFET_ROWS:
+                    layout.contacts[(track, mirror_row(j, top))] = "VGND"
+                layout.ties.append((track, half))
+            elif device.gate in SUPPLIES:
+                raise SynthesisError(f"{circuit.name}: {device.name} has its gate on {device.gate}")
+            else:
                 layout.terminals.setdefault(device.gate, []).append([point])
     return layout
 
@@ -506,6 +517,12 @@ def to_plan(circuit, layout, wires, points):
         else:
             start = row_y(mirror_row(NFET_ROWS[0], top))
             plan.rail_drops.append((track_x(track), start, CELL_HEIGHT if top else 0.0, net))
+
+    for track, half in layout.ties:
+        top = half == "t"
+        pad, low = row_y(mirror_row(PAD_ROW, top)), row_y(mirror_row(NFET_ROWS[0], top))
+        plan.li1.append(((snap(track_x(track) - 0.085), min(pad, low), snap(track_x(track) + 0.085), max(pad, low)), "VGND"))
+        plan.rail_drops.append((track_x(track), low, CELL_HEIGHT if top else 0.0, "VGND"))
 
     # Routed li1 and met1
     for net, layer, point in sorted(points):

@@ -1,4 +1,4 @@
-// Dual-rail XOR chain
+// Dual-rail gate chain
 
 module tour (
   a_t, a_f, b_t, b_f, c_t, c_f, d_t, d_f, e_t, e_f,
@@ -34,7 +34,7 @@ module tour (
     .Y_T(s3_t), .Y_F(s3_f)
   );
 
-  ovr_dxor2_1 stage4 (
+  ovr_dand2_1 stage4 (
     .A_T(s3_t), .A_F(s3_f), .B_T(e_t), .B_F(e_f),
     .Y_T(s4_t), .Y_F(s4_f)
   );
@@ -49,7 +49,7 @@ module tour (
     .Y_T(s6_t), .Y_F(s6_f)
   );
 
-  ovr_dxor2_1 stage7 (
+  ovr_dand2_1 stage7 (
     .A_T(s6_t), .A_F(s6_f), .B_T(h_t), .B_F(h_f),
     .Y_T(s7_t), .Y_F(s7_f)
   );

@@ -1,0 +1,1 @@
+"""Ovrail's own sign-off benches"""

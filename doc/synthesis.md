@@ -26,18 +26,20 @@ The router has one Boolean for each net and grid point on li1 and met1, one for 
 
 ## Figures
 
-Each figure below is from `make cells` on 2026-12-20 (ovrail.build with seed 1 and a routing limit of 2 deterministic seconds), as printed by the build. They are benchmark figures, not timed tests.
+Each figure below is from `make cells` on 2026-12-20 (ovrail.build with seed 1, and a routing limit of 2 deterministic seconds, or 6 for ovr_dand2_1, which found no route within 2), as printed by the build. They are benchmark figures, not timed tests.
 
 | cell | width (sites) | hand plan (sites) | stage | variables | constraints | deterministic s | status |
 |---|---|---|---|---|---|---|---|
 | ovr_dxor2_1 | 17 | 17 | placement | 217 | 574 | 0.003 | optimal |
 | ovr_dxor2_1 | 17 | 17 | routing | 9,362 | 12,572 | 2.0 | feasible |
+| ovr_dand2_1 | 23 | none | placement | 487 | 1,367 | 0.012 | optimal |
+| ovr_dand2_1 | 23 | none | routing | 15,122 | 20,118 | 6.0 | feasible |
 | ovr_tap_2h | 1 | 1 | none | 0 | 0 | 0 | no device to place |
 
-The routed ovr_dxor2_1 holds 87 li1 segments, 94 met1 segments and 30 mcons after the cut. The solver's own objective before the cut was 385. The hand plan is the explicit layout that the cell had before the synthesiser (17 sites, built from trunks of li1 and a poly link for B_F).
+The routed ovr_dxor2_1 holds 87 li1 segments, 94 met1 segments and 30 mcons after the cut, and ovr_dand2_1 121, 150 and 35. The solver's own objective before the cut was 385. The hand plan is the explicit layout that the cell had before the synthesiser (17 sites, built from trunks of li1 and a poly link for B_F).
 
 The tap cell has no device, so the synthesiser draws its well and substrate ties from the template and runs no model.
 
 ## Limits of this version
 
-The model has no pair constraints yet. A hand sum of the capacitors in `signoff extract` of this layout gives A_T 1.56 fF against A_F 1.84 fF (16%), B_T 1.54 against B_F 1.42 fF (8%), Y_T 0.69 against Y_F 0.75 fF (9%) and n2_t 1.40 against n2_f 1.58 fF (12.5%), against the specification's 2%. The nfets of ovr_dxor2_1 are 0.42 um wide, because two contact rows leave room for one licon.
+The model has no pair constraints yet. The pairs bench (ovrail.benches.pairs, on the netlist of `signoff extract`) measures a worst mismatch of 16.24% for ovr_dxor2_1 (A_T 1.56 fF against A_F 1.84 fF) and 49.92% for ovr_dand2_1 (n3_t 1.56 fF against n3_f 2.59 fF), against the specification's 2%. Two formulations that would let a shorter rail carry a connected matching stub were tried on ovr_dxor2_1 (every used point with a parent of lower depth, and every used point drawing a unit of flow), and neither found a route within 10 deterministic seconds, even without the pair rows. The nfets of ovr_dxor2_1 are 0.42 um wide, because two contact rows leave room for one licon.
