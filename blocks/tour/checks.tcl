@@ -1,4 +1,14 @@
-# Signal net check
+# Library reading and signal net check
+
+# Read the kit's technology and cells, then the site and cells of the library
+proc read_libraries {platform site_lef cell_lefs} {
+  read_lef $platform/lef/sky130_fd_sc_hd.tlef
+  read_lef $platform/lef/sky130_fd_sc_hd_merged.lef
+  read_lef $site_lef
+  foreach lef $cell_lefs {
+    read_lef $lef
+  }
+}
 
 # Fail on any signal net that is unrouted or reaches a kit cell
 proc check_signal_nets {} {

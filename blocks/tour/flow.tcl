@@ -18,12 +18,7 @@ proc step {name} {
 }
 
 step "read design"
-read_lef $platform/lef/sky130_fd_sc_hd.tlef
-read_lef $platform/lef/sky130_fd_sc_hd_merged.lef
-read_lef $::env(SITE_LEF)
-foreach lef $::env(CELL_LEFS) {
-  read_lef $lef
-}
+read_libraries $platform $::env(SITE_LEF) $::env(CELL_LEFS)
 read_verilog $here/tour.v
 link_design tour
 

@@ -11,12 +11,7 @@ source $tour/pdn.tcl
 source $tour/checks.tcl
 
 # Read the kit and the ovr cells
-read_lef $platform/lef/sky130_fd_sc_hd.tlef
-read_lef $platform/lef/sky130_fd_sc_hd_merged.lef
-read_lef $::env(SITE_LEF)
-foreach lef $::env(CELL_LEFS) {
-  read_lef $lef
-}
+read_libraries $platform $::env(SITE_LEF) $::env(CELL_LEFS)
 read_verilog $here/tour_checks.v
 
 # Link a netlist on the tour floorplan of three double-height rows
