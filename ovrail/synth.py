@@ -286,7 +286,10 @@ def terminals(circuit, placed, series, width):
             # A gate tied low drops from its pad straight to the VGND rail over its own column
             if device.gate == "VGND":
                 for j in NFET_ROWS:
-                    layout.contacts[(track, mirror_row(j, top))] = "VGND"
+                    below = (track, mirror_row(j, top))
+                    if layout.contacts.setdefault(below, "VGND") != "VGND":
+                        raise SynthesisError(f"{circuit.name}: the tie of {device.name} meets "
+                                             f"{layout.contacts[below]} at track {track}")
                 layout.ties.append((track, half))
             elif device.gate in SUPPLIES:
                 raise SynthesisError(f"{circuit.name}: {device.name} has its gate on {device.gate}")
