@@ -44,4 +44,4 @@ The tap cell has no device, so the synthesiser draws its well and substrate ties
 
 The model has no pair constraints yet. The pairs bench (ovrail.benches.pairs, on the netlist of `signoff extract`) measures a worst mismatch of 16.24% for ovr_dxor2_1 (A_T 1.56 fF against A_F 1.84 fF) and 49.92% for ovr_dand2_1 (n3_t 1.56 fF against n3_f 2.59 fF), against the specification's 2%. Two formulations that would let a shorter rail carry a connected matching stub were tried on ovr_dxor2_1 (every used point with a parent of lower depth, and every used point drawing a unit of flow), and neither found a route within 10 deterministic seconds, even without the pair rows. A third try routed every pair whose terminals mirror each other (the outputs and the internal nets) as an exact mirror image, with each net a tree. ovr_dxor2_1 then routed in 8 deterministic seconds, but its mirrored nets still differed by 5.4% (n1) and 9.3% (n2) in extracted capacitance, through coupling to the input nets, which cannot be mirrored because their pads lie in other columns in each half, and the worst pair grew to 29.2% (B). ovr_dand2_1 found no route within 20 deterministic seconds under that model. A fourth try kept the first routing and then routed one rail of each pair again, alone, with every other net fixed, to the other rail's exact segment counts in each class (li1 in the open, under the VPWR rail, over poly, over diffusion, met1, mcons), as a tree with stubs allowed. On ovr_dxor2_1 three of five pairs matched within 2 deterministic seconds each, and the bench then measured Y 1.2%, B 5.8%, n1 5.1%, n2 9.4% and A 12.5%. On ovr_dand2_1 none of six pairs matched. None of the four is in the synthesiser.
 
-Note that the pairs bench also counts the series nodes between stacked nfets (s1_t and s1_f, for example), which carry about 35 aF each, so that 2% of them is about 0.7 aF. With every try above, one of them came out between 4% and 27% apart. The nfets of ovr_dxor2_1 are 0.42 um wide, because two contact rows leave room for one licon.
+Note that the pairs bench also counts the series nodes between stacked nfets (s1_t and s1_f, for example), which carry about 35 aF each, so that 2% of them is about 0.7 aF. With every try above, one of them came out between 4% and 27% apart. Keeping every wire off the series nodes still left them 3% to 10% apart, through the poly and met1 around them, and it made the other pairs worse (up to 34%). The nfets of ovr_dxor2_1 are 0.42 um wide, because two contact rows leave room for one licon.
