@@ -16,6 +16,7 @@ UNDECIDED = "UNDECIDED"
 NOTHING = "nothing to prove"
 
 PROPERTIES = ("monotonic", "complementary", "complete")
+BUDGET = 50_000_000
 
 # Only the power pin macro is known, and it is taken as undefined, as in a logic simulation
 POWER_MACRO = "USE_POWER_PINS"
@@ -418,10 +419,11 @@ def read(path):
 
 # Proofs
 
-def _search(model, condition, timeout):
+def _search(model, condition, budget):
     """Look for an input assignment that meets condition: (status, assignment or None)."""
+    # A resource limit, unlike a timeout, gives the same answer on any machine
     solver = z3.Solver()
-    solver.set("timeout", int(timeout * 1000))
+    solver.set("rlimit", budget)
     solver.add(condition)
     answer = solver.check()
     if answer == z3.unsat:
@@ -434,11 +436,11 @@ def _search(model, condition, timeout):
     return UNDECIDED, None
 
 
-def _property(model, name, checks, timeout):
+def _property(model, name, checks, budget):
     """Run every (condition, description) check and keep the first failure."""
     undecided = None
     for condition, description in checks:
-        status, values = _search(model, condition, timeout)
+        status, values = _search(model, condition, budget)
         if status == FAILED:
             return Result(model.name, name, FAILED, description, values)
         if status == UNDECIDED and undecided is None:
@@ -448,7 +450,7 @@ def _property(model, name, checks, timeout):
     return Result(model.name, name, PROVED)
 
 
-def prove(model, timeout=60.0):
+def prove(model, budget=BUDGET):
     """Prove the three rail properties of a model; a result each."""
     if not model.inputs and not model.outputs:
         return [Result(model.name, "rails", NOTHING, "no rail pairs")]
@@ -479,28 +481,28 @@ def prove(model, timeout=60.0):
             complete.append((z3.And(function, z3.Not(true), z3.Not(false)),
                              f"{output} rises while {base} is precharged"))
 
-    return [_property(model, "monotonic", monotonic, timeout),
-            _property(model, "complementary", complementary, timeout),
-            _property(model, "complete", complete, timeout)]
+    return [_property(model, "monotonic", monotonic, budget),
+            _property(model, "complementary", complementary, budget),
+            _property(model, "complete", complete, budget)]
 
 
-def prove_cell(cell, cells_dir=ROOT / "cells", timeout=60.0):
+def prove_cell(cell, cells_dir=ROOT / "cells", budget=BUDGET):
     """Prove a cell by name, or a model given by its .v path."""
     path = Path(cell) if cell.endswith(".v") else Path(cells_dir) / f"{cell}.v"
-    return prove(read(path), timeout)
+    return prove(read(path), budget)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Prove the rail functions of Ovrail cells")
     parser.add_argument("cells", nargs="+", help="cell names, or paths to .v models")
     parser.add_argument("--cells-dir", default=str(ROOT / "cells"))
-    parser.add_argument("--timeout", type=float, default=60.0, help="seconds for each z3 query")
+    parser.add_argument("--budget", type=int, default=BUDGET, help="z3 resource limit (rlimit) of each query")
     args = parser.parse_args(argv)
 
     failed = 0
     for cell in args.cells:
         try:
-            results = prove_cell(cell, args.cells_dir, args.timeout)
+            results = prove_cell(cell, args.cells_dir, args.budget)
         except ModelError as error:
             print(f"{Path(cell).stem}: error: {error}")
             failed += 1

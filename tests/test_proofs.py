@@ -95,3 +95,8 @@ def test_command_line(capsys):
                          "ovr_tap_2h: nothing to prove (no rail pairs)"]
     assert "proof_incomplete complete: FAILED" in lines[6]
     assert "missing model" in lines[-1]
+
+
+def test_exhausted_budget_is_undecided():
+    results = proofs.prove_cell("ovr_dxor2_1", budget=1)
+    assert results and all(result.status == UNDECIDED and result.failed for result in results)
