@@ -74,11 +74,12 @@ The figures below are from one run of `.ci/run` on a clean clone on an 8-core ma
 | stage | time |
 |---|---|
 | system packages | 4 s |
-| install (.venv) | 34 s |
-| unit tests | 104 s |
-| build cells (CP-SAT synthesis) | 22 s |
+| install (.venv) | 33 s |
+| rail function proofs | 0 s |
+| build cells (CP-SAT synthesis) | 69 s |
+| unit tests | 113 s |
 | build PCell grid | 0 s |
-| place and route (blocks/tour) | 23 s |
-| sign-off of the library | 17 s |
-| sign-off of the PCell grid | 9 s |
-| whole CI run | 214 s |
+| place and route (blocks/tour) | 59 s |
+| sign-off of the library | 18 s |
+| sign-off of the PCell grid | 8 s |
+| whole CI run | 304 s |
