@@ -64,10 +64,16 @@ def _length(text, where):
     return float(match.group(1)) * _SCALE[match.group(2).lower()]
 
 
-def _logical_lines(text, path):
-    """Join '+' continuations, keeping the number of each line's first physical line."""
+def logical_lines(text, path, inline_comments=False):
+    """Join '+' continuations, keeping the number of each line's first physical line.
+
+    With inline_comments, text after a '$' or ';' that follows white space is dropped,
+    as in extracted netlists.
+    """
     lines = []
     for number, raw in enumerate(text.splitlines(), start=1):
+        if inline_comments:
+            raw = re.sub(r"\s(\$|;).*", "", raw)
         stripped = raw.strip()
         if not stripped or stripped.startswith("*"):
             continue
@@ -85,7 +91,7 @@ def parse(text, path="<text>"):
     circuits = {}
     current = None
     opened = 0
-    for number, line in _logical_lines(text, path):
+    for number, line in logical_lines(text, path):
         where = f"{path}:{number}"
         words = line.split()
         head = words[0].lower()

@@ -1,6 +1,7 @@
 """Render a cell plan"""
 
 from . import pcells, template
+from .shapes import Shapes
 from .tech import RULES, snap
 
 POWER = ("VPWR", "VGND", "VPB", "VNB")
@@ -67,9 +68,11 @@ def draw(plan, circuit):
     # Devices
     for strip in plan.strips:
         _strip(shapes, strip)
+    # Taps from the tap PCell, whose implant and well the template already draws
     for kind, x, y0, y1, net in plan.tap_strips:
-        shapes.add("tap", x - RULES["licon.1"] / 2, y0, x + RULES["licon.1"] / 2, y1, net)
-        pcells.diff_contact(shapes, x, y0, y1, net, layer_below="tap")
+        strip = pcells.tap(kind, snap(y1 - y0), net)
+        shapes.extend(Shapes({layer: items for layer, items in strip.rects.items()
+                              if layer in ("tap", "licon", "li1")}), dx=x, dy=y0)
 
     # Poly, its contacts and the npc bands that cover them
     for box, net in plan.poly:

@@ -418,7 +418,7 @@ def route(circuit, layout, settings):
     wires = {"li1": [], "met1": [], "via": []}
     points = set()
     for net in nets:
-        keep = _tree(net, [link for link in links if link[0][0] == net], layout.terminals[net])
+        keep = _tree(circuit.name, net, [link for link in links if link[0][0] == net], layout.terminals[net])
         for head, tail, kind in keep:
             if kind == "via":
                 wires["via"].append((net, head[2]))
@@ -431,7 +431,7 @@ def route(circuit, layout, settings):
     return wires, points, figures
 
 
-def _tree(net, links, groups):
+def _tree(cell, net, links, groups):
     """The used links that a tree over the terminals needs; a feasible solution may hold more."""
     adjacent = {}
     for link in links:
@@ -452,7 +452,7 @@ def _tree(net, links, groups):
                 queue.append(other)
     missing = [group[0] for group in groups if (net, "li1", group[0]) not in seen]
     if missing:
-        raise SynthesisError(f"routing left {net} open at {missing}")
+        raise SynthesisError(f"{cell}: routing left {net} open at {missing}")
 
     # Drop dead ends that lead to no terminal
     while True:

@@ -7,6 +7,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..cdl import SchematicError, logical_lines
+
 SUPPLIES = {"VPWR", "VGND", "VPB", "VNB"}
 TWIN = {"_T": "_F", "_t": "_f"}
 
@@ -57,19 +59,10 @@ def value(text, where=""):
 
 
 def _logical_lines(text, path):
-    """Join '+' continuations, drop comments, and keep each line's first line number."""
-    lines = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        stripped = re.sub(r"\s(\$|;).*", "", raw).strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise PairsError(f"{path}:{number}: continuation with nothing before it")
-            lines[-1][1] += " " + stripped[1:]
-            continue
-        lines.append([number, stripped])
-    return lines
+    try:
+        return logical_lines(text, path, inline_comments=True)
+    except SchematicError as error:
+        raise PairsError(str(error)) from error
 
 
 def read(path):
