@@ -5,6 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := ovr_tap_2h ovr_dxor2_1 ovr_dand2_1
 LOGIC_CELLS := ovr_dxor2_1 ovr_dand2_1
+JOBS ?= $(shell nproc)
 
 # Print a stage's wall time when its recipe line ends, also on failure
 STAGE = @echo "stage $(1): start"; start=$$(date +%s); trap 'echo "stage $(1): $$(( $$(date +%s) - start )) s"' EXIT;
@@ -31,7 +32,7 @@ proofs: venv
 
 # Cell layouts and abstracts
 cells: venv
-	$(call STAGE,build cells) $(PY) -m ovrail.build --out build $(CELLS)
+	$(call STAGE,build cells) $(PY) -m ovrail.build --out build --jobs $(JOBS) $(CELLS)
 
 # Device PCell grid
 pcells: venv

@@ -41,6 +41,7 @@ class Circuit:
     ports: list
     devices: dict = field(default_factory=dict)
     path: str = ""
+    symmetry: list = field(default_factory=list)    # (left, right, line) of each *.SYMMETRY pair
 
     def nets(self):
         found = set(self.ports)
@@ -64,17 +65,21 @@ def _length(text, where):
     return float(match.group(1)) * _SCALE[match.group(2).lower()]
 
 
-def logical_lines(text, path, inline_comments=False):
+def logical_lines(text, path, inline_comments=False, directives=()):
     """Join '+' continuations, keeping the number of each line's first physical line.
 
     With inline_comments, text after a '$' or ';' that follows white space is dropped,
-    as in extracted netlists.
+    as in extracted netlists. Comment lines that start with one of the directives
+    (such as '*.SYMMETRY') are kept.
     """
     lines = []
     for number, raw in enumerate(text.splitlines(), start=1):
         if inline_comments:
             raw = re.sub(r"\s(\$|;).*", "", raw)
         stripped = raw.strip()
+        if stripped and stripped.split()[0].upper() in directives:
+            lines.append([number, stripped])
+            continue
         if not stripped or stripped.startswith("*"):
             continue
         if stripped.startswith("+"):
@@ -91,10 +96,23 @@ def parse(text, path="<text>"):
     circuits = {}
     current = None
     opened = 0
-    for number, line in logical_lines(text, path):
+    for number, line in logical_lines(text, path, directives=("*.SYMMETRY",)):
         where = f"{path}:{number}"
         words = line.split()
         head = words[0].lower()
+
+        # Net map of the two branches
+        if head == "*.symmetry":
+            if current is None:
+                raise SchematicError(f"{where}: *.SYMMETRY outside a .SUBCKT")
+            if len(words) < 2:
+                raise SchematicError(f"{where}: *.SYMMETRY names no pair")
+            for word in words[1:]:
+                left, colon, right = word.partition(":")
+                if not colon or not left or not right or ":" in right:
+                    raise SchematicError(f"{where}: malformed net pair {word!r} (write NET:IMAGE)")
+                current.symmetry.append((left, right, number))
+            continue
 
         # Subcircuit boundaries
         if head == ".subckt":

@@ -37,3 +37,4 @@ class Plan:
     mcons: list = field(default_factory=list)          # (x, y, net)
     rail_drops: list = field(default_factory=list)     # (x, y_from, y_rail, net)
     pins: dict = field(default_factory=dict)           # net -> [li1 boxes]
+    closures: list = field(default_factory=list)       # (layer, box) of tie closures, one branch each

@@ -74,9 +74,15 @@ def frame(width, taps=False):
 
 def _body_labels(shapes, width):
     shapes.label("nwell_label", "VPB", min(width / 2, 0.23), ROW_HEIGHT)
-    shapes.add("nwell_pin", 0, ROW_HEIGHT - 0.085, min(width, 0.46), ROW_HEIGHT + 0.085, "VPB")
     shapes.label("pwell_label", "VNB", min(width / 2, 0.23), 0.0)
-    shapes.add("pwell_pin", 0, -0.085, min(width, 0.46), 0.085, "VNB")
+
+    # Body pins at both ends, so that the cell stays its own point image
+    end = min(width, 0.46)
+    shapes.add("nwell_pin", 0, ROW_HEIGHT - 0.085, end, ROW_HEIGHT + 0.085, "VPB")
+    shapes.add("pwell_pin", 0, -0.085, end, 0.085, "VNB")
+    if width > end:
+        shapes.add("nwell_pin", width - end, ROW_HEIGHT - 0.085, width, ROW_HEIGHT + 0.085, "VPB")
+        shapes.add("pwell_pin", width - end, CELL_HEIGHT - 0.085, width, CELL_HEIGHT + 0.085, "VNB")
 
 
 def rail_drop(shapes, x, y_from, y_rail, net):

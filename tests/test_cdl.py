@@ -21,9 +21,10 @@ def test_tap_schematic_parses():
 
 def test_dxor2_schematic_parses():
     circuit = cdl.read(CELLS / "ovr_dxor2_1.cdl")
-    assert len(circuit.devices) == 24
-    assert len(circuit.branch("t")) == 12
-    assert len(circuit.branch("f")) == 12
+    assert len(circuit.devices) == 64
+    assert len(circuit.branch("t")) == 32
+    assert len(circuit.branch("f")) == 32
+    assert [(a, b) for a, b, _ in circuit.symmetry] == [("A_T", "A_F"), ("B_T", "B_F"), ("Y_T", "Y_F")]
 
 
 def test_dxor2_branches_have_matching_internal_nets():

@@ -75,15 +75,15 @@ def test_tap_distance_past_limit_fails(lef, scenario, well, other):
 
 # Worst cell in either creation order
 @pytest.mark.parametrize("scenario, order", [
-    ("tap_near_first", "middle near far"),
-    ("tap_far_first", "middle far near"),
+    ("tap_near_first", "left middle right near far"),
+    ("tap_far_first", "left middle right far near"),
 ])
 def test_tap_distance_reports_farther_cell(lef, scenario, order):
     status, lines = run(lef, scenario)
     assert status == 0, "\n".join(lines[-20:])
     assert f"Cells in order: {order}" in lines
     for well in ("n-well", "substrate"):
-        assert f"Tap check: worst {well} distance 11.96 um (far), limit 14.00 um" in lines
+        assert f"Tap check: worst {well} distance 10.12 um (far), limit 14.00 um" in lines
     assert "Tap check passed for 2 cells" in lines
 
 

@@ -23,9 +23,9 @@ read_verilog $here/tour.v
 link_design tour
 
 step "floorplan"
-# Three double-height rows of 100 sites, with room for pins around the core
+# Five double-height rows of 130 sites, with room for pins around the core
 initialize_floorplan -site unithd -additional_sites ovr_dh \
-  -die_area {0 0 55.2 27.2} -core_area {4.6 5.44 50.6 21.76}
+  -die_area {0 0 69.0 38.08} -core_area {4.6 5.44 64.4 32.64}
 source $platform/make_tracks.tcl
 place_pins -hor_layers met3 -ver_layers met2
 

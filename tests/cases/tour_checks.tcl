@@ -87,14 +87,18 @@ proc scenario_tap_substrate {} {
   check_tap_distance ovr_tap_2h unithd $::limit
 }
 
+# Keep near between two abutting taps and leave far a gap of five sites to its right tap, so that
+# far lies 10.12 um and near 8.97 um from a tap
 proc tap_order {first second} {
   floorplan empty
+  tap left 10 0
   tap middle 50 0
+  tap right 95 0
   foreach name [list $first $second] {
     add ovr_dxor2_1 $name
   }
-  put near 30 0
-  put far 60 0
+  put near 11 0
+  put far 51 0
   report_cells
   check_tap_distance ovr_tap_2h unithd $::limit
 }

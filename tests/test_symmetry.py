@@ -1,0 +1,79 @@
+"""Branch net map and the symmetry check"""
+
+from pathlib import Path
+
+import pytest
+
+from ovrail import cdl, synth
+from ovrail.cdl import SchematicError
+from ovrail.symmetry import SymmetryError, check_branches, read_map
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def checked(case):
+    circuit = cdl.read(CASES / f"{case}.cdl")
+    return check_branches(circuit, read_map(circuit))
+
+
+# Maps that hold
+def test_good_map_pairs_every_net():
+    circuit = cdl.read(CASES / "sym_good.cdl")
+    netmap = read_map(circuit)
+    assert netmap("A_T") == "A_F" and netmap("Y_F") == "Y_T"
+    assert netmap("s1_t") == "s1_f"
+    assert all(netmap(supply) == supply for supply in ("VPWR", "VGND", "VPB", "VNB"))
+
+
+def test_ties_may_differ_between_branches():
+    pairs = checked("sym_good")
+    assert {(true.name, false.name) for true, false in pairs} == {
+        ("MP1_t", "MP1_f"), ("MN1_t", "MN1_f"), ("MN2_t", "MN2_f")}
+
+
+@pytest.mark.parametrize("name", ["ovr_dand2_1", "ovr_dxor2_1"])
+def test_library_cells_are_images(name):
+    circuit = cdl.read(ROOT / "cells" / f"{name}.cdl")
+    pairs = check_branches(circuit, read_map(circuit))
+    assert 2 * len(pairs) == len(circuit.devices)
+
+
+# Maps that cannot be read, each with what it names
+@pytest.mark.parametrize("case, words", [
+    ("sym_missing_map", "no *.SYMMETRY line"),
+    ("sym_unknown_net", "B_F is no net"),
+    ("sym_mapped_twice", "A_T is mapped twice"),
+    ("sym_port_unmapped", "port Y_F has no image"),
+])
+def test_bad_map_rejected(case, words):
+    with pytest.raises(SymmetryError, match=words.replace("*", r"\*")):
+        checked(case)
+
+
+def test_garbled_pair_names_its_line():
+    path = CASES / "sym_garbled_map.cdl"
+    with pytest.raises(SchematicError) as caught:
+        cdl.read(path)
+    assert f"{path}:3" in str(caught.value)
+    assert "Y_T=Y_F" in str(caught.value)
+
+
+# False branches that are not the image of the true branch
+@pytest.mark.parametrize("case, device, words", [
+    ("sym_other_gate", "MN1_f", "gate A_T, the image of MN1_t has A_F"),
+    ("sym_other_width", "MN1_f", "W 0.52, its counterpart MN1_t 0.42"),
+    ("sym_tie_to_signal", "MN2_f", "gate A_F, the image of MN2_t has VGND"),
+    ("sym_missing_device", "MN1_f", "MN1_t has no counterpart MN1_f"),
+])
+def test_unmatched_branch_names_device(case, device, words):
+    with pytest.raises(SymmetryError) as caught:
+        checked(case)
+    assert device in str(caught.value)
+    assert words in str(caught.value)
+
+
+def test_synthesiser_refuses_before_placement():
+    circuit = cdl.read(CASES / "sym_other_width.cdl")
+    with pytest.raises(SymmetryError, match="MN1_f"):
+        synth.synthesise(circuit)
