@@ -13,8 +13,11 @@ Findings
 --------
 
 The parts built so far are the device PCells with their acceptance grid, the
-cell template with ovr_tap_2h and ovr_dxor2_1, and the routed block blocks/tour
-with its floorplan, PDN script and tap script.
+cell template with ovr_tap_2h, the point-symmetric ovr_dxor2_1 and
+ovr_dand2_1 with their synthesiser and the pairs bench, and the routed block
+blocks/tour with its floorplan, PDN script and tap script. R15 to R21 come
+from the second round below, which changed the template to point-symmetric
+cells.
 
 .. list-table::
    :header-rows: 1
@@ -68,12 +71,13 @@ with its floorplan, PDN script and tap script.
        Equal length, layers and vias still leave A_F about 8 to 10% short in
        capacitance.
      - high
-     - The router matches each pair class by class (li1 in the open, li1
-       under a met1 rail, met1, vias) and adds a stub to the shorter rail.
-     - Not built yet. ovr_dand2_1 and the pairs bench exist, and the bench
-       measures 49.92% on it in ``signoff run`` (2026-12-20), because the
-       router has no pair constraints yet. The symmetry-dropped fault waits
-       for those constraints.
+     - Superseded by R15 and R16: the false branch is the point image of the
+       true branch, and the router keeps every net the image of its mapped
+       net, so both rails of a pair have the same classes by construction.
+     - spec row pairs_ovr_dand2_1 in ``signoff run signoff/ovrail.toml``
+       (1.652% on 2026-12-20, series node s2a; A 0.001%), and the fault
+       symmetry_dropped, which must fail that row (52.7% with the image
+       constraints removed).
    * - R6 (O5)
      - The flow buffers the ports of the TEL slice with kit cells, whose
        leakage depends on the data (buf_2 leaks 2.27 nW with A high and
@@ -103,8 +107,10 @@ with its floorplan, PDN script and tap script.
      - high
      - Every [[fault]] has a build step that regenerates the cell it touches,
        and the generator places counterparts of unequal size.
-     - Not built yet (the faults check of signoff, with the intended item
-       failing).
+     - The faults check of ``signoff run signoff/ovrail.toml``: the entry
+       symmetry_dropped rebuilds ovr_dand2_1 with the patched router and is
+       caught by spec:pairs_ovr_dand2_1. The resize fault of ovr_ddff_1 is
+       not built yet.
    * - R9 (L4)
      - The kit's Liberty leakage differs from its own netlist by factors of 3
        to 6, so it cannot serve as the second calculation of the leakage
@@ -156,6 +162,71 @@ with its floorplan, PDN script and tap script.
      - The distance check of the tap script with its cases in
        tests/test_tour_checks.py, and the row-cells-between-taps rule of the
        routed block's DRC in ``signoff run``.
+
+   * - R15 (prototype)
+     - A vertical li1 segment that crosses the VPWR rail is its own mirror
+       image about y = 2.72 um, so under a pure reflection a rail that crosses
+       cannot have a twin that is its image.
+     - high
+     - The false branch is the point image of the true branch, and every
+       routing variable of a net at a point equals that of its mapped net at
+       the image point.
+     - test_false_branch_is_point_image in tests/test_synth.py, and
+       test_every_shape_has_its_image and test_pin_labels_are_images in
+       tests/test_image.py, which read each built GDS. pairs_ovr_dxor2_1 and
+       pairs_ovr_dand2_1 in ``signoff run``.
+   * - R16 (prototype, review)
+     - A pair that the map keeps in place cannot be matched, because one rail
+       must cross at the centre and the other loop around it (117.5%, and
+       44.8% after balancing class counts).
+     - high
+     - Every map swaps every input pair, and each branch holds a tied NAND3
+       stage for each minterm of either rail. Each tied pad carries a stub
+       towards both supplies in both branches, and only the closing segment
+       differs.
+     - spec rows pairs_ovr_dxor2_1 (1.671%) and pairs_ovr_dand2_1 (1.652%),
+       series nodes included, in ``signoff run`` on 2026-12-20.
+       test_only_differing_ties_are_exceptions in tests/test_image.py.
+   * - R17 (review)
+     - The inverter that makes D' in ovr_conv_1 has no twin, so its leakage
+       depends on D by about 16%.
+     - high
+     - A second inverter makes D'' from D', and the branches take D'' and D'.
+     - Not built yet (leak_ovr_conv_1 at both clock levels).
+   * - R18 (review)
+     - The synthesiser refuses a false branch that is not the mapped true
+       branch, so the resize fault of ovr_ddff_1 would never build.
+     - high
+     - The patch also lets the symmetry check pass unequal sizes, and two
+       entries target the ck0 and ck1 rows.
+     - Not built yet. The refusal that the patch must lift is tested:
+       test_unmatched_branch_names_device[sym_other_width] in
+       tests/test_symmetry.py.
+   * - R19 (review)
+     - With ties that differ, the map is not a property of the rail
+       functions, so a z3 proof of Y_F = Y_T(map(x)) fails on ovr_dand2_1.
+     - high
+     - The synthesiser checks the map on the schematic, device for device,
+       and z3 keeps the monotonic, complementary and complete proofs.
+     - test_unmatched_branch_names_device (a device on the wrong rail, a
+       wider device, a tie that becomes a signal, a missing device) and
+       test_bad_map_rejected in tests/test_symmetry.py. The proofs run in
+       ``make``.
+   * - R20 (review)
+     - li1 in the end columns of an ovr cell at the VPWR rail lies within
+       li.3 of the li1 rail of a kit fill or decap cell beside it.
+     - medium
+     - No li1 in columns 0 and W - 1 of rows 7 and 8, and library.abuts
+       names sky130_fd_sc_hd__fill_1 and sky130_fd_sc_hd__decap_3.
+     - The abutment check of ``signoff run``, which places both kit cells
+       beside every ovr cell (45 junctions in 11 rows on 2026-12-20).
+   * - R21 (review)
+     - The width search stopped at the first width that ran out of its limit.
+     - medium
+     - A width that is infeasible or runs out of its limit is logged with its
+       status and skipped, up to four sites past the narrowest.
+     - test_unknown_width_is_skipped and test_every_width_failing_is_an_error
+       in tests/test_synth.py.
 
 R13 and R14 came from probes and were given no severity.
 

@@ -40,7 +40,10 @@ Cell template
 -------------
 
 Every cell is two sky130_fd_sc_hd rows high. The true branch is drawn in the
-top row and the false branch in the bottom row, mirrored about the VPWR rail.
+top row, and the false branch in the bottom row is its point image about the
+cell centre (mirrored about y = 2.72 um and about x = W/2), with every net
+renamed by the cell's net map. Each rail pair therefore has congruent rails
+with congruent surroundings.
 
 .. list-table::
    :header-rows: 1
@@ -97,24 +100,56 @@ and ties the bodies to them inside the cell.
      - ties VPB to VPWR and VNB to VGND in both rows
      - sky130_fd_sc_hd__tapvpwrvgnd_1
 
-ovr_dxor2_1 is built from 24 devices in two NAND-NAND branches:
-Y_T = NAND2(NAND2(A_T, B_F), NAND2(A_F, B_T)) and
-Y_F = NAND2(NAND2(A_T, B_T), NAND2(A_F, B_F)). Each output rail rises only
-after both input pairs have evaluated, so its delay does not depend on the data.
-The nfets are 0.42 um and the pfets 0.79 um wide.
+Every input pair is swapped between the branches, so each branch holds one
+first-level stage for every minterm of its own rail and for the image of every
+minterm of the other rail. Every first-level stage is a NAND3 of two input
+rails and a tie. A stage that is not a minterm of its branch's rail is
+disabled by a VGND tie on its third input, which holds its output high, and
+an enabled stage has a VPWR tie. The output stage is a NAND of the stage
+outputs. The nfets are 0.42 um and the pfets 0.79 um wide.
 
-The layout is placed and routed by the CP-SAT synthesiser (doc/synthesis.md).
-The true branch in the top half mirrors the false branch in the bottom half,
-device for device. Inputs cross between the halves on li1 under the VPWR rail,
-and the stages are joined on li1 and met1. Note that the synthesiser does not
-balance the rail pairs yet (see signoff/pending).
+.. list-table::
+   :header-rows: 1
 
-ovr_dand2_1 has 36 devices. Its false branch is
-Y_F = NAND3(NAND2(A_F, B_F), NAND2(A_F, B_T), NAND2(A_T, B_F)), and its true
-branch Y_T = NAND3(NAND2(A_T, B_T), n2_t, n3_t) holds the same devices, because
-its two other NAND2 stages have their inputs tied low and drive n2_t and n3_t
-high. Each tied gate drops from its pad straight to the VGND rail. The ports
-are those of ovr_dxor2_1.
+   * - Cell
+     - True branch
+     - False branch
+     - Devices
+     - Ties that differ
+   * - ovr_dand2_1
+     - NAND3 of NAND3(A_T, B_T, VPWR), NAND3(A_T, B_F, VGND) and
+       NAND3(A_F, B_T, VGND)
+     - NAND3 of NAND3(A_F, B_F, VPWR), NAND3(A_F, B_T, VPWR) and
+       NAND3(A_T, B_F, VPWR)
+     - 48
+     - 2
+   * - ovr_dxor2_1
+     - NAND4 of NAND3(A_T, B_F, VPWR), NAND3(A_F, B_T, VPWR),
+       NAND3(A_T, B_T, VGND) and NAND3(A_F, B_F, VGND)
+     - NAND4 of the same stages with every pair swapped and the ties
+       exchanged
+     - 64
+     - 4
+
+Each output rail rises only after both input pairs have evaluated, so its
+delay does not depend on the data. Each tied gate shares its column with the
+other tied device of its stage. The tie is drawn as a stub over that column
+towards both supplies in both branches, and only the segment that joins the
+stub to its supply differs, so the ties are the only geometry outside the
+point image.
+
+The schematic names the net map of its branches in a ``*.SYMMETRY`` line,
+one NET:IMAGE pair for each signal port pair::
+
+   *.SYMMETRY A_T:A_F B_T:B_F Y_T:Y_F
+
+Internal nets and devices pair by their _t and _f suffixes, and the supplies
+map to themselves. The synthesiser refuses a cell whose false branch is not
+the mapped true branch, device for device and size for size, and the error
+names the device. A gate tied to VPWR in one branch and to VGND in the other
+is the only difference allowed. doc/synthesis.md describes the placement and
+routing, with the figures of the last build and the capacitance of every rail
+pair.
 
 Every rail of both cells is proved positive-monotonic, complementary for every
 valid code and complete by ``python -m ovrail.proofs``, which reads the Verilog
@@ -127,11 +162,11 @@ models with z3.
      - Sites
      - Area (um2)
    * - ovr_dxor2_1
-     - 17
-     - 42.54
+     - 39
+     - 97.59
    * - ovr_dand2_1
-     - 23
-     - 57.56
+     - 29
+     - 72.57
    * - ovr_tap_2h
      - 1
      - 2.50
@@ -285,6 +320,8 @@ routes blocks/tour and runs ``signoff run`` on every configuration. Run
      - layout of each cell
    * - build/lef/
      - LEF abstracts of the cells and the ovr_dh site
+   * - build/reports/CELL.json
+     - width, solver figures and the tie closures that break the point image
    * - build/tour/
      - the placed and routed block and its flow logs
    * - build/signoff/NAME/

@@ -1,10 +1,20 @@
 # In-cell synthesis
 
-Every cell is placed and routed by `ovrail.synth` with OR-Tools CP-SAT, from its CDL schematic. The solver runs with one worker, seed 1 and a limit in deterministic seconds, never in wall seconds, so the same sources always give the same GDS and LEF. A model with no solution raises `Infeasible`, naming the cell and the width in sites. A limit that runs out before any solution raises `Unknown`. Neither writes a layout.
+Every logic cell is placed and routed by the package with OR-Tools CP-SAT, from its CDL schematic. The false branch of a cell is drawn as the point image of its true branch about the cell centre, and the router keeps every net the image of its mapped net, so each rail pair has congruent rails with congruent surroundings. The solver runs with one worker, seed 1 and limits in deterministic seconds, never in wall seconds, so the same sources always give the same GDS and LEF. A model with no solution raises `Infeasible` and a limit that runs out before any solution raises `Unknown`. Both name the cell and the width in sites, and neither writes a layout.
+
+## Net map
+
+The schematic names the map that takes the true branch onto the false branch in a `*.SYMMETRY` line of NET:IMAGE pairs, one pair for each signal port pair:
+
+```
+*.SYMMETRY A_T:A_F B_T:B_F Y_T:Y_F
+```
+
+Internal nets pair by their suffixes (n1_t with n1_f), devices by theirs (XMN1A_t with XMN1A_f), and the supplies map to themselves. Before placement the synthesiser checks that every false-branch device is the mapped true-branch device with the same model, W, L and nf, the same body and mapped drain, source and gate. The only difference allowed is a gate tied to VPWR in one branch and to VGND in the other. A cell without the line, a garbled pair, a net mapped twice, a port left out or a device that is not an image is refused with an error that names the file, the line or the device.
 
 ## Template
 
-The synthesiser works on the hd li1 track grid (x = 0.23 + 0.46 i, y = 0.17 + 0.34 j), 16 rows over the double height. The bottom half holds the false branch and the top half the true branch, mirrored about the VPWR rail.
+The synthesiser works on the hd li1 track grid (x = 0.23 + 0.46 i, y = 0.17 + 0.34 j), 16 rows over the double height. The point image takes column i to W - 1 - i and row j to 15 - j, so the grid maps onto itself. The false branch lies in the bottom half and the true branch in the top half.
 
 | rows (bottom half) | use |
 |---|---|
@@ -14,34 +24,49 @@ The synthesiser works on the hd li1 track grid (x = 0.23 + 0.46 i, y = 0.17 + 0.
 | 4 to 6 | pfet contacts (diffusion from 1.51 um up to its width) |
 | 7 | li1 only, under the VPWR met1 rail |
 
-Gates lie on li1 tracks and contacts on the tracks between them, so two gates that share diffusion are two tracks (0.92 um) apart. This is what lets every gate pad sit on a track point without its poly coming within 0.21 um of the next gate (poly.2). The template draws one width a diffusion row, so a cell whose nfets or pfets differ in size is refused before placement.
+Gates lie on li1 tracks and contacts on the tracks between them, so two gates that share diffusion are two tracks (0.92 um) apart. The template draws one width a diffusion row, so a cell whose nfets or pfets differ in size is refused before placement. li1 is kept out of columns 0 and W - 1 in rows 7 and 8, where kit cells carry their li1 VPWR rail to their edges (li.3).
 
 ## Placement
 
-Each device of the false branch gets a gate track and an orientation. Its counterpart in the true branch (the same name with _t) takes the same track and orientation, so the halves are mirror images whatever their nets. Within a row, two devices either share the contact between them (two tracks apart, with the same net on both sides in both branches) or leave a break of at least four tracks. A pfet and an nfet may share a gate column only when they have one gate net in both branches. A series node, which joins two devices and nothing else, must be shared and gets no contact. The objective is the narrowest cell.
+Each device of the true branch gets a gate track and an orientation, and its counterpart takes track W - 1 - t with the orientation flipped. Within a row two devices either share the contact between them (two tracks apart, with the same net on both sides) or leave a break of at least four tracks. A pfet and an nfet may share a gate column only when they have one gate net in both branches. A series node, which joins two devices and nothing else, must be shared and gets no contact. A tied device must share its gate column with a tied device of the other kind, so that the tie wire crosses only its own poly. The objective is the narrowest cell first and then the shortest spread of every net's terminals, counted in both halves.
+
+## Ties
+
+A stage that is not a minterm of its branch's rail is disabled by a tie on its third input. Every tied column carries the same li1 stub in both branches, from its nfet band over its pad to its pfet band. Only the closing segment differs: a VGND tie joins its stub to the VGND contact beside it in the nfet row nearest the rail, and a VPWR tie joins the VPWR contact beside it in the pfet row nearest the VPWR rail. A tie with no such contact drops to its rail instead. The closures of ties whose nets differ between the branches are the only shapes of a cell that are not their own point image. The build lists them in build/reports/CELL.json.
 
 ## Routing
 
-The router has one Boolean for each net and grid point on li1 and met1, one for each segment between neighbouring points, and one for each mcon. Contacts, pads and the VPWR drops are fixed to their nets, and a point carries at most one net on each layer. Every net is connected by an integer flow from its first terminal to each of the others. The grid spacing keeps li1 (0.17 um) and met1 (0.14 um) rules by construction, and mcons on vertically neighbouring points are forbidden, because they would be 0.17 um apart (ct.2 asks 0.19 um). Each net is confined to its own half, or to both where it crosses the VPWR rail on li1, and to two tracks beyond its terminals. The objective is total segments plus three for each mcon. Routing runs at the narrowest width that placement allows, and a wider cell is tried only when routing is infeasible, so cell width comes before wire length. After solving, each net is cut back to a tree over its terminals, because a solution that is feasible but not optimal can hold loops and dead ends.
+The router has one Boolean for each net and grid point on li1 and met1, one for each segment between neighbouring points and one for each mcon. The variable of a net at a point is the variable of its mapped net at the image point, so only one net of each pair has variables, and its image follows. Contacts, pads, tie stubs and the VPWR drops are fixed, and a point carries at most one net on each layer. One net of each pair is connected by an integer flow from its first terminal to each of the others. The grid spacing keeps the li1 (0.17 um) and met1 (0.14 um) rules by construction, and mcons on vertically neighbouring points are forbidden, because they would be 0.17 um apart (ct.2 asks 0.19 um). Each net is confined to its own half, or to both where it crosses the VPWR rail on li1, and to two tracks beyond its terminals. The objective is total segments plus three for each mcon.
+
+CP-SAT alone finds a first solution of the symmetric model slowly. In trial runs on the 8-core build machine it found one for ovr_dand2_1 after about 16 s of wall time and none for ovr_dxor2_1 within 6 deterministic seconds. The router therefore routes the nets one by one on shortest paths that keep the image rules, and hands the result to the solver as a complete hint. The solver then starts from that solution and improves it within its limit. After solving, each net is cut back to a tree over its terminals, and its mapped net takes the image of that tree.
+
+Routing starts at the narrowest width of the placement. A width whose routing is infeasible or runs out of its limit is logged with its status and skipped, and the next is tried, up to four sites past the narrowest. Widths go up in steps of two sites, so that the gate columns of both halves keep one parity and an input can cross the VPWR rail in a column that is a gate column in both pfet bands. At a width one site wider the gate columns of one half face the contact columns of the other, and the router proved ovr_dxor2_1 infeasible at 40 sites.
 
 ## Figures
 
-Each figure below is from `make cells` on 2026-12-20 (ovrail.build with seed 1, and a routing limit of 2 deterministic seconds, or 6 for ovr_dand2_1, which found no route within 2), as printed by the build. They are benchmark figures, not timed tests.
+The figures below are from `make cells` on 2026-12-20 (ovrail.build with seed 1, a routing limit of 2 deterministic seconds and one process a cell), as the build prints them and writes them to build/reports.
 
-| cell | width (sites) | hand plan (sites) | stage | variables | constraints | deterministic s | status |
+| cell | devices | width (sites) | stage | variables | constraints | deterministic s | status |
 |---|---|---|---|---|---|---|---|
-| ovr_dxor2_1 | 17 | 17 | placement | 217 | 574 | 0.003 | optimal |
-| ovr_dxor2_1 | 17 | 17 | routing | 9,362 | 12,572 | 2.0 | feasible |
-| ovr_dand2_1 | 23 | none | placement | 487 | 1,367 | 0.012 | optimal |
-| ovr_dand2_1 | 23 | none | routing | 15,122 | 20,118 | 6.0 | feasible |
-| ovr_tap_2h | 1 | 1 | none | 0 | 0 | 0 | no device to place |
+| ovr_dand2_1 | 48 | 29 | placement | 897 | 2,539 | 0.126 | optimal |
+| ovr_dand2_1 | 48 | 29 | routing | 8,029 | 11,190 | 2.03 | feasible |
+| ovr_dxor2_1 | 64 | 39 | placement | 1,577 | 4,590 | 0.745 | optimal |
+| ovr_dxor2_1 | 64 | 39 | routing | 11,358 | 15,759 | 2.03 | feasible |
+| ovr_tap_2h | 0 | 1 | none | 0 | 0 | 0 | no device to place |
 
-The routed ovr_dxor2_1 holds 87 li1 segments, 94 met1 segments and 30 mcons after the cut, and ovr_dand2_1 121, 150 and 35. The solver's own objective before the cut was 385. The hand plan is the explicit layout that the cell had before the synthesiser (17 sites, built from trunks of li1 and a poly link for B_F).
+The hint was the solver's first solution and its best within the limit in both cells (an objective of 151 for ovr_dand2_1 and 209 for ovr_dxor2_1). Both cells routed at their narrowest width. On 8 cores the stage took 46 s, with the two cells in parallel.
 
-The tap cell has no device, so the synthesiser draws its well and substrate ties from the template and runs no model.
+The rail-pair capacitances come from the pairs bench on the netlists of `signoff extract` (the same values as `signoff run signoff/ovrail.toml`, 2026-12-20). Every port pair and stage-output pair is within 0.21%. The largest mismatches are on series nodes of about 31 aF beside a tie whose net differs between the branches, where the closing segments differ.
 
-## Limits of this version
+| pair | ovr_dand2_1 true (fF) | ovr_dand2_1 false (fF) | mismatch | ovr_dxor2_1 true (fF) | ovr_dxor2_1 false (fF) | mismatch |
+|---|---|---|---|---|---|---|
+| A | 2.3658 | 2.3658 | 0.001% | 3.8143 | 3.8143 | 0.000% |
+| B | 1.6829 | 1.6820 | 0.050% | 2.5021 | 2.5021 | 0.000% |
+| Y | 1.1472 | 1.1472 | 0.000% | 1.0376 | 1.0376 | 0.000% |
+| n1 | 1.1250 | 1.1250 | 0.000% | 1.1980 | 1.1980 | 0.000% |
+| n2 | 1.5663 | 1.5632 | 0.203% | 1.7019 | 1.7022 | 0.016% |
+| n3 | 2.3304 | 2.3310 | 0.027% | 2.0543 | 2.0540 | 0.014% |
+| n4 | | | | 2.5223 | 2.5220 | 0.011% |
+| worst series node | s2a, 0.0306 | 0.0311 | 1.652% | s4a, 0.0303 | 0.0308 | 1.671% |
 
-The model has no pair constraints yet. The pairs bench (ovrail.benches.pairs, on the netlist of `signoff extract`) measures a worst mismatch of 16.24% for ovr_dxor2_1 (A_T 1.56 fF against A_F 1.84 fF) and 49.92% for ovr_dand2_1 (n3_t 1.56 fF against n3_f 2.59 fF), against the specification's 2%. Two formulations that would let a shorter rail carry a connected matching stub were tried on ovr_dxor2_1 (every used point with a parent of lower depth, and every used point drawing a unit of flow), and neither found a route within 10 deterministic seconds, even without the pair rows. A third try routed every pair whose terminals mirror each other (the outputs and the internal nets) as an exact mirror image, with each net a tree. ovr_dxor2_1 then routed in 8 deterministic seconds, but its mirrored nets still differed by 5.4% (n1) and 9.3% (n2) in extracted capacitance, through coupling to the input nets, which cannot be mirrored because their pads lie in other columns in each half, and the worst pair grew to 29.2% (B). ovr_dand2_1 found no route within 20 deterministic seconds under that model. A fourth try kept the first routing and then routed one rail of each pair again, alone, with every other net fixed, to the other rail's exact segment counts in each class (li1 in the open, under the VPWR rail, over poly, over diffusion, met1, mcons), as a tree with stubs allowed. On ovr_dxor2_1 three of five pairs matched within 2 deterministic seconds each, and the bench then measured Y 1.2%, B 5.8%, n1 5.1%, n2 9.4% and A 12.5%. On ovr_dand2_1 none of six pairs matched. None of the four is in the synthesiser.
-
-Note that the pairs bench also counts the series nodes between stacked nfets (s1_t and s1_f, for example), which carry about 35 aF each, so that 2% of them is about 0.7 aF. With every try above, one of them came out between 4% and 27% apart. Keeping every wire off the series nodes still left them 3% to 10% apart, through the poly and met1 around them, and it made the other pairs worse (up to 34%). The nfets of ovr_dxor2_1 are 0.42 um wide, because two contact rows leave room for one licon.
+With the image constraints removed from the router (the fault tests/faults/symmetry_dropped.patch, placement unchanged), ovr_dand2_1 measured A_T 4.0621 fF against A_F 2.3670 fF, a mismatch of 52.7%.
