@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
-from .symmetry import SUPPLIES, TIES, is_tie
+from .symmetry import SUPPLIES, is_tie
 
 # Track grid of the hd li1 layer: rows of the false (bottom) half, whose
 # point image about the cell centre gives the true (top) half
@@ -317,5 +317,3 @@ def _tie(circuit, layout, track, half, net, positions):
     if closure is None and net == "VPWR":
         layout.blocked.update((column, j) for column in (track, layout.width - 1 - track) for j in CROSS_ROWS)
 
-
-__all__ = ["place", "terminals", "Layout", "SynthesisError", "Infeasible", "Unknown", "TIES"]

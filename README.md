@@ -23,7 +23,7 @@ make
 make test
 ```
 
-`make` installs the Python packages into `.venv`, proves the rail functions of every logic cell with z3, synthesises every cell with CP-SAT, draws the PCell grid, places and routes the routed block (blocks/tour) and runs `signoff run` on signoff/ovrail.toml and then on signoff/pcells.toml. `make test` does the same with the unit tests after the cells are built. The rail-pair bench (`python -m ovrail.benches.pairs`) runs inside the library's sign-off.
+`make` installs the Python packages into `.venv`, proves the rail functions of every logic cell with z3, synthesises every cell with CP-SAT (one process a cell, as many at once as the machine has cores), draws the PCell grid, places and routes the routed block (blocks/tour) and runs `signoff run` on signoff/ovrail.toml and then on signoff/pcells.toml. `make test` does the same with the unit tests after the cells are built. The rail-pair bench (`python -m ovrail.benches.pairs`) runs inside the library's sign-off.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, one row per item with its reason, and the command exits 0. `SIGNOFF FAIL` (exit 1) and `SIGNOFF ERROR` (exit 2) make `make` and `make test` fail. The full report of a run is in build/signoff/NAME/report.json.
 
