@@ -5,17 +5,19 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := ovr_tap_2h ovr_dxor2_1 ovr_dand2_1
 LOGIC_CELLS := ovr_dxor2_1 ovr_dand2_1
+# Nearest kit cells, extracted for the leakage bench and the datasheet
+KIT_CELLS := sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__xor2_1
 JOBS ?= $(shell nproc)
 
 # Print a stage's wall time when its recipe line ends, also on failure
 STAGE = @echo "stage $(1): start"; start=$$(date +%s); trap 'echo "stage $(1): $$(( $$(date +%s) - start )) s"' EXIT;
 
-.PHONY: all test venv proofs cells pcells tour unit signoff signoff-library signoff-pcells clean
+.PHONY: all test venv proofs cells char datasheet pcells tour unit signoff signoff-library signoff-pcells clean
 
-all: venv proofs cells pcells tour signoff
+all: venv proofs cells char pcells tour signoff
 
 # The unit tests read the built cells, so the cells come first
-test: venv proofs cells unit pcells tour signoff
+test: venv proofs cells char unit pcells tour signoff
 
 # Python environment
 venv: $(VENV)/.installed
@@ -33,6 +35,15 @@ proofs: venv
 # Cell layouts and abstracts
 cells: venv
 	$(call STAGE,build cells) $(PY) -m ovrail.build --out build --jobs $(JOBS) $(CELLS)
+
+# Liberty from the extracted netlists, one ngspice process a cell and corner at a time
+char: cells
+	$(call STAGE,characterise) signoff extract signoff/ovrail.toml $(LOGIC_CELLS) $(KIT_CELLS) && \
+		$(PY) -m ovrail.char --jobs $(JOBS) --lef build/lef --out build/lib $(CELLS)
+
+# Comparison with the nearest kit cells, written to doc/datasheet.md
+datasheet: char
+	$(call STAGE,datasheet) $(PY) -m ovrail.datasheet
 
 # Device PCell grid
 pcells: venv

@@ -119,15 +119,38 @@ cells.
      - One state of one kit cell is compared with the sum of single-device
        currents (two off pfet_01v8_hvt of about 2.25 pA each for and2_1 at
        A = B = 1).
-     - Not built yet (a unit test of the leakage bench against that sum,
-       within 20%).
+     - test_kit_state_agrees_with_off_devices in tests/test_leak.py: the
+       bench gives 4.6162 pA for and2_1 at A = B = 1 at tt, and the two off
+       pfets and the off output nfet, each simulated alone, give 2.2514 +
+       2.2511 + 0.1139 = 4.6163 pA (limit 20%).
+   * - R22 (measurement)
+     - The default gmin of 1e-12 S adds about 1.8 pA a junction, so a
+       stopped-clock state of and2_1 read 4.6 pA where 0.028 pA flows.
+     - high
+     - The leakage bench solves its operating points at 1e-18 S and again at
+       1e-21 S, and fails when a current moves by more than 0.1%.
+     - test_conductance_check_at_its_limit in tests/test_leak.py (0.11%
+       fails, 0.09% passes), and the check inside every leak_CELL run of
+       ``signoff run``.
+   * - R23 (measurement)
+     - Most of the static current of an off pfet_01v8_hvt flows into the
+       n-well (VPB), not into VPWR.
+     - high
+     - The leakage bench sums the currents into VPWR and VPB.
+     - The second calculation of R9 counts both, and leak_ovr_dand2_1 and
+       leak_ovr_dxor2_1 in ``signoff run``. At tt the ovr_dand2_1 states
+       draw about 8.8 pA with CK low and 17.6 pA with CK high, almost all of
+       it into VPB.
    * - R10 (B1)
      - One ngspice process per characterisation point would start about 3,100
        processes at about 10 s of CPU each.
      - high
-     - One ngspice process per cell and corner, with sweeps and constraint
-       searches inside .control.
-     - Not built yet (the characterisation time in the CI log).
+     - One ngspice process per cell and corner for the tables, with every
+       point inside .control, and one short process before it that finds the
+       slowest side state of each arc.
+     - The characterise stage of ``make`` (ovrail.char), whose time the CI
+       log prints. Sequential arcs and constraint searches come with the
+       sequential cells.
    * - R11 (B4)
      - A doubled nfet for the resize fault does not fit the 0.73 um nfet band
        of a half row, so the fault would not build and would count as no
@@ -227,6 +250,16 @@ cells.
        status and skipped, up to four sites past the narrowest.
      - test_unknown_width_is_skipped and test_every_width_failing_is_an_error
        in tests/test_synth.py.
+
+   * - R26 (measurement)
+     - The gap between the two rails of a pair shrinks through each gate
+       (200 ps in, 143 to 195 ps out at tt), so logic depth is limited by the
+       gap as well as by teval.
+     - medium
+     - The order bench reports min_gap_ps beside its errors.
+     - order_ovr_dand2_1 and order_ovr_dxor2_1 in ``signoff run``, with
+       teval of 600 ps at the input (min_gap_ps 260.7 and 248.1 at tt, 236.6
+       and 208.6 at ss). The TEL slice's order check is not built yet.
 
 R13 and R14 came from probes and were given no severity.
 

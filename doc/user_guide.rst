@@ -212,6 +212,121 @@ models with z3.
      - ground
      - ground, also tied to the substrate in both rows
 
+Timing views
+------------
+
+The Liberty files lib/ovrail__tt_025C_1v80.lib and lib/ovrail__ss_100C_1v60.lib
+are written by ``python -m ovrail.char`` from the netlists that
+``signoff extract`` writes, with the kit's models at each corner of the
+specification. ``make`` rebuilds them into build/lib, and the sign-off
+compares the committed files with the rebuilt ones. Every delay and
+transition table is 5 by 5, with the kit's thresholds (delay at 50%,
+transition from 20% to 80%) and a ramp input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Index
+     - Values
+   * - input transition (ns)
+     - 0.01, 0.04, 0.12, 0.35, 1.0
+   * - output load (pF)
+     - 0.0005, 0.0015, 0.0045, 0.0135, 0.04
+
+Each output rail has a positive-unate arc from every input rail that can
+switch it. The side inputs of an arc are set to the state with the longest
+delay at the middle of the table (0.12 ns and 4.5 fF), found for the rising
+and the falling edge apart. Each arc also carries the energy of each edge, taken
+from VPWR and VPB, less leakage and the charge of every output load that rises
+with it. The input pins have their capacitance (charge over swing) and the
+energy drawn when they switch no output. Leakage is given for each of the 16
+input states, from a DC operating point with gmin at 1e-18 S. Each cell and
+corner runs in two ngspice processes, one that finds the slowest side states
+and one for the tables, and ``--jobs`` of them run at once.
+
+doc/datasheet.md compares area, delay and energy per cycle with the nearest
+sky130_fd_sc_hd cells, simulated with the same decks on their extracted
+netlists at both corners. Run ``make datasheet`` to write it again.
+
+The specify block of each Verilog model in cells/ is written from the
+typical Liberty file by ``python -m ovrail.char --specify
+lib/ovrail__tt_025C_1v80.lib CELL ...``, with the middle entry of each delay
+table. Run it after you commit new Liberty files.
+
+Arrival-order bench
+-------------------
+
+The sign-off runs ``python -m ovrail.benches.order`` on the extracted netlist of
+each logic cell at both corners. One transient in one ngspice process drives
+every data value at every input skew through precharge, evaluation and
+post-charge, and each output pair is decoded by which rail crosses vdd/2 first.
+The figure ``errors`` counts the vectors that break any rule below, and must be
+0. ``min_gap_ps`` is the smallest time between the first and the second output
+rail crossing vdd/2, and is recorded without a limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - evaluation window teval
+     - 600 ps at every corner, standing for the delay of ovr_ckd_1
+   * - input transition
+     - 50 ps (20% to 80%)
+   * - load
+     - 5 fF on each output rail
+   * - skew of B against A
+     - -teval/2, -teval/4, 0, teval/4 and teval/2 for each of the four values
+   * - CK high and CK low
+     - 4 teval and 2 teval
+   * - second input rail
+     - teval after the first
+
+A vector is an error when neither output rail crosses vdd/2, when the decoded
+value differs from the cell's function, when both rails cross at the same time,
+when an output rail is at 10% of vdd or more at the start of evaluation or at
+the end of precharge, when it is at 90% of vdd or less at the end of
+post-charge, or when it falls by more than 10% of vdd from its peak during
+evaluation or post-charge. The undershoot that an output rail shows just before
+it rises, while it is still below 10% of vdd, is not a fall.
+
+The bench also prints the delay from A_T to Y_T (50% to 50%) on the vector in
+which A arrives last and Y is 1, as a line for comparison with the Liberty
+tables. To run it by hand on one corner, use::
+
+   signoff sim signoff/ovrail.toml order_ovr_dand2_1 --corner tt_025C_1v80
+
+Stopped-clock leakage bench
+---------------------------
+
+The sign-off runs ``python -m ovrail.benches.leak`` on the extracted netlist of
+each logic cell at both corners. For every data value the bench evaluates the
+cell once and stops the clock low (every input pair back in precharge) or high
+(every pair in post-charge). It runs one transient that sets all these states
+side by side, then solves their DC operating points at once, with a .nodeset
+of every node from the transient's last values and gmin at 1e-18 S. The
+current is the sum into VPWR and VPB, because an off pfet_01v8_hvt leaks
+mostly into the n-well. The same is done for the nearest kit cell's extracted
+netlist (build/extracted, written by ``make char``), whose states are its four
+held input values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - spread_ck0_pct, spread_ck1_pct
+     - the largest current less the smallest over the mean, in percent, at
+       each stopped clock level
+   * - kit_ratio_ck0, kit_ratio_ck1
+     - that spread over the kit cell's spread
+
+The bench fails, and prints no figure, when a simulation fails, when the kit
+cell's spread is zero, or when a current moves by more than 0.1% as gmin is
+lowered to 1e-21 S. A combinational cell leaks the same for every data value by
+construction, so its spread only shows the resolution of the operating points.
+doc/datasheet.md lists every state's current beside the kit cell's.
+
 Using the cells in a block
 --------------------------
 

@@ -280,6 +280,16 @@ class _Parser:
                     raise self.error(f"unsupported operator {follow.text!r}", follow)
                 self.expect(";")
                 break
+
+        # Path delays, which do not change the function
+        elif word == "specify":
+            while True:
+                inner = self.peek()
+                if inner is None or inner.text == "endmodule":
+                    raise self.error("specify without endspecify", token)
+                self.take()
+                if inner.text == "endspecify":
+                    break
         else:
             raise self.error(f"unsupported statement {word!r}", token)
 

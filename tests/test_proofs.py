@@ -72,6 +72,7 @@ def test_undecided_query_fails(monkeypatch):
     ("proof_unknown_operator", 11, "unsupported operator '^'"),
     ("proof_missing_semicolon", 11, "missing ';'"),
     ("proof_unpaired", 6, "no partner input rail B_F"),
+    ("proof_open_specify", 10, "specify without endspecify"),
 ])
 def test_unreadable_model_rejected(case, line, words):
     path = CASES / f"{case}.v"

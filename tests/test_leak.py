@@ -1,0 +1,123 @@
+"""Stopped-clock leakage bench"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from ovrail import char
+from ovrail.benches import leak
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+EXTRACTED = ROOT / "build" / "extracted"
+
+
+# Spread and ratio
+@pytest.mark.parametrize("values, expected", [
+    ([0.99495, 1.00505], 1.01),
+    ([0.99505, 1.00495], 0.99),
+])
+def test_spread_either_side_of_one_percent(values, expected):
+    assert leak.spread_pct(values) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("values", [[1.0, 2.0, 3.0], [3.0, 2.0, 1.0], [2.0, 3.0, 1.0]])
+def test_spread_finds_largest_and_smallest_in_any_order(values):
+    assert leak.spread_pct(values) == pytest.approx(100.0, rel=1e-12)
+
+
+def test_zero_kit_spread_fails():
+    with pytest.raises(leak.LeakError, match="spread is zero"):
+        leak.kit_ratio(0.5, 0.0)
+
+
+def test_no_current_fails():
+    with pytest.raises(leak.LeakError, match="not positive"):
+        leak.spread_pct([0.0, 0.0])
+
+
+@pytest.mark.parametrize("lower, moves", [(1.0011e-12, True), (1.0009e-12, False)])
+def test_conductance_check_at_its_limit(lower, moves):
+    found = {leak.GMIN: [1e-12, 2e-12], leak.GMIN_CHECK: [lower, 2e-12]}
+    if moves:
+        with pytest.raises(leak.LeakError, match="state 0 moves"):
+            leak.check_conductance(found)
+    else:
+        leak.check_conductance(found)
+
+
+# States
+def test_tel_states_stop_in_precharge_and_post_charge():
+    states = leak.tel_states(["A_T", "A_F", "B_T", "B_F", "Y_T", "Y_F", "VPWR", "VGND", "VPB", "VNB"])
+    assert len(states) == 8
+    for state in states:
+        final = {rail: points[-1][1] for rail, points in state.points.items()}
+        assert set(final) == {"A_T", "A_F", "B_T", "B_F"}
+        assert set(final.values()) == {state.clock}
+
+
+# Failures
+def run_bench(env):
+    done = subprocess.run([sys.executable, "-m", "ovrail.benches.leak"], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=300)
+    print(done.stdout + done.stderr)
+    return done
+
+
+def test_missing_netlist_fails(tmp_path):
+    env = dict(os.environ, SIGNOFF_NETLIST=str(tmp_path / "absent.spice"), SIGNOFF_HEADER=str(tmp_path / "h"),
+               SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    done = run_bench(env)
+    assert done.returncode == 1
+    assert "no such netlist" in done.stderr
+
+
+def test_failed_simulation_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* models that cannot be found\n.include /nonexistent/models.spice\n")
+    env = dict(os.environ, SIGNOFF_NETLIST=str(EXTRACTED / "ovr_dand2_1.spice"), SIGNOFF_HEADER=str(header),
+               SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    done = run_bench(env)
+    assert done.returncode == 1
+    assert "ngspice failed" in done.stderr
+    assert "=" not in done.stdout
+
+
+# Second calculation: and2_1 at A = B = 1 against its off devices, each simulated alone
+def one_device(tmp_path, header, line, supply):
+    """The current that one device draws from its supply (A)."""
+    deck = [f"* one device", header.rstrip(), f"vsupply {supply} 0 1.8", line,
+            ".option gmin=1e-18", ".control", "set num_threads=1", "op",
+            'echo "CURRENT $&vsupply#branch"', ".endc", ".end"]
+    path = tmp_path / f"device_{len(list(tmp_path.glob('device_*')))}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    values = [line.split()[1] for line in done.stdout.splitlines() if line.startswith("CURRENT ")]
+    assert done.returncode == 0 and len(values) == 1, done.stdout[-2000:]
+    return -float(values[0])
+
+
+def test_kit_state_agrees_with_off_devices(tmp_path):
+    netlist = EXTRACTED / "sky130_fd_sc_hd__and2_1.spice"
+    assert netlist.is_file(), "run make char, which extracts the kit cells"
+    header = char.header(char.corners()[0])
+    name, ports, nets = leak.subcircuit(netlist)
+    states = [state for state in leak.kit_states(ports) if state.name == "A=1 B=1"]
+    found = leak.currents(tmp_path / "bench", header, netlist, name, ports, nets, states, 1.8)
+    bench = found[leak.GMIN][0]
+
+    # The NAND's two pfets and the output nfet are off, each with the whole supply across it
+    text = netlist.read_text()
+    sizes = {line.split()[0]: " ".join(word for word in line.split() if "=" in word)
+             for line in text.splitlines() if line.startswith("X")}
+    pfet, nfet = "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__nfet_01v8"
+    off = [one_device(tmp_path, header, f"xp1 0 vdd vdd vdd {pfet} {sizes['X0']}", "vdd"),
+           one_device(tmp_path, header, f"xp2 0 vdd vdd vdd {pfet} {sizes['X3']}", "vdd"),
+           one_device(tmp_path, header, f"xn1 vdd 0 0 0 {nfet} {sizes['X4']}", "vdd")]
+    total = sum(off)
+    print(f"and2_1 at A = B = 1: bench {bench * 1e12:.4f} pA, off devices "
+          f"{' + '.join(f'{value * 1e12:.4f}' for value in off)} = {total * 1e12:.4f} pA")
+    assert abs(bench - total) <= 0.20 * total

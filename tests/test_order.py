@@ -1,0 +1,223 @@
+"""Rail arrival order bench"""
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from ovrail import char
+from ovrail.benches import order
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)", re.MULTILINE)
+VDD = 1.0
+
+# The hand-written cases hold one vector, A = B = 1 with B 100 ps ahead, or two of them 4 ns apart
+VECTOR = order.Vector(a=1, b=1, skew=-100e-12, expected=1, evaluate=1e-9, precharge=3e-9, end=4e-9)
+LATER = replace(VECTOR, evaluate=5e-9, precharge=7e-9, end=8e-9)
+
+
+def judge(case, vectors=(VECTOR,)):
+    waves = order.read_data(CASES / case)
+    report = order.judge(waves, list(vectors), VDD)
+    for decoded in report.decoded:
+        print(case, decoded.vector.label(), decoded.value, decoded.gap, decoded.problems)
+    return report
+
+
+def only_problems(report):
+    (decoded,) = report.decoded
+    return decoded.problems
+
+
+def run_bench(*args, env=None):
+    done = subprocess.run([sys.executable, "-m", "ovrail.benches.order", *map(str, args)],
+                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
+    print(done.stdout + done.stderr)
+    return done
+
+
+def figures(stdout):
+    return dict(FIGURE.findall(stdout))
+
+
+# Decoding hand-made waveforms
+def test_correct_vector_decodes_with_its_gap_and_delay():
+    report = judge("order_correct.dat")
+    (decoded,) = report.decoded
+    assert decoded.problems == []
+    assert decoded.value == 1
+    assert decoded.gap == pytest.approx(600e-12, abs=1e-15)
+    assert report.errors == 0
+    assert report.min_gap == pytest.approx(600e-12, abs=1e-15)
+    assert report.delay == pytest.approx(200e-12, abs=1e-15)
+
+
+def test_swapped_order_is_an_error():
+    report = judge("order_swapped.dat")
+    assert report.decoded[0].value == 0
+    assert only_problems(report) == ["decoded 0, expected 1"]
+    assert report.errors == 1
+    assert report.delay is None
+
+
+def test_no_crossing_is_an_error():
+    report = judge("order_no_crossing.dat")
+    problems = only_problems(report)
+    assert report.decoded[0].value is None
+    assert "neither Y_T nor Y_F crossed vdd/2" in problems
+    assert any("Y_T at 0.490 V at the end of post-charge" in problem for problem in problems)
+    assert report.errors == 1
+    assert report.min_gap is None
+
+
+def test_simultaneous_crossing_is_an_error():
+    report = judge("order_tie.dat")
+    assert only_problems(report) == ["Y_T and Y_F crossed vdd/2 at the same time"]
+    assert report.errors == 1
+
+
+def test_rail_that_falls_during_evaluation_is_an_error():
+    report = judge("order_falls.dat")
+    assert report.decoded[0].value == 1
+    assert only_problems(report) == ["Y_T fell by 1.000 V during evaluation or post-charge"]
+    assert report.errors == 1
+
+
+# Each use of the settling limit, 10% of vdd, just inside and just past it
+@pytest.mark.parametrize("case, problem", [
+    ("order_fall_0p09.dat", None),
+    ("order_fall_0p11.dat", "Y_T fell by 0.110 V during evaluation or post-charge"),
+    ("order_precharge_0p09.dat", None),
+    ("order_precharge_0p11.dat", "Y_F at 0.110 V at the end of precharge, not below 0.100 V"),
+    ("order_post_0p91.dat", None),
+    ("order_post_0p89.dat", "Y_F at 0.890 V at the end of post-charge, not above 0.900 V"),
+])
+def test_settling_limit(case, problem):
+    report = judge(case)
+    assert only_problems(report) == ([problem] if problem else [])
+    assert report.errors == (1 if problem else 0)
+    assert report.decoded[0].value == 1
+
+
+# The smallest gap, whichever vector holds it
+@pytest.mark.parametrize("case, gaps", [
+    ("order_gaps_150_250.dat", (150e-12, 250e-12)),
+    ("order_gaps_250_150.dat", (250e-12, 150e-12)),
+])
+def test_least_gap_is_found_in_either_order(case, gaps):
+    report = judge(case, (VECTOR, LATER))
+    assert report.errors == 0
+    assert [decoded.gap for decoded in report.decoded] == pytest.approx(gaps, abs=1e-15)
+    assert report.min_gap == pytest.approx(150e-12, abs=1e-15)
+
+
+# Data files that cannot be read
+@pytest.mark.parametrize("case, words", [
+    ("order_garbled.dat", ["order_garbled.dat:7", "O.5"]),
+    ("order_short_row.dat", ["order_short_row.dat:8", "expected 7 finite numbers"]),
+    ("order_bad_columns.dat", ["order_bad_columns.dat:1", "v(y_f) v(y_t)"]),
+    ("order_empty.dat", ["empty"]),
+])
+def test_unreadable_data_fails(case, words):
+    with pytest.raises(order.OrderError) as caught:
+        order.read_data(CASES / case)
+    print(caught.value)
+    for word in words:
+        assert word in str(caught.value)
+
+
+def test_missing_data_fails(tmp_path):
+    with pytest.raises(order.OrderError, match="no such data file"):
+        order.read_data(tmp_path / "order.dat")
+
+
+def test_data_that_stop_early_fail():
+    with pytest.raises(order.OrderError, match="before the stop time"):
+        order.read_data(CASES / "order_correct.dat", stop=5e-9)
+
+
+# Runs that must fail before or inside ngspice
+def test_missing_netlist_fails(tmp_path):
+    done = run_bench("--netlist", tmp_path / "absent.spice", "--header", CASES / "order_header_no_models.spice",
+                     "--dir", tmp_path, "--vdd", "1.8")
+    assert done.returncode != 0
+    assert "absent.spice: no such netlist" in done.stderr
+    assert not figures(done.stdout)
+
+
+def test_missing_header_fails(tmp_path):
+    done = run_bench("--netlist", CASES / "order_dand2_stub.spice", "--header", tmp_path / "absent.spice",
+                     "--dir", tmp_path, "--vdd", "1.8")
+    assert done.returncode != 0
+    assert "absent.spice: no such model header" in done.stderr
+    assert not figures(done.stdout)
+
+
+def test_no_header_at_all_fails(tmp_path):
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_HEADER"}
+    env |= {"SIGNOFF_NETLIST": str(CASES / "order_dand2_stub.spice"), "SIGNOFF_DIR": str(tmp_path),
+            "SIGNOFF_VDD": "1.8"}
+    done = run_bench(env=env)
+    assert done.returncode != 0
+    assert "SIGNOFF_HEADER" in done.stderr
+
+
+def test_ngspice_error_fails(tmp_path):
+    done = run_bench("--netlist", CASES / "order_dand2_stub.spice", "--header", CASES / "order_header_no_models.spice",
+                     "--dir", tmp_path, "--vdd", "1.8")
+    assert done.returncode != 0
+    assert "ngspice failed" in done.stderr
+    assert not figures(done.stdout)
+
+
+# The extracted ovr_dand2_1 at tt
+@pytest.fixture(scope="module")
+def dand2_netlist():
+    path = ROOT / "build" / "extracted" / "ovr_dand2_1.spice"
+    if not path.is_file():
+        done = subprocess.run(["signoff", "extract", "signoff/ovrail.toml", "ovr_dand2_1"],
+                              cwd=ROOT, capture_output=True, text=True, timeout=600)
+        print(done.stdout + done.stderr)
+        assert done.returncode == 0, "signoff extract failed (make cells builds the GDS it reads)"
+    assert path.is_file()
+    return path
+
+
+@pytest.fixture(scope="module")
+def dand2_run(dand2_netlist, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("order")
+    header = folder / "header.spice"
+    header.write_text("* tt_025C_1v80\n" + char.header(char.corners()[0]))
+    env = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
+    env |= {"SIGNOFF_NETLIST": str(dand2_netlist), "SIGNOFF_HEADER": str(header), "SIGNOFF_DIR": str(folder),
+            "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt_025C_1v80"}
+    return run_bench(env=env)
+
+
+def test_dand2_decodes_every_vector_at_tt(dand2_run):
+    done = dand2_run
+    assert done.returncode == 0
+    found = figures(done.stdout)
+    assert list(found) == ["errors", "min_gap_ps"]
+    assert int(found["errors"]) == 0
+    assert float(found["min_gap_ps"]) > 0
+    assert len(re.findall(r"^vector \d+ .*, ok$", done.stdout, re.MULTILINE)) == 20
+    assert re.search(r"^delay A_T->Y_T rise: \d+\.\d ps at slew 50 ps, load 5 fF$", done.stdout, re.MULTILINE)
+
+
+# Second calculation of the bench's timing: the Liberty table at the same slew and load
+def test_bench_delay_agrees_with_liberty(dand2_run):
+    found = re.search(r"^delay A_T->Y_T rise: (\S+) ps at slew (\S+) ps, load (\S+) fF$", dand2_run.stdout, re.MULTILINE)
+    assert found, "the bench printed no delay line"
+    bench_ps, slew_ps, load_ff = map(float, found.groups())
+    text = (ROOT / "lib" / "ovrail__tt_025C_1v80.lib").read_text()
+    rows = char.timing_tables(text, "ovr_dand2_1")["A_T", "Y_T"]["cell_rise"]
+    table_ps = 1e3 * char.lookup(rows, slew_ps * 1e-3, load_ff * 1e-3)
+    print(f"A_T->Y_T rise: bench {bench_ps} ps, Liberty {table_ps:.1f} ps")
+    assert abs(bench_ps - table_ps) <= 0.10 * table_ps

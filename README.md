@@ -23,7 +23,9 @@ make
 make test
 ```
 
-`make` installs the Python packages into `.venv`, proves the rail functions of every logic cell with z3, synthesises every cell with CP-SAT (one process a cell, as many at once as the machine has cores), draws the PCell grid, places and routes the routed block (blocks/tour) and runs `signoff run` on signoff/ovrail.toml and then on signoff/pcells.toml. `make test` does the same with the unit tests after the cells are built. The rail-pair bench (`python -m ovrail.benches.pairs`) runs inside the library's sign-off.
+`make` installs the Python packages into `.venv`, proves the rail functions of every logic cell with z3, synthesises every cell with CP-SAT (one process a cell, as many at once as the machine has cores), characterises every cell into Liberty at both corners of the specification (lib/, rebuilt into build/lib), draws the PCell grid, places and routes the routed block (blocks/tour) and runs `signoff run` on signoff/ovrail.toml and then on signoff/pcells.toml. `make test` does the same with the unit tests after the cells are built. The rail-pair bench (`python -m ovrail.benches.pairs`) and the arrival-order bench (`python -m ovrail.benches.order`) run inside the library's sign-off.
+
+`make datasheet` compares the cells with the nearest sky130_fd_sc_hd cells and writes doc/datasheet.md. It is not part of `make test`.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, one row per item with its reason, and the command exits 0. `SIGNOFF FAIL` (exit 1) and `SIGNOFF ERROR` (exit 2) make `make` and `make test` fail. The full report of a run is in build/signoff/NAME/report.json.
 
@@ -57,11 +59,11 @@ A random draw is a score and is not part of CI. Do not commit its configuration.
 | ovrail/ | the Python package (technology rules, PCells, placement and routing, drawing, views) |
 | cells/ | hand-written CDL schematics and Verilog models, one of each per cell |
 | lef/ | committed LEF abstracts, compared with the rebuilt ones |
-| lib/ | committed Liberty files (none yet, because characterisation is not built yet) |
+| lib/ | committed Liberty files of both corners, written by ovrail.char |
 | blocks/ | routed blocks (tour) with their netlists, flow configuration, SDC, tap and PDN scripts |
 | signoff/ | sign-off configurations, the locked specification limits and the pending list |
 | tests/ | pytest unit tests, with tests/cases (inputs written by the project), tests/fixtures (files from elsewhere) and tests/faults (deliberate fault patches) |
-| doc/ | user guide, design review table and synthesis report |
+| doc/ | user guide, design review table, synthesis report and datasheet |
 
 Everything that the build writes goes to build/, which is not committed.
 
