@@ -251,6 +251,19 @@ cells.
      - test_unknown_width_is_skipped and test_every_width_failing_is_an_error
        in tests/test_synth.py.
 
+   * - R24 (robustness)
+     - Characters outside ASCII and bytes that are not UTF-8 made the
+       rail-function prover crash with a traceback, and a model with no rail
+       pairs, or with no inputs, passed with exit 0.
+     - medium
+     - A model that is not ASCII is refused with its line, column and
+       character. A model with no rail pairs, with no input or output pair,
+       or whose output rails depend on no input rail fails. A run goes on to
+       the next model and fails at the end.
+     - test_text_outside_ascii_rejected, test_nothing_to_prove_fails,
+       test_unreadable_model_rejected[proof_no_outputs] and
+       test_unreadable_first_model_does_not_stop_the_run in
+       tests/test_proofs.py.
    * - R26 (measurement)
      - The gap between the two rails of a pair shrinks through each gate
        (200 ps in, 143 to 195 ps out at tt), so logic depth is limited by the

@@ -55,35 +55,53 @@ def grid():
     return points
 
 
-def random_points(count, seed):
-    """Random legal parameter sets, drawn from one seed."""
+def random_points(count, seed, attempts=None):
+    """Distinct random legal parameter sets, drawn from one seed.
+
+    A set drawn again is skipped, and the draw gives up after a fixed number
+    of attempts rather than repeat a point.
+    """
     draw = random.Random(seed)
-    points = []
-    for index in range(count):
-        kind = draw.choice(("fet", "tap", "guard_ring", "via_stack"))
-        if kind == "fet":
-            device = draw.choice(tuple(pcells.KINDS))
-            standard_cell = device == "nfet_01v8" and draw.random() < 0.3
-            w_min = 0.36 if standard_cell else 0.42
-            w = tech.snap(draw.uniform(w_min, 2.0))
-            l = tech.snap(draw.uniform(0.15, 1.0))
-            point = fet_point(device, w, l, draw.randint(1, 4), standard_cell)
-        elif kind == "tap":
-            tap_kind = draw.choice(pcells.TAP_KINDS)
-            length = tech.snap(draw.uniform(pcells.tap_minimum(), 3.0))
-            point = Point(f"tap_{tap_kind}_l{_um(length)}", kind, (("kind", tap_kind), ("length", length)))
-        elif kind == "guard_ring":
-            ring_kind = draw.choice(pcells.TAP_KINDS)
-            width = tech.snap(draw.uniform(RING_SIZES[0][0], 4.0))
-            height = tech.snap(draw.uniform(RING_SIZES[0][1], 4.0))
-            point = Point(f"ring_{ring_kind}_{_um(width)}x{_um(height)}", kind,
-                          (("kind", ring_kind), ("inner_width", width), ("inner_height", height)))
-        else:
-            top = draw.choice(pcells.VIA_TOPS)
-            columns, rows = draw.randint(1, 4), draw.randint(1, 4)
-            point = Point(f"via_{top}_{columns}x{rows}", kind, (("top", top), ("columns", columns), ("rows", rows)))
-        points.append(Point(f"r{index:02d}_{point.name}", point.kind, point.params))
+    points, seen = [], set()
+    attempts = attempts if attempts is not None else 100 * count
+    for _ in range(attempts):
+        if len(points) == count:
+            break
+        point = _random_point(draw)
+        if (point.kind, point.params) in seen:
+            continue
+        seen.add((point.kind, point.params))
+        points.append(Point(f"r{len(points):02d}_{point.name}", point.kind, point.params))
+    if len(points) < count:
+        raise ValueError(f"only {len(points)} distinct points in {attempts} draws from seed {seed}, {count} asked")
     return points
+
+
+def _random_point(draw):
+    """One random legal parameter set."""
+    kind = draw.choice(("fet", "tap", "guard_ring", "via_stack"))
+    if kind == "fet":
+        device = draw.choice(tuple(pcells.KINDS))
+        standard_cell = device == "nfet_01v8" and draw.random() < 0.3
+        w_min = 0.36 if standard_cell else 0.42
+        w = tech.snap(draw.uniform(w_min, 2.0))
+        l = tech.snap(draw.uniform(0.15, 1.0))
+        point = fet_point(device, w, l, draw.randint(1, 4), standard_cell)
+    elif kind == "tap":
+        tap_kind = draw.choice(pcells.TAP_KINDS)
+        length = tech.snap(draw.uniform(pcells.tap_minimum(), 3.0))
+        point = Point(f"tap_{tap_kind}_l{_um(length)}", kind, (("kind", tap_kind), ("length", length)))
+    elif kind == "guard_ring":
+        ring_kind = draw.choice(pcells.TAP_KINDS)
+        width = tech.snap(draw.uniform(RING_SIZES[0][0], 4.0))
+        height = tech.snap(draw.uniform(RING_SIZES[0][1], 4.0))
+        point = Point(f"ring_{ring_kind}_{_um(width)}x{_um(height)}", kind,
+                      (("kind", ring_kind), ("inner_width", width), ("inner_height", height)))
+    else:
+        top = draw.choice(pcells.VIA_TOPS)
+        columns, rows = draw.randint(1, 4), draw.randint(1, 4)
+        point = Point(f"via_{top}_{columns}x{rows}", kind, (("top", top), ("columns", columns), ("rows", rows)))
+    return point
 
 
 def _extent(shapes):
@@ -166,8 +184,10 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1)
     args = parser.parse_args(argv)
 
-    points = random_points(args.random, args.seed) if args.random else grid()
     try:
+        points = random_points(args.random, args.seed) if args.random else grid()
+        if args.random:
+            print(f"drew {len(points)} distinct points from seed {args.seed}")
         build(points, args.out)
     except (ValueError, RuntimeError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)

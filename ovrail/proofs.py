@@ -3,17 +3,19 @@
 import argparse
 import re
 import sys
+import unicodedata
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import z3
+from z3 import z3util
 
 ROOT = Path(__file__).resolve().parent.parent
 
 PROVED = "proved"
 FAILED = "FAILED"
 UNDECIDED = "UNDECIDED"
-NOTHING = "nothing to prove"
+NOTHING = "no rail function to prove"
 
 PROPERTIES = ("monotonic", "complementary", "complete")
 BUDGET = 50_000_000
@@ -74,11 +76,11 @@ class Result:
 
     @property
     def failed(self):
-        return self.status in (FAILED, UNDECIDED)
+        return self.status in (FAILED, UNDECIDED, NOTHING)
 
     def __str__(self):
         if self.status == NOTHING:
-            return f"{self.cell}: {NOTHING} ({self.detail})"
+            return f"{self.cell}: error: {NOTHING} ({self.detail})"
         text = f"{self.cell} {self.name}: {self.status}"
         if self.detail:
             text += f", {self.detail}"
@@ -416,12 +418,28 @@ def parse(text, path="<text>"):
     return model
 
 
+def _text(path):
+    """A model's text, which must be ASCII like any Verilog source."""
+    data = path.read_bytes()
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = data[:error.start].count(b"\n") + 1
+        raise ModelError(f"{path}:{line}: byte 0x{data[error.start]:02x} is not UTF-8") from None
+    for number, content in enumerate(text.splitlines(), start=1):
+        for column, character in enumerate(content, start=1):
+            if ord(character) > 127:
+                name = unicodedata.name(character, "unnamed character")
+                raise ModelError(f"{path}:{number}:{column}: U+{ord(character):04X} ({name}) is not ASCII")
+    return text
+
+
 def read(path):
     """Read a cell's model; the module must be named after the file."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"missing model {path}")
-    model = parse(path.read_text(), path)
+    model = parse(_text(path), path)
     if model.name != path.stem:
         raise ModelError(f"{path}: module {model.name} is not named after the file")
     return model
@@ -462,9 +480,14 @@ def _property(model, name, checks, budget):
 
 def prove(model, budget=BUDGET):
     """Prove the three rail properties of a model; a result each."""
-    if not model.inputs and not model.outputs:
-        return [Result(model.name, "rails", NOTHING, "no rail pairs")]
+    if not model.inputs or not model.outputs:
+        missing = "no rail pairs" if not model.inputs and not model.outputs else \
+            ("no input rail pair" if not model.inputs else "no output rail pair")
+        return [Result(model.name, "rails", NOTHING, missing)]
     rails = {rail: z3.Bool(rail) for rail in model.input_rails}
+    used = {str(variable) for function in model.rails.values() for variable in z3util.get_vars(function)}
+    if not used & set(rails):
+        return [Result(model.name, "rails", NOTHING, "no output rail depends on an input rail")]
     pairs = [(rails[f"{base}_T"], rails[f"{base}_F"]) for base in model.inputs]
 
     # Falling output when one input rail rises

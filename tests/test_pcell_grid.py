@@ -2,6 +2,8 @@
 
 from pathlib import Path
 
+import pytest
+
 from ovrail import pcell_grid
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,3 +39,29 @@ def test_random_draw_repeats_for_a_seed(tmp_path):
                             "--config", str(tmp_path / "draw.toml")]) == 0
     assert len(list((tmp_path / "draw").glob("*.gds"))) == 6
     assert 'name = "pcells-random-7"' in (tmp_path / "draw.toml").read_text()
+
+
+# Random draw: no point drawn twice
+def test_random_draw_is_distinct():
+    points = pcell_grid.random_points(200, seed=3)
+    keys = [(point.kind, point.params) for point in points]
+    assert len(keys) == len(set(keys)) == 200
+
+
+def test_random_draw_skips_repeats(monkeypatch):
+    drawn = iter([pcell_grid.fet_point("nfet_01v8", 0.42, 0.15, 1)] * 3
+                 + [pcell_grid.fet_point("nfet_01v8", 0.5, 0.15, 1)])
+    monkeypatch.setattr(pcell_grid, "_random_point", lambda draw: next(drawn))
+    points = pcell_grid.random_points(2, seed=1)
+    assert [dict(point.params)["w"] for point in points] == [0.42, 0.5]
+
+
+def test_random_draw_without_enough_distinct_points_fails(monkeypatch):
+    monkeypatch.setattr(pcell_grid, "_random_point", lambda draw: pcell_grid.fet_point("nfet_01v8", 0.42, 0.15, 1))
+    with pytest.raises(ValueError, match="only 1 distinct points in 50 draws from seed 1, 2 asked"):
+        pcell_grid.random_points(2, seed=1, attempts=50)
+
+
+def test_random_draw_says_how_many(tmp_path, capsys):
+    assert pcell_grid.main(["--random", "3", "--seed", "5", "--out", str(tmp_path / "draw")]) == 0
+    assert "drew 3 distinct points from seed 5" in capsys.readouterr().out

@@ -26,11 +26,40 @@ def test_dxor2_proved():
         "monotonic": PROVED, "complementary": PROVED, "complete": PROVED}
 
 
-def test_tap_has_nothing_to_prove():
-    [result] = proofs.prove(proofs.read(CELLS / "ovr_tap_2h.v"))
+# Design review finding R24: a model with nothing to prove fails
+@pytest.mark.parametrize("path, detail", [
+    (CELLS / "ovr_tap_2h.v", "no rail pairs"),
+    (CASES / "proof_no_rails.v", "no rail pairs"),
+    (CASES / "proof_constant_rails.v", "no output rail depends on an input rail"),
+])
+def test_nothing_to_prove_fails(path, detail):
+    [result] = proofs.prove(proofs.read(path))
     print(result)
-    assert result.status == NOTHING
-    assert not result.passed and not result.failed
+    assert result.status == NOTHING and result.detail == detail
+    assert result.failed and not result.passed
+
+
+# Design review finding R24: text that is not ASCII is a named error
+@pytest.mark.parametrize("case, where, words", [
+    ("proof_nbsp", "3:10", "U+00A0 (NO-BREAK SPACE) is not ASCII"),
+    ("proof_latin1", "1", "byte 0xe9 is not UTF-8"),
+])
+def test_text_outside_ascii_rejected(case, where, words):
+    path = CASES / f"{case}.v"
+    with pytest.raises(ModelError) as caught:
+        proofs.read(path)
+    assert f"{path}:{where}: {words}" == str(caught.value)
+
+
+def test_unreadable_first_model_does_not_stop_the_run(capsys):
+    status = proofs.main([str(CASES / "proof_latin1.v"), "ovr_dxor2_1", "ovr_dand2_1"])
+    output = capsys.readouterr().out
+    print(output)
+    assert status == 1
+    assert "proof_latin1: error:" in output
+    for cell in ("ovr_dxor2_1", "ovr_dand2_1"):
+        for name in ("monotonic", "complementary", "complete"):
+            assert f"{cell} {name}: proved" in output
 
 
 # Broken rail functions, each caught by its own property
@@ -72,6 +101,7 @@ def test_undecided_query_fails(monkeypatch):
     ("proof_unknown_operator", 11, "unsupported operator '^'"),
     ("proof_missing_semicolon", 11, "missing ';'"),
     ("proof_unpaired", 6, "no partner input rail B_F"),
+    ("proof_no_outputs", None, "has input rails but no output rails"),
     ("proof_open_specify", 10, "specify without endspecify"),
 ])
 def test_unreadable_model_rejected(case, line, words):
@@ -80,21 +110,22 @@ def test_unreadable_model_rejected(case, line, words):
         proofs.read(path)
     message = str(caught.value)
     print(message)
-    assert f"{path}:{line}" in message
+    assert message.startswith(f"{path}:{line}" if line else f"{path}:")
     assert words in message
 
 
 # Command line
 def test_command_line(capsys):
-    assert proofs.main(["ovr_dxor2_1", "ovr_tap_2h"]) == 0
+    assert proofs.main(["ovr_dxor2_1", "ovr_dand2_1"]) == 0
+    assert proofs.main(["ovr_tap_2h"]) == 1
     assert proofs.main([str(CASES / "proof_incomplete.v")]) == 1
     assert proofs.main(["ovr_missing_1"]) == 1
     lines = capsys.readouterr().out.splitlines()
-    assert lines[:4] == ["ovr_dxor2_1 monotonic: proved",
+    assert lines[:3] == ["ovr_dxor2_1 monotonic: proved",
                          "ovr_dxor2_1 complementary: proved",
-                         "ovr_dxor2_1 complete: proved",
-                         "ovr_tap_2h: nothing to prove (no rail pairs)"]
-    assert "proof_incomplete complete: FAILED" in lines[6]
+                         "ovr_dxor2_1 complete: proved"]
+    assert "ovr_tap_2h: error: no rail function to prove (no rail pairs)" in lines
+    assert "proof_incomplete complete: FAILED" in lines[9]
     assert "missing model" in lines[-1]
 
 

@@ -1,0 +1,3 @@
+// Module without ports
+module proof_no_rails ();
+endmodule
