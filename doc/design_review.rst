@@ -64,8 +64,11 @@ cells.
      - high
      - Unateness follows each function, and ovr_conv_1 latches D while CK is
        low, so D needs only setup and hold around CK rise.
-     - Not built yet (signoff liberty and arcs on ovr_conv_1, and an order
-       bench case with D moving one clock-to-output after CK rise).
+     - Partly built. ovr_conv_1 is drawn with a latch that is open while CK
+       is low, and the logic check of ``signoff run`` holds its transistors
+       to that model. Its Liberty (setup and hold of D against CK rise, and
+       the checks liberty and arcs) and the order bench case with D moving
+       one clock-to-output after CK rise are not built yet.
    * - R5 (O4, B3)
      - In ovr_dand2_1, A_T crosses under the VPWR met1 rail and A_F does not.
        Equal length, layers and vias still leave A_F about 8 to 10% short in
@@ -215,7 +218,9 @@ cells.
        depends on D by about 16%.
      - high
      - A second inverter makes D'' from D', and the branches take D'' and D'.
-     - Not built yet (leak_ovr_conv_1 at both clock levels).
+     - leak_ovr_conv_1 in ``signoff run`` at both corners and clock levels:
+       at tt the spread is 0.0045% with CK low and 0.0038% with CK high,
+       against 17.6% and 73.4% for dlxtn_1 (2026-12-20).
    * - R18 (review)
      - The synthesiser refuses a false branch that is not the mapped true
        branch, so the resize fault of ovr_ddff_1 would never build.
@@ -264,6 +269,19 @@ cells.
        test_unreadable_model_rejected[proof_no_outputs] and
        test_unreadable_first_model_does_not_stop_the_run in
        tests/test_proofs.py.
+   * - R25 (robustness)
+     - The tour flow left one hd row of an odd row count untapped, had no
+       room for the fixed met4 strap pitch in a core narrower than about
+       29 um, and failed detailed placement at 62% utilisation.
+     - medium
+     - The flow counts the rows and taps a leftover hd row with the kit's tap
+       or refuses the floorplan by name, splits the core into strap spans
+       that fit, and sets the placement density from the utilisation.
+     - tests/test_tour_floorplan.py runs a second floorplan (21 hd rows, a
+       25.3 um core, utilisation 58% against 51% for the default one)
+       through routing with the rail and tap checks, and tests/test_tour_checks.py holds the row, tap and
+       strap cases. The failure at about 62% came from the tap columns, not
+       the density: test_tap_gaps_hold_the_widest_cell is a listed miss.
    * - R26 (measurement)
      - The gap between the two rails of a pair shrinks through each gate
        (200 ps in, 143 to 195 ps out at tt), so logic depth is limited by the
@@ -279,9 +297,9 @@ R13 and R14 came from probes and were given no severity.
 Cases from the second review of the plan
 ----------------------------------------
 
-A second reading of the plan found three more cases. None of them has been
-simulated yet, and every fix below is planned, not built. Each is listed in
-signoff/pending until its part is built.
+A second reading of the plan found three more cases. The converter's case is
+built and simulated. The other two are planned, not built, and each is listed
+in signoff/pending until its part is built.
 
 .. list-table::
    :header-rows: 1
@@ -305,7 +323,9 @@ signoff/pending until its part is built.
      - A gated latch NAND2(D, CK'), NAND2(D', CK') drives cross-coupled
        NAND2 gates, with a balanced inverter for D. leak_ovr_conv_1 covers all
        four (D, S) states at CK = 1.
-     - Not built yet, listed in signoff/pending.
+     - Built. test_converter_covers_every_data_and_latched_bit_at_ck_high in
+       tests/test_leak.py, and leak_ovr_conv_1 in ``signoff run``, whose
+       four states at CK high lie within 0.0038% of each other at tt.
    * - Default static timing checks setup against the next clock edge, so a
        TEL path longer than teval passes STA.
      - In the block SDC, paths launched by CK get a setup multicycle of 0,

@@ -80,7 +80,7 @@ model has no bin.
 Cells
 -----
 
-The library contains three cells so far. The logic cells have the supply ports
+The library contains four cells so far. The logic cells have the supply ports
 VPWR and VGND and the body ports VPB and VNB. The tap has VPWR and VGND only,
 and ties the bodies to them inside the cell.
 
@@ -96,6 +96,9 @@ and ties the bodies to them inside the cell.
    * - ovr_dand2_1
      - Y = A and B on rail pairs
      - sky130_fd_sc_hd__and2_1
+   * - ovr_conv_1
+     - S = D latched while CK = 0; Y_T = CKD + CK S, Y_F = CKD + CK S'
+     - sky130_fd_sc_hd__dlxtn_1
    * - ovr_tap_2h
      - ties VPB to VPWR and VNB to VGND in both rows
      - sky130_fd_sc_hd__tapvpwrvgnd_1
@@ -151,7 +154,43 @@ is the only difference allowed. doc/synthesis.md describes the placement and
 routing, with the figures of the last build and the capacitance of every rail
 pair.
 
-Every rail of both cells is proved positive-monotonic, complementary for every
+ovr_conv_1 brings single-rail data into the TEL domain. One inverter makes
+D' and a second inverter of the same size makes D'' from D', and the true
+branch takes D'' (d_t) while the false branch takes D' (d_f), so that either
+value of D leaves one off pfet and one off nfet in the input stage. Each branch
+has its own CK and CKD inverters, a gated NAND2 that is open while CK is low,
+one NAND2 of the cross-coupled pair that holds S (s_t) and S' (s_f), and the
+output stage NAND2(CKD', NAND2(CK, S)). With the clock stopped, the two
+branches hold complementary values, so the supply current does not depend on
+the stored bit or on D. The two input inverters are images of each other but
+for their gates, which the schematic declares in a ``*.ASYMMETRIC MPI MNI``
+line, and D, d_t and d_f are routed without the image constraint. The cell
+has 44 devices. Its Liberty view and its arrival-order bench are not built
+yet (see signoff/pending).
+
+.. list-table:: ovr_conv_1 ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - D
+     - input
+     - single-rail data, latched while CK is low
+   * - CK
+     - input
+     - clock, evaluation while high
+   * - CKD
+     - input
+     - CK delayed by the evaluation window
+   * - Y_T, Y_F
+     - output
+     - rail pair Y
+   * - VPWR, VGND, VPB, VNB
+     - supply and body
+     - as for the gates
+
+Every rail of both gates is proved positive-monotonic, complementary for every
 valid code and complete by ``python -m ovrail.proofs``, which reads the Verilog
 models with z3.
 
@@ -167,6 +206,9 @@ models with z3.
    * - ovr_dand2_1
      - 29
      - 72.57
+   * - ovr_conv_1
+     - 31
+     - 77.57
    * - ovr_tap_2h
      - 1
      - 2.50
@@ -345,6 +387,36 @@ Two steps of the standard flow are replaced by the scripts in blocks/tour:
   too far from a tap. The tap script places ovr_tap_2h so that every cell lies
   within 14 um of a tap on both wells, and checks the distances.
 
+Before the taps are placed, the flow counts the rows. An hd row that lies
+outside every ovr_dh row, such as the top row of a core with an odd number of
+hd rows, is tapped with sky130_fd_sc_hd__tapvpwrvgnd_1 at the same column
+spacing, and the floorplan is refused with a message that names the rows
+when that tap cell is not available. The met4 straps split the core into
+equal spans no wider than the platform's pitch of 27.14 um, and a core too
+narrow for one VPWR and one VGND strap is refused. The placement density is
+the utilisation plus a fifth of the free area.
+
+.. list-table:: Settings of blocks/tour/flow.tcl
+   :header-rows: 1
+
+   * - Variable
+     - Default
+     - Meaning
+   * - DIE_AREA
+     - 0 0 69.0 38.08
+     - die in um
+   * - CORE_AREA
+     - 4.6 5.44 64.4 32.64
+     - core in um, a whole number of ovr_dh rows from y = 5.44 um
+   * - STOP_AFTER
+     - routing
+     - ``placement`` stops after the placement checks and writes 3_place.odb
+
+Note that the tap columns are spaced evenly without regard to the widest
+cell. A core of 70 or 76 sites leaves gaps of 33 to 37 sites between them,
+narrower than ovr_dxor2_1, and such a floorplan cannot be placed (see
+signoff/pending).
+
 Cells still to come
 -------------------
 
@@ -355,11 +427,6 @@ carry these rules:
   master and slave, with set and reset devices in both branches and the unused
   ones tied off. Without it, a register in a feedback loop that powers up at
   (0, 0) never leaves that state, because every gate uses complete minterms.
-- ovr_conv_1 latches D in a gated latch, NAND2(D, CK') and NAND2(D', CK')
-  driving cross-coupled NAND2 gates, with a balanced inverter for D. Its
-  leakage bench covers all four combinations of D and the latched bit at
-  CK = 1, because a D that differs from the latched bit changes the leakage of
-  both branches alike.
 - A block with TEL registers constrains CK-launched paths with a setup
   multicycle of 0, so that static timing checks them against the CKD rise of
   the same cycle, and its routed slack at either corner gates CI.

@@ -42,6 +42,7 @@ class Circuit:
     devices: dict = field(default_factory=dict)
     path: str = ""
     symmetry: list = field(default_factory=list)    # (left, right, line) of each *.SYMMETRY pair
+    asymmetric: list = field(default_factory=list)  # device names, less _t/_f, whose gates may differ
 
     def nets(self):
         found = set(self.ports)
@@ -96,7 +97,7 @@ def parse(text, path="<text>"):
     circuits = {}
     current = None
     opened = 0
-    for number, line in logical_lines(text, path, directives=("*.SYMMETRY",)):
+    for number, line in logical_lines(text, path, directives=("*.SYMMETRY", "*.ASYMMETRIC")):
         where = f"{path}:{number}"
         words = line.split()
         head = words[0].lower()
@@ -112,6 +113,15 @@ def parse(text, path="<text>"):
                 if not colon or not left or not right or ":" in right:
                     raise SchematicError(f"{where}: malformed net pair {word!r} (write NET:IMAGE)")
                 current.symmetry.append((left, right, number))
+            continue
+
+        # Devices whose gates are not the image of their counterparts' gates
+        if head == "*.asymmetric":
+            if current is None:
+                raise SchematicError(f"{where}: *.ASYMMETRIC outside a .SUBCKT")
+            if len(words) < 2:
+                raise SchematicError(f"{where}: *.ASYMMETRIC names no device")
+            current.asymmetric += [(word, number) for word in words[1:]]
             continue
 
         # Subcircuit boundaries

@@ -25,6 +25,7 @@ COMMAND = ".venv/bin/python -m ovrail.datasheet"
 PAIRS = (
     ("ovr_dand2_1", "sky130_fd_sc_hd__and2_1"),
     ("ovr_dxor2_1", "sky130_fd_sc_hd__xor2_1"),
+    ("ovr_conv_1", "sky130_fd_sc_hd__dlxtn_1"),
     ("ovr_tap_2h", "sky130_fd_sc_hd__tapvpwrvgnd_1"),
 )
 # Data function of each logic cell. The ovr rails are sums of its complete minterms.
@@ -465,7 +466,7 @@ def stopped(job):
     cell, kit, corner, netlists, folder = job
     header = char.header(corner)
     found = {}
-    for name, states_of in ((cell, leak.tel_states), (kit, leak.kit_states)):
+    for name, states_of in ((cell, leak.cell_states), (kit, leak.reference_states)):
         netlist = Path(netlists) / f"{name}.spice"
         subcircuit_name, ports, nets = leak.subcircuit(netlist)
         states = states_of(ports)
@@ -478,16 +479,22 @@ def stopped(job):
 
 def _stopped_rows(cell, kit, found):
     """Rows of the stopped-clock table: each clock level of the ovr cell beside its kit cell."""
-    kit_values = [value for _, _, value in found[kit]]
-    kit_spread = leak.spread_pct(kit_values)
-    kit_text = ", ".join(f"{value * 1e12:.3f}" for value in kit_values)
     rows = []
     for clock in (0, 1):
-        values = [value for _, level, value in found[cell] if level == clock]
-        spread = leak.spread_pct(values)
-        rows.append(f"| {cell} | {clock} | {', '.join(f'{value * 1e12:.3f}' for value in values)} | {spread:.4f} "
-                    f"| {kit} | {kit_text} | {kit_spread:.1f} | {leak.kit_ratio(spread, kit_spread):.2e} |")
+        states = [(state, value) for state, level, value in found[cell] if level == clock]
+        kit_states = [(state, value) for state, level, value in found[kit] if level in (clock, None)]
+        spread = leak.spread_pct([value for _, value in states])
+        kit_spread = leak.spread_pct([value for _, value in kit_states])
+        ours = ", ".join(f"{_state(state)} {value * 1e12:.3f}" for state, value in states)
+        theirs = ", ".join(f"{_state(state)} {value * 1e12:.3f}" for state, value in kit_states)
+        rows.append(f"| {cell} | {clock} | {ours} | {spread:.4f} | {kit} | {theirs} | {kit_spread:.1f} "
+                    f"| {leak.kit_ratio(spread, kit_spread):.2e} |")
     return rows
+
+
+def _state(name):
+    """A state's data levels without its clock, such as D=1 S=0."""
+    return " ".join(word for word in name.split() if not word.startswith(("CK=", "GATE_N=")))
 
 
 def liberty_delay(path, figures):
@@ -559,22 +566,27 @@ def markdown(corners, areas, figures, checks, stopped_found, day):
               "With the clock stopped low, every input pair of a combinational ovr cell rests in precharge (0, 0), "
               "and stopped high in post-charge (1, 1), whatever the data of the last evaluation. Its supply current "
               "is therefore the same for every data value by construction, and the spread below only shows the "
-              "resolution of the operating points. Each state is set by a transient that evaluates one data value "
-              "and stops the clock, and its current into VPWR and VPB is then solved as a DC operating point with "
-              f"gmin at {leak.GMIN:g} S, as in the leakage bench (python -m ovrail.benches.leak). A kit cell holds "
-              "its inputs, so its states are the four input values. The spread is the largest current less the "
-              "smallest over the mean, and the ratio is the ovr spread over the kit spread."]
+              "resolution of the operating points. ovr_conv_1 holds its bit in two branches that store "
+              "complementary values, and is set to D = 0 and 1 with CK low (latch open) and to every D and latched "
+              "bit S with CK high. Its kit latch dlxtn_1 is set the same way with GATE_N for CK. Each state is set "
+              "by a transient, and its current into VPWR and VPB is then solved as a DC operating point with "
+              f"gmin at {leak.GMIN:g} S, as in the leakage bench (python -m ovrail.benches.leak). A combinational "
+              "kit cell holds its inputs, so its states are its four input values at either clock level. The "
+              "spread is the largest current less the smallest over the mean, and the ratio is the ovr spread "
+              "over the kit spread."]
     for corner in corners:
         lines += ["", f"### {corner.name}", "",
-                  "| cell | CK | current for A, B = 00, 01, 10, 11 (pA) | spread (%) | kit cell "
-                  "| current for A, B = 00, 01, 10, 11 (pA) | kit spread (%) | ratio |", "|" + "---|" * 8]
+                  "| cell | CK | current of each state (pA) | spread (%) | kit cell "
+                  "| current of each state (pA) | kit spread (%) | ratio |", "|" + "---|" * 8]
         for cell, kit, corner_name, found in stopped_found:
             if corner_name == corner.name:
                 lines += _stopped_rows(cell, kit, found)
-    lines += ["", "The tap cells have no arcs, so only their areas are compared.", "",
+    lines += ["", "The tap cells have no arcs, so only their areas are compared. ovr_conv_1 has no Liberty "
+              "view yet, so its delay and energy are not compared.", "",
               "To make this page again, extract the netlists from the top of the repository and run the command:", "",
               "```", "signoff extract signoff/ovrail.toml " + " ".join(name for pair in PAIRS for name in pair
-                                                                  if name in FUNCTIONS),
+                                                                  if name in FUNCTIONS or name in leak.KIT
+                                                                  or name in leak.KIT.values()),
               COMMAND, "```", "",
               "Each ngspice process writes its deck and log to build/datasheet/CELL/CORNER.", ""]
     return "\n".join(lines)
@@ -631,7 +643,7 @@ def main(argv=None):
 
         # Stopped-clock currents of each pair
         leak_jobs = [(cell, kit, corner, args.netlists, Path(args.work) / "stopped" / corner.name)
-                     for corner in corners for cell, kit in PAIRS if cell in FUNCTIONS]
+                     for corner in corners for cell, kit in PAIRS if cell in leak.KIT]
         with ProcessPoolExecutor(max_workers=len(leak_jobs)) as pool:
             currents = list(pool.map(stopped, leak_jobs))
         for cell, kit, corner_name, found in currents:

@@ -36,18 +36,25 @@ class Router:
     point, so a routed cell is its own point image under the net map.
     """
 
-    def __init__(self, circuit, layout, netmap, settings):
+    def __init__(self, circuit, layout, netmap, settings, unmatched=()):
         self.circuit, self.layout, self.netmap, self.settings = circuit, layout, netmap, settings
+        self.unmatched = set(unmatched)
         self.model = cp_model.CpModel()
         self.li1, self.met1 = grid(layout.width)
         self.fixed = dict(layout.contacts)
         self.fixed.update(layout.pads)
         self.fixed.update(layout.stubs)
         self.blocked = set(layout.blocked)
-        self.nets = sorted(net for net, groups in layout.terminals.items() if len(groups) > 1)
         for net, groups in layout.terminals.items():
             if len(groups) == 1 and net not in circuit.ports:
                 raise SynthesisError(f"{circuit.name}: net {net} reaches only one terminal")
+
+        # A port with one terminal gets an mcon and met1 over it, where the block's router can reach it
+        self.access = {net: groups[0][0] for net, groups in layout.terminals.items() if len(groups) == 1}
+        self.nets = sorted(layout.terminals)
+
+        # Its landing is drawn wider for met1 area (m1.6), so no met1 may sit beside it
+        self.crowded_met1 = {(i + step, j) for (i, j) in self.access.values() for step in (-1, 1)}
         self.regions = {net: self._region(net) for net in self.nets}
         self.literals = {}
         self.flows = {}
@@ -55,12 +62,14 @@ class Router:
     def canonical(self, net, layer, points):
         """The key of a variable, shared with its image under the net map."""
         key = (net, layer, tuple(sorted(points)))
+        if net in self.unmatched:
+            return key
         image = (self.netmap(net), layer, tuple(sorted(self.layout.image(p) for p in points)))
         return min(key, image)
 
     def flow_nets(self):
-        """One net of each mapped pair; its image follows."""
-        return [net for net in self.nets if net <= self.netmap(net)]
+        """One net of each mapped pair, whose image follows, and every unmatched net."""
+        return [net for net in self.nets if net in self.unmatched or net <= self.netmap(net)]
 
     def _region(self, net):
         """Its own half, or both where it crosses, and the tracks near its terminals."""
@@ -81,7 +90,7 @@ class Router:
         if point[1] not in rows or point[0] not in tracks:
             return False
         if layer == "met1":
-            return point in self.met1
+            return point in self.met1 and point not in self.crowded_met1
         if point not in self.li1 or point in self.blocked:
             return False
         return self.fixed.get(point, net) == net
@@ -142,6 +151,11 @@ class Router:
             for group in self.layout.terminals[net]:
                 for a, b in zip(group, group[1:]):
                     model.add(self.edge(net, "li1", min(a, b), max(a, b)) == 1)
+            if net in self.access:
+                landing = self.via(net, self.access[net])
+                if landing is None:
+                    raise SynthesisError(f"{self.circuit.name}: no mcon fits over the pin of {net}")
+                model.add(landing == 1)
 
         # One net a point on each layer
         for layer, points in (("li1", self.li1), ("met1", self.met1)):
@@ -242,6 +256,12 @@ class Router:
             groups = self.layout.terminals[net]
             nodes = {("li1", point) for point in groups[0]}
             links = [(("li1", a), ("li1", b)) for a, b in zip(groups[0], groups[0][1:])]
+            if net in self.access:
+                point = self.access[net]
+                if self._crowded(net, point, vias) or not self._usable(net, "met1", point, taken):
+                    return None
+                nodes.add(("met1", point))
+                links.append((("li1", point), ("met1", point)))
             claim(net, nodes, links)
             for group in sorted(groups[1:], key=lambda g: min(abs(g[0][0] - q[1][0]) for q in nodes)):
                 path = self._path(net, nodes, {("li1", p) for p in group}, taken, vias)
@@ -345,7 +365,7 @@ class Router:
         flows = self.flow_nets()
         for net in flows:
             links = [(head, tail, used) for head, tail, used in self._arcs(net) if engine.value(used)]
-            tree = _tree(self.circuit.name, net, links, self.layout.terminals[net])
+            tree = _tree(self.circuit.name, net, links, self.layout.terminals[net], self.access.get(net))
             image = self.netmap(net)
             copies = [(net, lambda p: p)]
             if image not in flows and image in self.nets:
@@ -358,6 +378,7 @@ class Router:
                     else:
                         wires[layer_a].append((owner, min(a, b), max(a, b)))
                     points.update(((owner, layer_a, a), (owner, layer_b, b)))
+        wires["access"] = sorted((net, point) for net, point in self.access.items())
         result = figures(self.model, engine, status)
         result.update({"hint": self.hinted, "objective": int(engine.objective_value),
                        "li1_segments": len(wires["li1"]),
@@ -365,13 +386,15 @@ class Router:
         return wires, points, result
 
 
-def _tree(cell, net, links, groups):
+def _tree(cell, net, links, groups, access=None):
     """The used links that a tree over the terminals needs; a feasible solution may hold more."""
     adjacent = {}
     for head, tail, _ in links:
         adjacent.setdefault(head, []).append((tail, (head, tail)))
         adjacent.setdefault(tail, []).append((head, (head, tail)))
     fixed = {("li1", point) for group in groups for point in group}
+    if access is not None:
+        fixed.add(("met1", access))
 
     # Breadth-first spanning tree from the first terminal
     root = ("li1", groups[0][0])
@@ -399,5 +422,5 @@ def _tree(cell, net, links, groups):
         tree = [link for link in tree if link[0] not in leaves and link[1] not in leaves]
 
 
-def route(circuit, layout, netmap, settings):
-    return Router(circuit, layout, netmap, settings).solve()
+def route(circuit, layout, netmap, settings, unmatched=()):
+    return Router(circuit, layout, netmap, settings, unmatched).solve()

@@ -74,9 +74,14 @@ def check_branches(circuit, netmap):
     """Each false-branch device is the mapped true-branch device, size for size.
 
     Returns [(true device, false device)]. Only a gate tied to a supply may
-    differ between the two, and only to the other supply.
+    differ between the two, and only to the other supply, unless the schematic
+    names the device in a *.ASYMMETRIC line.
     """
     where = circuit.path or circuit.name
+    free = {name for name, _ in circuit.asymmetric}
+    for name, line in circuit.asymmetric:
+        if f"{name}_t" not in circuit.devices or f"{name}_f" not in circuit.devices:
+            raise SymmetryError(f"{where}:{line}: *.ASYMMETRIC names {name}, which has no {name}_t and {name}_f")
     pairs = []
     for device in circuit.devices.values():
         if device.branch is None:
@@ -103,6 +108,18 @@ def check_branches(circuit, netmap):
         if netmap(true.body) != false.body:
             raise SymmetryError(f"{name} has body {false.body}, the image of {true.name} has {netmap(true.body)}")
         gate = netmap(true.gate)
+        if true.name[:-2] in free:
+            continue
         if gate != false.gate and not (is_tie(gate) and is_tie(false.gate)):
             raise SymmetryError(f"{name} has gate {false.gate}, the image of {true.name} has {gate}")
     return pairs
+
+
+def unmatched_nets(circuit, netmap, pairs):
+    """Nets on the gates of asymmetric devices and their images, which route as they are."""
+    free = {name for name, _ in circuit.asymmetric}
+    nets = set()
+    for true, false in pairs:
+        if true.name[:-2] in free:
+            nets.update((true.gate, false.gate, netmap(true.gate), netmap(false.gate)))
+    return {net for net in nets if not is_tie(net)}

@@ -8,7 +8,7 @@ from .place import (NFET_ROWS, PAD_ROW, PFET_ROWS, Infeasible, SynthesisError, U
                     terminals)
 from .plan import Column, Plan, Strip
 from .route import route
-from .symmetry import check_branches, read_map
+from .symmetry import check_branches, read_map, unmatched_nets
 from .tech import CELL_HEIGHT, ROW_HEIGHT, SITE_WIDTH, snap
 
 # Diffusion edges of the template: the nfet ends 0.215 um below the pad
@@ -136,6 +136,10 @@ def to_plan(circuit, layout, wires, points):
         plan.mcons.append((track_x(point[0]), row_y(point[1]), net))
         plan.met1.append((_box(point, 0.145, 0.115), net))
 
+    # A pin with no met1 wire gets a landing of the minimum met1 area (m1.6)
+    for net, point in wires.get("access", []):
+        plan.met1.append((_box(point, 0.185, 0.115), net))
+
     # A pin label on each signal port
     for net, point in layout.pins.items():
         plan.pins[net] = [_box(point, 0.085, 0.085)]
@@ -176,6 +180,7 @@ def synthesise(circuit, settings=None, width=None, log=None):
 
     netmap = read_map(circuit)
     pairs = check_branches(circuit, netmap)
+    unmatched = unmatched_nets(circuit, netmap, pairs)
     placed, narrowest, report.placement, series = place(circuit, pairs, width or 96, settings)
     if width is not None and narrowest > width:
         raise Infeasible(f"{circuit.name}: placement is infeasible at a width of {width} sites")
@@ -187,7 +192,7 @@ def synthesise(circuit, settings=None, width=None, log=None):
     for sites in widths:
         layout = terminals(circuit, netmap, pairs, placed, series, sites)
         try:
-            wires, points, report.routing = route(circuit, layout, netmap, settings)
+            wires, points, report.routing = route(circuit, layout, netmap, settings, unmatched)
         except (Infeasible, Unknown) as error:
             status = "INFEASIBLE" if isinstance(error, Infeasible) else "UNKNOWN"
             report.skipped.append((sites, status))

@@ -7,14 +7,14 @@ import pytest
 from ovrail import build, cdl, synth
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("ovr_tap_2h", "ovr_dxor2_1", "ovr_dand2_1")
+CELLS = ("ovr_tap_2h", "ovr_dxor2_1", "ovr_dand2_1", "ovr_conv_1")
 
 
 @pytest.fixture(scope="session")
 def built_cells(tmp_path_factory):
     """One synthesis of the library into a folder of its own, with main's status."""
     out = tmp_path_factory.mktemp("built")
-    status = build.main(["--out", str(out), "--jobs", "3", *CELLS])
+    status = build.main(["--out", str(out), "--jobs", "4", *CELLS])
     return out, status
 
 

@@ -121,3 +121,25 @@ def test_kit_state_agrees_with_off_devices(tmp_path):
     print(f"and2_1 at A = B = 1: bench {bench * 1e12:.4f} pA, off devices "
           f"{' + '.join(f'{value * 1e12:.4f}' for value in off)} = {total * 1e12:.4f} pA")
     assert abs(bench - total) <= 0.20 * total
+
+
+# Converter states, the second review's case 2
+def test_converter_covers_every_data_and_latched_bit_at_ck_high():
+    states = leak.converter_states(["D", "CK", "CKD", "Y_T", "Y_F", "VPWR", "VGND", "VPB", "VNB"])
+    assert [state.name for state in states] == ["D=0 CK=0", "D=1 CK=0", "D=0 S=0 CK=1", "D=1 S=0 CK=1",
+                                                "D=0 S=1 CK=1", "D=1 S=1 CK=1"]
+    for state in states[2:]:
+        stored = int(state.name.split()[1][2])
+        data = int(state.name.split()[0][2])
+        # D holds the stored bit until CK and CKD have risen, then moves to its own value
+        *held, (moved, level) = state.points["D"]
+        assert [value for _, value in held] == [stored, stored]
+        assert held[-1][0] > state.points["CKD"][-1][0] > state.points["CK"][-1][0]
+        assert level == data and state.points["CKD"][-1][1] == state.points["CK"][-1][1] == 1
+
+
+def test_latch_kit_cell_states_match_the_converter():
+    states = leak.reference_states(["D", "GATE_N", "VGND", "VNB", "VPB", "VPWR", "Q"])
+    assert [(state.name, state.clock) for state in states] == [
+        ("D=0 GATE_N=0", 0), ("D=1 GATE_N=0", 0), ("D=0 Q=0 GATE_N=1", 1), ("D=1 Q=0 GATE_N=1", 1),
+        ("D=0 Q=1 GATE_N=1", 1), ("D=1 Q=1 GATE_N=1", 1)]

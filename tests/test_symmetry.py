@@ -6,7 +6,7 @@ import pytest
 
 from ovrail import cdl, synth
 from ovrail.cdl import SchematicError
-from ovrail.symmetry import SymmetryError, check_branches, read_map
+from ovrail.symmetry import SymmetryError, check_branches, read_map, unmatched_nets
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -77,3 +77,30 @@ def test_synthesiser_refuses_before_placement():
     circuit = cdl.read(CASES / "sym_other_width.cdl")
     with pytest.raises(SymmetryError, match="MN1_f"):
         synth.synthesise(circuit)
+
+
+# Devices whose gates may differ, as the input inverters of ovr_conv_1
+def test_converter_input_stage_is_unmatched():
+    circuit = cdl.read(ROOT / "cells" / "ovr_conv_1.cdl")
+    netmap = read_map(circuit)
+    pairs = check_branches(circuit, netmap)
+    assert netmap("D") == "D" and netmap("CK") == "CK"
+    assert unmatched_nets(circuit, netmap, pairs) == {"D", "d_t", "d_f"}
+
+
+def test_asymmetric_line_naming_no_device_is_refused(tmp_path):
+    text = (ROOT / "cells" / "ovr_conv_1.cdl").read_text().replace("*.ASYMMETRIC MPI MNI", "*.ASYMMETRIC MPI MNX")
+    path = tmp_path / "ovr_conv_1.cdl"
+    path.write_text(text)
+    circuit = cdl.read(path)
+    with pytest.raises(SymmetryError, match="ASYMMETRIC names MNX, which has no MNX_t and MNX_f"):
+        check_branches(circuit, read_map(circuit))
+
+
+def test_converter_without_asymmetric_line_names_the_inverter(tmp_path):
+    text = (ROOT / "cells" / "ovr_conv_1.cdl").read_text().replace("*.ASYMMETRIC MPI MNI\n", "")
+    path = tmp_path / "ovr_conv_1.cdl"
+    path.write_text(text)
+    circuit = cdl.read(path)
+    with pytest.raises(SymmetryError, match="device MPI_f has gate D, the image of MPI_t has d_t"):
+        check_branches(circuit, read_map(circuit))

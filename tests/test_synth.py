@@ -61,11 +61,11 @@ def test_unknown_width_is_skipped(circuit, monkeypatch):
     real = synth.route
     tried = []
 
-    def first_runs_out(circuit, layout, netmap, settings):
+    def first_runs_out(circuit, layout, netmap, settings, unmatched=()):
         tried.append(layout.width)
         if len(tried) == 1:
             raise synth.Unknown(f"{circuit.name}: routing at a width of {layout.width} sites found no solution")
-        return real(circuit, layout, netmap, settings)
+        return real(circuit, layout, netmap, settings, unmatched)
 
     monkeypatch.setattr(synth, "route", first_runs_out)
     logged = []
@@ -77,7 +77,7 @@ def test_unknown_width_is_skipped(circuit, monkeypatch):
 
 
 def test_every_width_failing_is_an_error(circuit, monkeypatch):
-    def never(circuit, layout, netmap, settings):
+    def never(circuit, layout, netmap, settings, unmatched=()):
         raise synth.Infeasible(f"{circuit.name}: routing is infeasible at a width of {layout.width} sites")
 
     monkeypatch.setattr(synth, "route", never)

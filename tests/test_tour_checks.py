@@ -20,7 +20,7 @@ def lef(built_cells):
     return out / "lef"
 
 
-def run(lef, scenario, limit=None):
+def run(lef, scenario, limit=None, sites=None):
     """Run one scenario in its own OpenROAD and return the exit status and output lines."""
     assert OPENROAD, "openroad is not on PATH"
     assert os.environ.get("FLOW_HOME"), "FLOW_HOME is not set"
@@ -32,11 +32,14 @@ def run(lef, scenario, limit=None):
     )
     if limit is not None:
         env["TAP_LIMIT"] = f"{limit:.2f}"
+    if sites is not None:
+        env["SITES"] = str(sites)
     result = subprocess.run(
         [OPENROAD, "-exit", "-no_init", str(SCRIPT)],
         env=env, capture_output=True, text=True, timeout=120,
     )
     lines = (result.stdout + result.stderr).splitlines()
+    print(f"scenario {scenario}: exit {result.returncode}")
     assert f"Scenario {scenario}" in lines, "\n".join(lines[-20:])
     return result.returncode, lines
 
@@ -153,6 +156,84 @@ def test_raised_cell_fails_cell_rail_check(lef):
         "Rail check: right/VPWR lies at y = 10.88 um, off its rail",
     ]
     assert "cell rail check failed: 3 faults in 12 supply pin shapes" in error(lines)
+
+
+# Rows outside the double-height rows
+def test_even_rows_leave_no_row_outside(lef):
+    status, lines = run(lef, "rows_even")
+    assert status == 0, "\n".join(lines[-20:])
+    assert "Row check: 6 unithd rows, 3 ovr_dh rows" in lines
+    assert "Row check: 0 unithd rows outside the ovr_dh rows" in lines
+
+
+def test_odd_rows_with_kit_taps_pass_rail_and_tap_checks(lef):
+    status, lines = run(lef, "rows_odd_tapped")
+    assert status == 0, "\n".join(lines[-20:])
+    assert "Row check: 7 unithd rows, 3 ovr_dh rows" in lines
+    assert "Row check: 1 unithd rows outside the ovr_dh rows: ROW_9 (y = 21.76 um)" in lines
+    assert "Placed 3 sky130_fd_sc_hd__tapvpwrvgnd_1 taps in 1 unithd rows" in lines
+    assert ("Rail check passed: 8 met1 followpins on 8 boundaries, "
+            "VGND on y = 5.44k and VPWR on y = 2.72 + 5.44k um") in lines
+    assert "Rail check passed: 206 supply pin shapes of 98 cells sit on their own rails" in lines
+    assert "Tap check: worst n-well distance 11.27 um (FILLER_6_25), limit 14.00 um" in lines
+    assert "Tap check passed for 86 cells" in lines
+
+
+def test_odd_rows_without_kit_taps_fail_tap_check(lef):
+    status, lines = run(lef, "rows_odd_untapped")
+    assert status == 1
+    far = starting(lines, "Tap check: FILLER_")
+    print(f"{len(far)} fillers too far from a tap")
+    assert len(far) == 13
+    assert all(line.startswith("Tap check: FILLER_6_") and line.endswith(" inf um from a n-well tap") for line in far)
+    assert "tap check failed: 13 cell wells too far from a tap" in error(lines)
+
+
+def test_odd_rows_refused_without_a_fitting_tap(lef):
+    status, lines = run(lef, "rows_odd_refused")
+    assert status == 1
+    assert starting(lines, "Placed ") == ["Placed 9 ovr_tap_2h taps in 3 ovr_dh rows"]
+    assert ("floorplan refused: rows ROW_9 (y = 21.76 um) hold no double-height row and cannot be tapped, "
+            "as ovr_tap_2h is 5.44 um high and ROW_9 2.72 um") in error(lines)
+
+
+def test_double_row_on_vpwr_boundary_refused(lef):
+    status, lines = run(lef, "rows_vpwr")
+    assert status == 1
+    assert ("floorplan refused: ovr_dh rows ROW_2 (y = 19.04 um) "
+            "do not sit on two unithd rows above a VGND boundary") in error(lines)
+
+
+# Power straps
+KIT_PITCH = 27.14
+STRAP = 1.6
+MET4_SPACING = 0.3
+
+
+@pytest.mark.parametrize("sites, pairs", [(14, 1), (55, 1), (59, 1), (60, 2), (100, 2), (130, 3)])
+def test_straps_fit_the_core(lef, sites, pairs):
+    status, lines = run(lef, "straps", sites=sites)
+    assert status == 0, "\n".join(lines[-20:])
+    core = float(starting(lines, "Core: ")[0].split()[1])
+    straps = sorted((float(low), float(high), net) for net, low, high in
+                    (line.split()[1:] for line in starting(lines, "Strap: ")))
+    print(f"{sites} sites, core {core:.2f} um: {straps}")
+    nets = [net for _, _, net in straps]
+    assert nets.count("VPWR") == nets.count("VGND") == pairs
+    assert all(left != right for left, right in zip(nets, nets[1:]))
+    assert all(0 <= low and high <= core and high - low == pytest.approx(STRAP) for low, high, _ in straps)
+    assert all(right[0] - left[1] >= MET4_SPACING for left, right in zip(straps, straps[1:]))
+    centres = [(low + high) / 2 for low, high, net in straps if net == "VGND"]
+    assert all(b - a <= KIT_PITCH for a, b in zip(centres, centres[1:]))
+    assert len(starting(lines, "Rail check passed: 7 met1 followpins on 7 boundaries")) == 1
+
+
+def test_core_too_narrow_for_straps_refused(lef):
+    status, lines = run(lef, "straps", sites=13)
+    assert status == 1
+    assert not starting(lines, "Strap: ")
+    assert ("floorplan refused: core width 5.98 um leaves no room "
+            "for a VPWR and a VGND met4 strap of 1.60 um") in error(lines)
 
 
 # Signal nets

@@ -2,7 +2,7 @@
 
 ROOT := ../..
 RUN := $(ROOT)/build/tour
-CELLS := ovr_tap_2h ovr_dxor2_1 ovr_dand2_1
+CELLS := ovr_tap_2h ovr_dxor2_1 ovr_dand2_1 ovr_conv_1
 
 SITE_LEF ?= $(ROOT)/lef/ovr_dh.lef
 CELL_LEFS ?= $(CELLS:%=$(ROOT)/build/lef/%.lef)
@@ -30,11 +30,12 @@ SHELL := /bin/bash
 
 all: $(RUN)/6_final.gds
 
-# Place and route in a fresh run folder
-$(RUN)/6_final.odb: flow.tcl taps.tcl pdn.tcl tour.v $(SITE_LEF) $(CELL_LEFS)
+# Place and route in a fresh run folder, on the floorplan in flow.tcl unless DIE_AREA and CORE_AREA are given
+$(RUN)/6_final.odb: flow.tcl taps.tcl pdn.tcl checks.tcl place.tcl tour.v $(SITE_LEF) $(CELL_LEFS)
 	rm -rf $(RUN)
 	mkdir -p $(RUN)
 	RUN_DIR=$(RUN) SITE_LEF=$(SITE_LEF) CELL_LEFS="$(CELL_LEFS)" \
+	  DIE_AREA="$(DIE_AREA)" CORE_AREA="$(CORE_AREA)" \
 	  $(OPENROAD) -exit -no_init -threads $(THREADS) flow.tcl 2>&1 | tee $(RUN)/flow.log
 	! grep -n '^\[ERROR' $(RUN)/flow.log
 

@@ -9,12 +9,39 @@ proc connect_supplies {} {
   global_connect
 }
 
+# Return the met4 strap pitch and offset for the core width, in um
+proc strap_pitch {width max_pitch} {
+  set block [ord::get_db_block]
+  set units [$block getDbUnitsPerMicron]
+  set core [[$block getCoreArea] dx]
+  set strap [expr {round($width * $units)}]
+
+  # Split the core into equal spans no wider than the kit pitch, with a strap a quarter and three quarters across each
+  set spans [expr {int(ceil($core / ($max_pitch * $units)))}]
+
+  # Round the pitch down to 0.02 um so that its quarter stays on the 0.005 um manufacturing grid
+  set grid [expr {round(0.02 * $units)}]
+  set pitch [expr {$core / $spans / $grid * $grid}]
+  set offset [expr {$pitch / 4}]
+
+  # Refuse a core where the pair would break met4 spacing or overrun the core, as pdngen measures it
+  set rule [[[ord::get_db_tech] findLayer met4] getSpacing]
+  if {$pitch / 2 - $strap < $rule || $offset + $pitch / 2 + $strap > $core} {
+    error [format "floorplan refused: core width %.2f um leaves no room for a VPWR and a VGND met4 strap of %.2f um" \
+      [expr {$core / double($units)}] $width]
+  }
+  puts [format "Power grid: %d VPWR and %d VGND met4 straps of %.2f um, pitch %.2f um and offset %.3f um in a core %.2f um wide" \
+    $spans $spans $width [expr {$pitch / double($units)}] [expr {$offset / double($units)}] [expr {$core / double($units)}]]
+  return [list [expr {$pitch / double($units)}] [expr {$offset / double($units)}]]
+}
+
 # Define met1 followpins and met4 straps
 proc define_power_grid {} {
+  lassign [strap_pitch 1.6 27.14] pitch offset
   set_voltage_domain -name CORE -power VPWR -ground VGND
   define_pdn_grid -name grid -voltage_domains CORE -pins met4
   add_pdn_stripe -grid grid -layer met1 -width 0.48 -pitch 5.44 -offset 0 -followpins
-  add_pdn_stripe -grid grid -layer met4 -width 1.6 -pitch 27.14 -offset 13.57
+  add_pdn_stripe -grid grid -layer met4 -width 1.6 -pitch $pitch -offset $offset
   add_pdn_connect -grid grid -layers {met1 met4}
 }
 

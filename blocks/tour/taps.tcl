@@ -1,4 +1,24 @@
-# Double-height well taps
+# Row check and well taps
+
+# Place a row's tap columns evenly so that no gap between two taps exceeds twice the limit
+proc place_tap_columns {row master limit} {
+  set block [ord::get_db_block]
+  set width [$master getWidth]
+  set step [$row getSpacing]
+  set sites [$row getSiteCount]
+  lassign [$row getOrigin] x0 y0
+
+  set reach [expr {($limit * 2 + $width) / $step}]
+  set columns [expr {int(ceil(double($sites - 1) / $reach)) + 1}]
+  for {set column 0} {$column < $columns} {incr column} {
+    set site [expr {round(double($column) * ($sites - 1) / ($columns - 1))}]
+    set inst [odb::dbInst_create $block $master "tap_[$row getName]_$column"]
+    $inst setOrient [$row getOrient]
+    $inst setLocation [expr {$x0 + $site * $step}] $y0
+    $inst setPlacementStatus FIRM
+  }
+  return $columns
+}
 
 # Place tap columns in every row of the double-height site
 proc place_double_taps {master_name site_name max_distance} {
@@ -7,9 +27,7 @@ proc place_double_taps {master_name site_name max_distance} {
   if {$master eq "NULL"} {
     error "tap master $master_name is not loaded"
   }
-  set units [$block getDbUnitsPerMicron]
-  set width [$master getWidth]
-  set limit [expr {round($max_distance * $units)}]
+  set limit [expr {round($max_distance * [$block getDbUnitsPerMicron])}]
 
   set rows {}
   foreach row [$block getRows] {
@@ -23,24 +41,102 @@ proc place_double_taps {master_name site_name max_distance} {
 
   set count 0
   foreach row $rows {
-    set step [$row getSpacing]
-    set sites [$row getSiteCount]
-    lassign [$row getOrigin] x0 y0
-
-    # Spread the columns evenly so that no gap between two taps exceeds twice the limit
-    set reach [expr {($limit * 2 + $width) / $step}]
-    set columns [expr {int(ceil(double($sites - 1) / $reach)) + 1}]
-    for {set column 0} {$column < $columns} {incr column} {
-      set site [expr {round(double($column) * ($sites - 1) / ($columns - 1))}]
-      set name "tap_[$row getName]_$column"
-      set inst [odb::dbInst_create $block $master $name]
-      $inst setOrient [$row getOrient]
-      $inst setLocation [expr {$x0 + $site * $step}] $y0
-      $inst setPlacementStatus FIRM
-      incr count
-    }
+    incr count [place_tap_columns $row $master $limit]
   }
   puts "Placed $count $master_name taps in [llength $rows] $site_name rows"
+  return $count
+}
+
+# Return the rows of a site from the bottom up
+proc site_rows {site_name} {
+  set rows {}
+  foreach row [[ord::get_db_block] getRows] {
+    if {[[$row getSite] getName] eq $site_name} {
+      lappend rows [list [lindex [$row getOrigin] 1] $row]
+    }
+  }
+  return [lmap entry [lsort -integer -index 0 $rows] {lindex $entry 1}]
+}
+
+# Name a row and its height above the die origin
+proc row_label {row} {
+  set units [[ord::get_db_block] getDbUnitsPerMicron]
+  format "%s (y = %.2f um)" [$row getName] [expr {[lindex [$row getOrigin] 1] / double($units)}]
+}
+
+# Check the rows before placement and return the unit rows that hold no double-height row
+proc check_rows {unit_site double_site} {
+  set units [site_rows $unit_site]
+  set doubles [site_rows $double_site]
+  if {[llength $units] == 0 || [llength $doubles] == 0} {
+    error "row check: found [llength $units] $unit_site rows and [llength $doubles] $double_site rows"
+  }
+  set pitch [[[lindex $units 0] getSite] getHeight]
+  set base [lindex [[lindex $units 0] getOrigin] 1]
+
+  # Refuse double-height rows that start on a VPWR boundary or leave the unit rows
+  set top [expr {$base + [llength $units] * $pitch}]
+  set covered {}
+  set faults {}
+  foreach row $doubles {
+    set y [lindex [$row getOrigin] 1]
+    set offset [expr {$y - $base}]
+    set height [[$row getSite] getHeight]
+    if {$offset < 0 || $offset % (2 * $pitch) != 0 || $height != 2 * $pitch || $y + $height > $top} {
+      lappend faults [row_label $row]
+      continue
+    }
+    lappend covered $y [expr {$y + $pitch}]
+  }
+  if {[llength $faults] > 0} {
+    error "floorplan refused: $double_site rows [join $faults {, }] do not sit on two $unit_site rows above a VGND boundary"
+  }
+
+  set leftover [lmap row $units {
+    if {[lindex [$row getOrigin] 1] in $covered} continue
+    set row
+  }]
+  puts "Row check: [llength $units] $unit_site rows, [llength $doubles] $double_site rows"
+  set line "Row check: [llength $leftover] $unit_site rows outside the $double_site rows"
+  if {[llength $leftover] > 0} {
+    append line ": [join [lmap row $leftover {row_label $row}] {, }]"
+  }
+  puts $line
+  return $leftover
+}
+
+# Tap rows that hold no double-height row with a single-height tap, or refuse the floorplan
+proc place_single_taps {master_name rows max_distance} {
+  if {[llength $rows] == 0} {
+    return 0
+  }
+  set block [ord::get_db_block]
+  set units [$block getDbUnitsPerMicron]
+  set master [[ord::get_db] findMaster $master_name]
+  set reason ""
+  if {$master eq "NULL"} {
+    set reason "$master_name is not loaded"
+  } else {
+    foreach row $rows {
+      set height [[$row getSite] getHeight]
+      if {[$master getHeight] != $height} {
+        set reason [format "%s is %.2f um high and %s %.2f um" $master_name \
+          [expr {[$master getHeight] / double($units)}] [$row getName] [expr {$height / double($units)}]]
+        break
+      }
+    }
+  }
+  if {$reason ne ""} {
+    error "floorplan refused: rows [join [lmap row $rows {row_label $row}] {, }]\
+      hold no double-height row and cannot be tapped, as $reason"
+  }
+  set limit [expr {round($max_distance * $units)}]
+
+  set count 0
+  foreach row $rows {
+    incr count [place_tap_columns $row $master $limit]
+  }
+  puts "Placed $count $master_name taps in [llength $rows] [[[lindex $rows 0] getSite] getName] rows"
   return $count
 }
 
@@ -77,7 +173,7 @@ proc farthest_from_taps {xlo xhi taps} {
 }
 
 # Check that every cell lies within the limit of a tap on each well it touches
-proc check_tap_distance {tap_master unit_site max_distance} {
+proc check_tap_distance {tap_masters unit_site max_distance} {
   set block [ord::get_db_block]
   set units [$block getDbUnitsPerMicron]
 
@@ -106,7 +202,7 @@ proc check_tap_distance {tap_master unit_site max_distance} {
       error "tap check: [$inst getName] is not placed"
     }
     set box [$inst getBBox]
-    if {[[$inst getMaster] getName] eq $tap_master} {
+    if {[[$inst getMaster] getName] in $tap_masters} {
       foreach line [rail_lines [$box yMin] [$box yMax] $base $pitch] {
         lappend taps($line) [list [$box xMin] [$box xMax]]
       }

@@ -1,12 +1,12 @@
-// Dual-rail gate chain
+// Converter and dual-rail gate chain
 
 module tour (
-  a_t, a_f, b_t, b_f, c_t, c_f, d_t, d_f, e_t, e_f,
+  a, ck, ckd, b_t, b_f, c_t, c_f, d_t, d_f, e_t, e_f,
   f_t, f_f, g_t, g_f, h_t, h_f, i_t, i_f,
   y_t, y_f
 );
 
-  input a_t, a_f;
+  input a, ck, ckd;
   input b_t, b_f;
   input c_t, c_f;
   input d_t, d_f;
@@ -17,7 +17,13 @@ module tour (
   input i_t, i_f;
   output y_t, y_f;
 
+  wire a_t, a_f;
   wire s1_t, s1_f, s2_t, s2_f, s3_t, s3_f, s4_t, s4_f, s5_t, s5_f, s6_t, s6_f, s7_t, s7_f;
+
+  ovr_conv_1 entry (
+    .D(a), .CK(ck), .CKD(ckd),
+    .Y_T(a_t), .Y_F(a_f)
+  );
 
   ovr_dxor2_1 stage1 (
     .A_T(a_t), .A_F(a_f), .B_T(b_t), .B_F(b_f),

@@ -28,6 +28,7 @@ PHASE = 2e-9
 KIT = {
     "ovr_dand2_1": "sky130_fd_sc_hd__and2_1",
     "ovr_dxor2_1": "sky130_fd_sc_hd__xor2_1",
+    "ovr_conv_1": "sky130_fd_sc_hd__dlxtn_1",
 }
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 
@@ -99,6 +100,56 @@ def tel_states(ports):
                     state.points[rail] = points
             states.append(state)
     return states
+
+
+def converter_states(ports):
+    """ovr_conv_1 stopped low with D latched through, and stopped high with every (D, S).
+
+    A D that differs from the latched bit S changes the leakage of both branches,
+    so every combination is set at CK high: D = S while CK is low, CK and then CKD
+    rise, and D moves last.
+    """
+    missing = [port for port in ("D", "CK", "CKD") if port not in ports]
+    if missing:
+        raise LeakError(f"the converter has no {', '.join(missing)}")
+    states = []
+    for value in (0, 1):
+        state = State(f"D={value} CK=0", 0)
+        state.points = {"D": [(0.0, value), (PHASE, value)], "CK": [(0.0, 0), (PHASE, 0)],
+                        "CKD": [(0.0, 0), (PHASE, 0)]}
+        states.append(state)
+    clock, late, moved = PHASE, PHASE + TEVAL, 2 * PHASE + TEVAL
+    for stored, value in itertools.product((0, 1), repeat=2):
+        state = State(f"D={value} S={stored} CK=1", 1)
+        state.points = {"D": [(0.0, stored), (moved, stored), (moved + RAMP, value)],
+                        "CK": [(0.0, 0), (clock, 0), (clock + RAMP, 1)],
+                        "CKD": [(0.0, 0), (late, 0), (late + RAMP, 1)]}
+        states.append(state)
+    return states
+
+
+def latch_states(ports, enable="GATE_N"):
+    """A kit latch that is transparent while its enable is low, in the converter's states."""
+    states = []
+    for value in (0, 1):
+        state = State(f"D={value} {enable}=0", 0)
+        state.points = {"D": [(0.0, value), (PHASE, value)], enable: [(0.0, 0), (PHASE, 0)]}
+        states.append(state)
+    close, moved = PHASE, 2 * PHASE + TEVAL
+    for stored, value in itertools.product((0, 1), repeat=2):
+        state = State(f"D={value} Q={stored} {enable}=1", 1)
+        state.points = {"D": [(0.0, stored), (moved, stored), (moved + RAMP, value)],
+                        enable: [(0.0, 0), (close, 0), (close + RAMP, 1)]}
+        states.append(state)
+    return states
+
+
+def cell_states(ports):
+    return converter_states(ports) if "CKD" in ports else tel_states(ports)
+
+
+def reference_states(ports):
+    return latch_states(ports) if "GATE_N" in ports else kit_states(ports)
 
 
 def kit_states(ports):
@@ -254,7 +305,7 @@ def check_conductance(found):
 
 def measure(netlist, header, folder, vdd, kit_netlist):
     name, ports, nets = subcircuit(netlist)
-    states = tel_states(ports)
+    states = cell_states(ports)
     found = currents(Path(folder) / "cell", header, netlist, name, ports, nets, states, vdd)
     check_conductance(found)
     for state, value in zip(states, found[GMIN]):
@@ -262,18 +313,18 @@ def measure(netlist, header, folder, vdd, kit_netlist):
         print(f"{name} {state.name}: {value * 1e12:.4f} pA")
 
     kit_name, kit_ports, kit_nets = subcircuit(kit_netlist)
-    kit = kit_states(kit_ports)
+    kit = reference_states(kit_ports)
     kit_found = currents(Path(folder) / "kit", header, kit_netlist, kit_name, kit_ports, kit_nets, kit, vdd)
     check_conductance(kit_found)
     for state, value in zip(kit, kit_found[GMIN]):
         state.current = value
         print(f"{kit_name} {state.name}: {value * 1e12:.4f} pA")
-    kit_spread = spread_pct([state.current for state in kit])
-    print(f"kit spread: {kit_spread:.4f} %")
-
+    # A combinational kit cell has no clock, so its spread serves both levels
     figures = {}
     for clock in (0, 1):
         spread = spread_pct([state.current for state in states if state.clock == clock])
+        kit_spread = spread_pct([state.current for state in kit if state.clock in (clock, None)])
+        print(f"CK={clock}: spread {spread:.4f} %, kit spread {kit_spread:.4f} %")
         figures[f"spread_ck{clock}_pct"] = spread
         figures[f"kit_ratio_ck{clock}"] = kit_ratio(spread, kit_spread)
     return figures

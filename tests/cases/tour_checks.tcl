@@ -14,11 +14,14 @@ source $tour/checks.tcl
 read_libraries $platform $::env(SITE_LEF) $::env(CELL_LEFS)
 read_verilog $here/tour_checks.v
 
-# Link a netlist on the tour floorplan of three double-height rows
-proc floorplan {module} {
+# Link a netlist on a core of unit rows and sites, by default three double-height rows of 100 sites
+proc floorplan {module {rows 6} {sites 100}} {
   link_design $module
+  set width [expr {$sites * 0.46}]
+  set height [expr {$rows * 2.72}]
   initialize_floorplan -site unithd -additional_sites ovr_dh \
-    -die_area {0 0 55.2 27.2} -core_area {4.6 5.44 50.6 21.76}
+    -die_area [list 0 0 [expr {$width + 9.2}] [expr {$height + 10.88}]] \
+    -core_area [list 4.6 5.44 [expr {$width + 4.6}] [expr {$height + 5.44}]]
 }
 
 # Return the rows of a site from the bottom up
@@ -214,6 +217,82 @@ proc scenario_cell_rails_placed {} {
 
 proc scenario_cell_rails_raised {} {
   cell_rails 1
+}
+
+# Rows outside the double-height rows
+
+set kit_tap sky130_fd_sc_hd__tapvpwrvgnd_1
+
+# Place a cell and taps on seven unit rows, fill the gaps and run the rail and tap checks
+proc odd_rows {single_tap} {
+  floorplan single 7
+  set leftover [check_rows unithd ovr_dh]
+  place_double_taps ovr_tap_2h ovr_dh $::limit
+  if {$single_tap ne ""} {
+    place_single_taps $single_tap $leftover $::limit
+  }
+  put left 30 1
+  filler_placement {sky130_fd_sc_hd__fill_8 sky130_fd_sc_hd__fill_4 sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_1}
+  connect_supplies
+  build_power_grid ovr_dh
+  check_rails unithd
+  check_cell_rails unithd
+  check_tap_distance [list ovr_tap_2h $::kit_tap] unithd $::limit
+}
+
+proc scenario_rows_even {} {
+  floorplan empty
+  check_rows unithd ovr_dh
+}
+
+proc scenario_rows_odd_tapped {} {
+  odd_rows $::kit_tap
+}
+
+proc scenario_rows_odd_untapped {} {
+  odd_rows ""
+}
+
+proc scenario_rows_odd_refused {} {
+  odd_rows ovr_tap_2h
+}
+
+# Move the top double-height row up by one unit row, onto a VPWR boundary
+proc scenario_rows_vpwr {} {
+  floorplan empty 7
+  set block [ord::get_db_block]
+  set row [lindex [rows_of ovr_dh] end]
+  lassign [$row getOrigin] x y
+  set fields [list [$row getName] [$row getSite] $x [expr {$y + [unit_height]}] \
+    [$row getOrient] [$row getDirection] [$row getSiteCount] [$row getSpacing]]
+  odb::dbRow_destroy $row
+  odb::dbRow_create $block {*}$fields
+  check_rows unithd ovr_dh
+}
+
+# Power straps
+
+# Print the met4 straps of both nets with the core, in um from the core edge
+proc scenario_straps {} {
+  floorplan empty 6 $::env(SITES)
+  connect_supplies
+  build_power_grid ovr_dh
+  check_rails unithd
+  set block [ord::get_db_block]
+  set units [$block getDbUnitsPerMicron]
+  set core [$block getCoreArea]
+  puts [format "Core: %.3f um" [expr {[$core dx] / double($units)}]]
+  foreach name {VPWR VGND} {
+    foreach swire [[$block findNet $name] getSWires] {
+      foreach wire [$swire getWires] {
+        if {[$wire isVia] || [[$wire getTechLayer] getName] ne "met4"} {
+          continue
+        }
+        puts [format "Strap: %s %.3f %.3f" $name \
+          [expr {([$wire xMin] - [$core xMin]) / double($units)}] [expr {([$wire xMax] - [$core xMin]) / double($units)}]]
+      }
+    }
+  }
 }
 
 # Signal nets

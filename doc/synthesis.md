@@ -10,7 +10,9 @@ The schematic names the map that takes the true branch onto the false branch in 
 *.SYMMETRY A_T:A_F B_T:B_F Y_T:Y_F
 ```
 
-Internal nets pair by their suffixes (n1_t with n1_f), devices by theirs (XMN1A_t with XMN1A_f), and the supplies map to themselves. Before placement the synthesiser checks that every false-branch device is the mapped true-branch device with the same model, W, L and nf, the same body and mapped drain, source and gate. The only difference allowed is a gate tied to VPWR in one branch and to VGND in the other. A cell without the line, a garbled pair, a net mapped twice, a port left out or a device that is not an image is refused with an error that names the file, the line or the device.
+A single-rail port maps to itself (`D:D`). Internal nets pair by their suffixes (n1_t with n1_f), devices by theirs (XMN1A_t with XMN1A_f), and the supplies map to themselves. Before placement the synthesiser checks that every false-branch device is the mapped true-branch device with the same model, W, L and nf, the same body and mapped drain, source and gate. The only difference allowed is a gate tied to VPWR in one branch and to VGND in the other. A cell without the line, a garbled pair, a net mapped twice, a port left out or a device that is not an image is refused with an error that names the file, the line or the device.
+
+A `*.ASYMMETRIC` line names devices, less their _t and _f, whose gates need not be images of each other. ovr_conv_1 names its two input inverters this way, because the false branch's inverter takes D and the true branch's takes d_f. The nets on those gates and their images (D, d_t and d_f) are routed without the image constraint, each with a flow of its own, and every other net of the cell keeps it.
 
 ## Template
 
@@ -52,9 +54,11 @@ The figures below are from `make cells` on 2026-12-20 (ovrail.build with seed 1,
 | ovr_dand2_1 | 48 | 29 | routing | 8,029 | 11,190 | 2.03 | feasible |
 | ovr_dxor2_1 | 64 | 39 | placement | 1,577 | 4,590 | 0.745 | optimal |
 | ovr_dxor2_1 | 64 | 39 | routing | 11,358 | 15,759 | 2.03 | feasible |
+| ovr_conv_1 | 44 | 31 | placement | 757 | 2,100 | 5.276 | optimal |
+| ovr_conv_1 | 44 | 31 | routing | 14,083 | 19,043 | 2.0 | feasible |
 | ovr_tap_2h | 0 | 1 | none | 0 | 0 | 0 | no device to place |
 
-The hint was the solver's first solution and its best within the limit in both cells (an objective of 151 for ovr_dand2_1 and 209 for ovr_dxor2_1). Both cells routed at their narrowest width. On 8 cores the stage took 46 s, with the two cells in parallel.
+The greedy route gave a complete hint in every cell, so it was the solver's first solution. For ovr_dand2_1 (objective 151) and ovr_dxor2_1 (209) it was also the best within the limit, and ovr_conv_1 ended at 229. Every cell routed at its narrowest width. The figures of ovr_conv_1 are from `python -m ovrail.build` with the same settings on the same day. On 8 cores the stage took 46 s for the first two cells in parallel.
 
 The rail-pair capacitances come from the pairs bench on the netlists of `signoff extract` (the same values as `signoff run signoff/ovrail.toml`, 2026-12-20). Every port pair and stage-output pair is within 0.21%. The largest mismatches are on series nodes of about 31 aF beside a tie whose net differs between the branches, where the closing segments differ.
 
@@ -70,3 +74,5 @@ The rail-pair capacitances come from the pairs bench on the netlists of `signoff
 | worst series node | s2a, 0.0306 | 0.0311 | 1.652% | s4a, 0.0303 | 0.0308 | 1.671% |
 
 With the image constraints removed from the router (the fault tests/faults/symmetry_dropped.patch, placement unchanged), ovr_dand2_1 measured A_T 4.0621 fF against A_F 2.3670 fF, a mismatch of 52.7%.
+
+ovr_conv_1 is not held to the image everywhere. The pairs bench measures its d_t/d_f pair at 0.807 fF against 3.530 fF (125.6%), because d_f also drives the gate of the second inverter and both route freely, and the nets beside those routes at 2.2 to 6.1% (g 6.1%, ckb 5.2%, h 4.6%, s 3.8%, Y 2.2%). The row pairs_ovr_conv_1 is listed in signoff/pending with these figures. Its port D has one terminal, so the router puts an mcon and met1 over it, where the block's detailed router can reach it (without it OpenROAD found no access point for D).
