@@ -24,25 +24,15 @@ proc floorplan {module {rows 6} {sites 100}} {
     -core_area [list 4.6 5.44 [expr {$width + 4.6}] [expr {$height + 5.44}]]
 }
 
-# Return the rows of a site from the bottom up
-proc rows_of {site} {
-  set rows {}
-  foreach row [[ord::get_db_block] getRows] {
-    if {[[$row getSite] getName] eq $site} {
-      lappend rows [list [lindex [$row getOrigin] 1] $row]
-    }
-  }
-  return [lmap entry [lsort -integer -index 0 $rows] {lindex $entry 1}]
-}
 
 proc unit_height {} {
-  [[lindex [rows_of unithd] 0] getSite] getHeight
+  [[lindex [site_rows unithd] 0] getSite] getHeight
 }
 
 # Place an instance at a site of a row, raised by a number of unit rows
 proc put {name site row {site_name ovr_dh} {raise 0}} {
   set inst [[ord::get_db_block] findInst $name]
-  set row [lindex [rows_of $site_name] $row]
+  set row [lindex [site_rows $site_name] $row]
   lassign [$row getOrigin] x y
   $inst setOrient [$row getOrient]
   $inst setLocation [expr {$x + $site * [$row getSpacing]}] [expr {$y + $raise * [unit_height]}]
@@ -141,7 +131,7 @@ proc scenario_tap_unplaced {} {
 
 # Print the double-height rows
 proc report_rows {when} {
-  foreach row [rows_of ovr_dh] {
+  foreach row [site_rows ovr_dh] {
     puts "Rows $when: [$row getName] [$row getOrigin] [$row getOrient] [$row getSiteCount] [$row getSpacing]"
   }
 }
@@ -261,7 +251,7 @@ proc scenario_rows_odd_refused {} {
 proc scenario_rows_vpwr {} {
   floorplan empty 7
   set block [ord::get_db_block]
-  set row [lindex [rows_of ovr_dh] end]
+  set row [lindex [site_rows ovr_dh] end]
   lassign [$row getOrigin] x y
   set fields [list [$row getName] [$row getSite] $x [expr {$y + [unit_height]}] \
     [$row getOrient] [$row getDirection] [$row getSiteCount] [$row getSpacing]]
