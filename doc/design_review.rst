@@ -66,9 +66,10 @@ cells.
        low, so D needs only setup and hold around CK rise.
      - Partly built. ovr_conv_1 is drawn with a latch that is open while CK
        is low, and the logic check of ``signoff run`` holds its transistors
-       to that model. Its Liberty (setup and hold of D against CK rise, and
-       the checks liberty and arcs) and the order bench case with D moving
-       one clock-to-output after CK rise are not built yet.
+       to that model. order_ovr_conv_1 moves D 300 ps after CK rises in half
+       of its vectors and decodes every one (test_converter_decodes_every_vector_at_tt
+       in tests/test_order.py). Its Liberty (setup and hold of D
+       against CK rise, and the checks liberty and arcs) is not built yet.
    * - R5 (O4, B3)
      - In ovr_dand2_1, A_T crosses under the VPWR met1 rail and A_F does not.
        Equal length, layers and vias still leave A_F about 8 to 10% short in

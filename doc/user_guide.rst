@@ -334,7 +334,13 @@ it rises, while it is still below 10% of vdd, is not a fall.
 
 The bench also prints the delay from A_T to Y_T (50% to 50%) on the vector in
 which A arrives last and Y is 1, as a line for comparison with the Liberty
-tables. To run it by hand on one corner, use::
+tables.
+
+For ovr_conv_1 the bench drives a single-rail D with CK and CKD, CKD one
+teval behind CK. D is set while CK is low and is decoded as the value of Y.
+In half of the 8 vectors D moves again 300 ps after CK rises, as D from a
+CK-clocked register would, and the outputs must ignore it. The bench prints
+the delay from CK to Y_T instead. To run it by hand on one corner, use::
 
    signoff sim signoff/ovrail.toml order_ovr_dand2_1 --corner tt_025C_1v80
 

@@ -221,3 +221,42 @@ def test_bench_delay_agrees_with_liberty(dand2_run):
     table_ps = 1e3 * char.lookup(rows, slew_ps * 1e-3, load_ff * 1e-3)
     print(f"A_T->Y_T rise: bench {bench_ps} ps, Liberty {table_ps:.1f} ps")
     assert abs(bench_ps - table_ps) <= 0.10 * table_ps
+
+
+# The converter: D latched while CK is low, and a D that moves after CK rises (design review R4)
+def test_converter_schedule_moves_d_only_after_ck_rise():
+    vectors = order.converter_schedule()
+    points = order.converter_stimulus(vectors, VDD)
+    assert [(v.a, v.b) for v in vectors] == [(0, 0), (1, 0), (0, 1), (1, 1), (1, 1), (0, 1), (1, 0), (0, 0)]
+    for vector in vectors:
+        settled = [level for time, level in points["D"] if vector.evaluate - order.PRECHARGE / 2 + order.RAMP
+                   <= time <= vector.evaluate]
+        assert all(level == vector.a * VDD for level in settled)
+        moves = [time for time, _ in points["D"] if vector.evaluate < time < vector.precharge]
+        assert moves == ([vector.evaluate + order.CLOCK_TO_OUTPUT, vector.evaluate + order.CLOCK_TO_OUTPUT
+                          + order.RAMP] if vector.b else [])
+
+
+@pytest.fixture(scope="module")
+def conv_netlist():
+    path = ROOT / "build" / "extracted" / "ovr_conv_1.spice"
+    if not path.is_file():
+        done = subprocess.run(["signoff", "extract", "signoff/ovrail.toml", "ovr_conv_1"],
+                              cwd=ROOT, capture_output=True, text=True, timeout=600)
+        print(done.stdout + done.stderr)
+        assert done.returncode == 0, "signoff extract failed (make cells builds the GDS it reads)"
+    return path
+
+
+def test_converter_decodes_every_vector_at_tt(conv_netlist, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt_025C_1v80\n" + char.header(char.corners()[0]))
+    env = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
+    env |= {"SIGNOFF_NETLIST": str(conv_netlist), "SIGNOFF_HEADER": str(header), "SIGNOFF_DIR": str(tmp_path),
+            "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt_025C_1v80"}
+    done = run_bench(env=env)
+    assert done.returncode == 0
+    found = figures(done.stdout)
+    assert int(found["errors"]) == 0
+    assert len(re.findall(r"^vector \d+ D=\d (held|moving after CK rise): .*, ok$", done.stdout, re.MULTILINE)) == 8
+    assert re.search(r"^delay CK->Y_T rise: \d+\.\d ps", done.stdout, re.MULTILINE)

@@ -37,6 +37,13 @@ FUNCTIONS = {
 }
 INPUTS = ("A", "B")
 RAILS = ("A_T", "A_F", "B_T", "B_F", "Y_T", "Y_F")
+
+# Converters latch a single-rail D while CK is low. A D that a CK-clocked
+# register drives moves about one clock-to-output after CK rises, which the
+# converter must ignore.
+CONVERTERS = ("ovr_conv_1",)
+CONVERTER_RAILS = ("D", "CK", "CKD", "Y_T", "Y_F")
+CLOCK_TO_OUTPUT = 300e-12
 SUPPLY_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 DATA = "order.dat"
 DECK = "order.sp"
@@ -55,12 +62,15 @@ class Vector:
     evaluate: float
     precharge: float
     end: float
+    converter: bool = False
 
     @property
     def arrivals(self):
         return {"A": self.evaluate + max(0.0, -self.skew), "B": self.evaluate + max(0.0, self.skew)}
 
     def label(self):
+        if self.converter:
+            return f"D={self.a}" + (" moving after CK rise" if self.b else " held")
         return f"A={self.a} B={self.b} skew {self.skew * 1e12:+.0f} ps"
 
 
@@ -109,6 +119,39 @@ def stimulus(vectors, vdd):
     return points
 
 
+def converter_schedule():
+    """D = 0 and 1, held or moving after CK rises, in both orders so that D changes both ways."""
+    vectors = []
+    start = PRECHARGE
+    order = list(product((0, 1), repeat=2))
+    for moved, value in order + order[::-1]:
+        precharge = start + HIGH
+        end = precharge + TEVAL + PRECHARGE
+        vectors.append(Vector(value, moved, 0.0, value, start, precharge, end, converter=True))
+        start = end
+    return vectors
+
+
+def converter_stimulus(vectors, vdd):
+    """D set while CK is low, CK, and CKD one TEVAL behind CK."""
+    points = {"D": [(0.0, 0.0)], "CK": [(0.0, 0.0)], "CKD": [(0.0, 0.0)]}
+    level = 0.0
+    for vector in vectors:
+        setup = vector.evaluate - PRECHARGE / 2
+        wanted = vdd * vector.a
+        if wanted != level:
+            points["D"] += [(setup, level), (setup + RAMP, wanted)]
+            level = wanted
+        if vector.b:
+            move = vector.evaluate + CLOCK_TO_OUTPUT
+            points["D"] += [(move, level), (move + RAMP, vdd - level)]
+            level = vdd - level
+        for rail, rise in (("CK", vector.evaluate), ("CKD", vector.evaluate + TEVAL)):
+            fall = vector.precharge + (TEVAL if rail == "CKD" else 0.0)
+            points[rail] += [(rise, 0.0), (rise + RAMP, vdd), (fall, vdd), (fall + RAMP, 0.0)]
+    return points
+
+
 def subcircuit(netlist):
     """The name and ports of the one cell in the netlist that the bench knows."""
     path = Path(netlist)
@@ -120,20 +163,26 @@ def subcircuit(netlist):
         raise OrderError(str(error)) from error
 
     found = {}
+    known = (*FUNCTIONS, *CONVERTERS)
     for _, line in lines:
         words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] in FUNCTIONS:
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] in known:
             found[words[1]] = [word for word in words[2:] if "=" not in word]
     if not found:
-        raise OrderError(f"{path}: no subcircuit of a cell the bench knows ({', '.join(FUNCTIONS)})")
+        raise OrderError(f"{path}: no subcircuit of a cell the bench knows ({', '.join(known)})")
     if len(found) > 1:
         raise OrderError(f"{path}: {len(found)} cells ({', '.join(found)}); the bench drives one")
     (cell, ports), = found.items()
-    missing = [port for port in (*RAILS, *SUPPLY_NODES) if port not in ports]
-    unknown = [port for port in ports if port not in RAILS and port not in SUPPLY_NODES]
+    rails = columns(cell)
+    missing = [port for port in (*rails, *SUPPLY_NODES) if port not in ports]
+    unknown = [port for port in ports if port not in rails and port not in SUPPLY_NODES]
     if missing or unknown:
         raise OrderError(f"{path}: {cell} has ports {' '.join(ports)}; missing {missing}, unknown {unknown}")
     return cell, ports
+
+
+def columns(cell):
+    return CONVERTER_RAILS if cell in CONVERTERS else RAILS
 
 
 def deck(cell, ports, header, netlist, vectors, vdd, corner):
@@ -148,7 +197,8 @@ def deck(cell, ports, header, netlist, vectors, vdd, corner):
         f"Cy_t y_t 0 {LOAD * 1e15:g}f",
         f"Cy_f y_f 0 {LOAD * 1e15:g}f",
     ]
-    for rail, breakpoints in stimulus(vectors, vdd).items():
+    drive = converter_stimulus if cell in CONVERTERS else stimulus
+    for rail, breakpoints in drive(vectors, vdd).items():
         pairs = " ".join(f"{t * 1e12:.3f}p {v:g}" for t, v in breakpoints)
         lines.append(f"V{rail.lower()} {rail.lower()} 0 PWL({pairs})")
     stop = vectors[-1].end
@@ -159,7 +209,7 @@ def deck(cell, ports, header, netlist, vectors, vdd, corner):
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran 1p {stop * 1e12:.3f}p 0 {STEP * 1e12:g}p",
-        f"wrdata {DATA} " + " ".join(f"v({rail.lower()})" for rail in RAILS),
+        f"wrdata {DATA} " + " ".join(f"v({rail.lower()})" for rail in columns(cell)),
         "quit",
         ".endc",
         ".end",
@@ -167,7 +217,7 @@ def deck(cell, ports, header, netlist, vectors, vdd, corner):
     return "\n".join(lines) + "\n"
 
 
-def read_data(path, stop=None):
+def read_data(path, stop=None, rails=RAILS):
     """The columns of a wrdata file by rail name, with 'time', checked for shape and length."""
     path = Path(path)
     if not path.is_file():
@@ -176,7 +226,7 @@ def read_data(path, stop=None):
     if not lines:
         raise OrderError(f"{path}: the data file is empty")
 
-    expected = ["time", *(f"v({rail.lower()})" for rail in RAILS)]
+    expected = ["time", *(f"v({rail.lower()})" for rail in rails)]
     names = lines[0].split()
     if names != expected:
         raise OrderError(f"{path}:1: columns {' '.join(names)}, expected {' '.join(expected)}")
@@ -200,7 +250,7 @@ def read_data(path, stop=None):
         raise OrderError(f"{path}: time runs backwards")
     if stop is not None and table[-1, 0] < stop * (1 - 1e-9):
         raise OrderError(f"{path}: data end at {table[-1, 0] * 1e9:.3f} ns, before the stop time {stop * 1e9:.3f} ns")
-    return {"time": table[:, 0], **{rail: table[:, i + 1] for i, rail in enumerate(RAILS)}}
+    return {"time": table[:, 0], **{rail: table[:, i + 1] for i, rail in enumerate(rails)}}
 
 
 def level(waves, rail, when):
@@ -280,6 +330,17 @@ def decode(waves, vector, vdd):
     return decoded
 
 
+def converter_delay(waves, decoded, vdd):
+    """CK rising to Y_T rising, 50% to 50%, on a clean vector that holds D = 1."""
+    for chosen in decoded:
+        if chosen.vector.a == 1 and not chosen.vector.b and not chosen.problems:
+            start = rise(waves, "CK", vdd / 2, chosen.vector.evaluate - RAMP, chosen.vector.precharge)
+            stop = chosen.crossings["Y_T"]
+            if start is not None and stop is not None:
+                return stop - start
+    return None
+
+
 def arc_delay(waves, decoded, vdd):
     """A_T rising to Y_T rising, 50% to 50%, on the vector where A arrives latest and Y is 1."""
     candidates = [d for d in decoded if d.vector.a == 1 and d.vector.expected == 1 and d.vector.skew < 0]
@@ -296,8 +357,9 @@ def arc_delay(waves, decoded, vdd):
 def judge(waves, vectors, vdd):
     decoded = [decode(waves, vector, vdd) for vector in vectors]
     gaps = [d.gap for d in decoded if d.gap is not None]
+    delay = converter_delay if vectors and vectors[0].converter else arc_delay
     return Report(decoded, sum(1 for d in decoded if d.problems), min(gaps) if gaps else None,
-                  arc_delay(waves, decoded, vdd))
+                  delay(waves, decoded, vdd))
 
 
 def environment(folder):
@@ -308,7 +370,7 @@ def environment(folder):
     return dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
 
 
-def simulate(folder, text, stop):
+def simulate(folder, text, stop, rails=RAILS):
     """Run the deck in one ngspice process and return its waveforms."""
     (folder / DECK).write_text(text)
     (folder / DATA).unlink(missing_ok=True)
@@ -323,7 +385,7 @@ def simulate(folder, text, stop):
     if done.returncode != 0 or errors:
         reason = errors[0] if errors else f"exit code {done.returncode}"
         raise OrderError(f"ngspice failed: {reason}; see {folder / LOG}")
-    return read_data(folder / DATA, stop)
+    return read_data(folder / DATA, stop, rails)
 
 
 def run(netlist, header, folder, vdd, corner):
@@ -331,7 +393,7 @@ def run(netlist, header, folder, vdd, corner):
     if not header.is_file():
         raise OrderError(f"{header}: no such model header")
     cell, ports = subcircuit(netlist)
-    vectors = schedule(FUNCTIONS[cell])
+    vectors = converter_schedule() if cell in CONVERTERS else schedule(FUNCTIONS[cell])
     folder.mkdir(parents=True, exist_ok=True)
     print(f"cell {cell} at {corner}: vdd {vdd:g} V, teval {TEVAL * 1e12:.0f} ps, slew {SLEW * 1e12:.0f} ps, "
           f"load {LOAD * 1e15:g} fF, {len(vectors)} vectors")
@@ -339,7 +401,7 @@ def run(netlist, header, folder, vdd, corner):
     # Simulate every vector in one transient
     started = time.monotonic()
     text = deck(cell, ports, header.resolve(), netlist.resolve(), vectors, vdd, corner)
-    waves = simulate(folder, text, vectors[-1].end)
+    waves = simulate(folder, text, vectors[-1].end, columns(cell))
     print(f"ngspice ran {vectors[-1].end * 1e9:.1f} ns in {time.monotonic() - started:.1f} s, "
           f"{len(waves['time'])} time points")
 
@@ -354,10 +416,11 @@ def run(netlist, header, folder, vdd, corner):
           f"(limit {SETTLED * vdd:.3f} V), {max(d.fallen for d in report.decoded):.3f} V fall "
           f"(limit {SETTLED * vdd:.3f} V), {min(d.charged for d in report.decoded):.3f} V post-charged "
           f"(limit {(1 - SETTLED) * vdd:.3f} V)")
+    arc = "CK->Y_T" if cell in CONVERTERS else "A_T->Y_T"
     if report.delay is None:
-        print("delay A_T->Y_T rise: not measured, no clean vector with A last and Y = 1")
+        print(f"delay {arc} rise: not measured, no clean vector for it")
     else:
-        print(f"delay A_T->Y_T rise: {report.delay * 1e12:.1f} ps at slew {SLEW * 1e12:.0f} ps, "
+        print(f"delay {arc} rise: {report.delay * 1e12:.1f} ps at slew {SLEW * 1e12:.0f} ps, "
               f"load {LOAD * 1e15:g} fF")
 
     print(f"errors = {report.errors}")

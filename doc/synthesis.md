@@ -55,10 +55,10 @@ The figures below are from `make cells` on 2026-12-20 (ovrail.build with seed 1,
 | ovr_dxor2_1 | 64 | 39 | placement | 1,577 | 4,590 | 0.745 | optimal |
 | ovr_dxor2_1 | 64 | 39 | routing | 11,358 | 15,759 | 2.03 | feasible |
 | ovr_conv_1 | 44 | 31 | placement | 757 | 2,100 | 5.276 | optimal |
-| ovr_conv_1 | 44 | 31 | routing | 14,083 | 19,043 | 2.0 | feasible |
+| ovr_conv_1 | 44 | 31 | routing | 14,006 | 18,936 | 2.01 | feasible |
 | ovr_tap_2h | 0 | 1 | none | 0 | 0 | 0 | no device to place |
 
-The greedy route gave a complete hint in every cell, so it was the solver's first solution. For ovr_dand2_1 (objective 151) and ovr_dxor2_1 (209) it was also the best within the limit, and ovr_conv_1 ended at 229. Every cell routed at its narrowest width. The figures of ovr_conv_1 are from `python -m ovrail.build` with the same settings on the same day. On 8 cores the stage took 46 s for the first two cells in parallel.
+The greedy route gave a complete hint in every cell, so it was the solver's first solution. For ovr_dand2_1 (objective 151) and ovr_dxor2_1 (209) it was also the best within the limit, and ovr_conv_1 ended at 243. Every cell routed at its narrowest width. The figures of ovr_conv_1 are from `python -m ovrail.build` with the same settings on the same day. On 8 cores the stage took 46 s for the first two cells in parallel.
 
 The rail-pair capacitances come from the pairs bench on the netlists of `signoff extract` (the same values as `signoff run signoff/ovrail.toml`, 2026-12-20). Every port pair and stage-output pair is within 0.21%. The largest mismatches are on series nodes of about 31 aF beside a tie whose net differs between the branches, where the closing segments differ.
 
@@ -75,4 +75,4 @@ The rail-pair capacitances come from the pairs bench on the netlists of `signoff
 
 With the image constraints removed from the router (the fault tests/faults/symmetry_dropped.patch, placement unchanged), ovr_dand2_1 measured A_T 4.0621 fF against A_F 2.3670 fF, a mismatch of 52.7%.
 
-ovr_conv_1 is not held to the image everywhere. The pairs bench measures its d_t/d_f pair at 0.807 fF against 3.530 fF (125.6%), because d_f also drives the gate of the second inverter and both route freely, and the nets beside those routes at 2.2 to 6.1% (g 6.1%, ckb 5.2%, h 4.6%, s 3.8%, Y 2.2%). The row pairs_ovr_conv_1 is listed in signoff/pending with these figures. Its port D has one terminal, so the router puts an mcon and met1 over it, where the block's detailed router can reach it (without it OpenROAD found no access point for D).
+ovr_conv_1 is not held to the image everywhere. The pairs bench measures its d_t/d_f pair at 0.810 fF against 3.444 fF (123.8%), because d_f also drives the gate of the second inverter and both route freely, and the nets beside those routes at 2.2 to 6.7% (ckb 6.7%, h 6.3%, g 3.3%, sg 3.1%, Y 2.2%). Its stored pair s_t/s_f is within 0.64%. The row pairs_ovr_conv_1 is listed in signoff/pending with these figures. Its port D has one terminal, so the router puts an mcon and a met1 landing of the minimum met1 area over it, where the block's detailed router can reach it (without it OpenROAD found no access point for D), and keeps other met1 off the points beside it.
