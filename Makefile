@@ -5,9 +5,8 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := ovr_tap_2h ovr_dxor2_1 ovr_dand2_1 ovr_conv_1
 LOGIC_CELLS := ovr_dxor2_1 ovr_dand2_1 ovr_conv_1
-# Cells with rail-function models, and cells that ovrail.char can characterise so far
+# Cells whose Verilog models are rail functions, which the prover reads
 PROOF_CELLS := ovr_dxor2_1 ovr_dand2_1
-CHAR_CELLS := ovr_tap_2h ovr_dxor2_1 ovr_dand2_1
 # Nearest kit cells, extracted for the leakage bench and the datasheet
 KIT_CELLS := sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__dlxtn_1
 JOBS ?= $(shell nproc)
@@ -42,7 +41,7 @@ cells: venv
 # Liberty from the extracted netlists, one ngspice process a cell and corner at a time
 char: cells
 	$(call STAGE,characterise) signoff extract signoff/ovrail.toml $(LOGIC_CELLS) $(KIT_CELLS) && \
-		$(PY) -m ovrail.char --jobs $(JOBS) --lef build/lef --out build/lib $(CHAR_CELLS)
+		$(PY) -m ovrail.char --jobs $(JOBS) --lef build/lef --out build/lib $(CELLS)
 
 # Comparison with the nearest kit cells, written to doc/datasheet.md
 datasheet: char

@@ -27,4 +27,12 @@ module ovr_conv_1 (
   assign Y_T = CKD | (CK & S);
   assign Y_F = CKD | (CK & ~S);
 
+  // Delays from lib/ovrail__tt_025C_1v80.lib at 0.12 ns and 0.0045 pF, written by ovrail.char
+  specify
+    (CK => Y_T) = (0.1834, 0.1849);
+    (CKD => Y_T) = (0.1527, 0.1905);
+    (CK => Y_F) = (0.1846, 0.1859);
+    (CKD => Y_F) = (0.1526, 0.1905);
+  endspecify
+
 endmodule

@@ -64,12 +64,13 @@ cells.
      - high
      - Unateness follows each function, and ovr_conv_1 latches D while CK is
        low, so D needs only setup and hold around CK rise.
-     - Partly built. ovr_conv_1 is drawn with a latch that is open while CK
-       is low, and the logic check of ``signoff run`` holds its transistors
-       to that model. order_ovr_conv_1 moves D 300 ps after CK rises in half
-       of its vectors and decodes every one (test_converter_decodes_every_vector_at_tt
-       in tests/test_order.py). Its Liberty (setup and hold of D
-       against CK rise, and the checks liberty and arcs) is not built yet.
+     - ovr_conv_1 is drawn with a latch that is open while CK is low, and the
+       logic check of ``signoff run`` holds its transistors to that model.
+       Its Liberty has setup and hold of D against CK rise and positive-unate
+       arcs from CK and CKD, and passes the liberty and arcs checks at both
+       corners. order_ovr_conv_1 moves D 300 ps after CK rises in half of its
+       vectors and decodes every one (also
+       test_converter_decodes_every_vector_at_tt in tests/test_order.py).
    * - R5 (O4, B3)
      - In ovr_dand2_1, A_T crosses under the VPWR met1 rail and A_F does not.
        Equal length, layers and vias still leave A_F about 8 to 10% short in
@@ -220,7 +221,7 @@ cells.
      - high
      - A second inverter makes D'' from D', and the branches take D'' and D'.
      - leak_ovr_conv_1 in ``signoff run`` at both corners and clock levels:
-       at tt the spread is 0.0045% with CK low and 0.0038% with CK high,
+       at tt the spread is 0.0045% with CK low and 0.0045% with CK high,
        against 17.6% and 73.4% for dlxtn_1 (2026-12-20).
    * - R18 (review)
      - The synthesiser refuses a false branch that is not the mapped true
@@ -326,7 +327,7 @@ in signoff/pending until its part is built.
        four (D, S) states at CK = 1.
      - Built. test_converter_covers_every_data_and_latched_bit_at_ck_high in
        tests/test_leak.py, and leak_ovr_conv_1 in ``signoff run``, whose
-       four states at CK high lie within 0.0038% of each other at tt.
+       four states at CK high lie within 0.0045% of each other at tt.
    * - Default static timing checks setup against the next clock edge, so a
        TEL path longer than teval passes STA.
      - In the block SDC, paths launched by CK get a setup multicycle of 0,

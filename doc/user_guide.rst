@@ -165,8 +165,7 @@ branches hold complementary values, so the supply current does not depend on
 the stored bit or on D. The two input inverters are images of each other but
 for their gates, which the schematic declares in a ``*.ASYMMETRIC MPI MNI``
 line, and D, d_t and d_f are routed without the image constraint. The cell
-has 44 devices. Its Liberty view and its arrival-order bench are not built
-yet (see signoff/pending).
+has 44 devices.
 
 .. list-table:: ovr_conv_1 ports
    :header-rows: 1
@@ -289,6 +288,13 @@ and one for the tables, and ``--jobs`` of them run at once.
 doc/datasheet.md compares area, delay and energy per cycle with the nearest
 sky130_fd_sc_hd cells, simulated with the same decks on their extracted
 netlists at both corners. Run ``make datasheet`` to write it again.
+
+ovr_conv_1 is described to the characteriser as a latch (IQ follows D while CK
+is low) whose outputs are Y_T = CKD + CK IQ and Y_F = CKD + CK IQN. Its arcs run
+from CK and CKD, with D held at the latched value, and setup and hold of D
+against the rise of CK are found by bisection at the middle slew of 0.12 ns on
+both pins. A setup or hold time passes when the rail of the bit that must win
+rises and the other rail never moves by half its swing.
 
 The specify block of each Verilog model in cells/ is written from the
 typical Liberty file by ``python -m ovrail.char --specify

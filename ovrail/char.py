@@ -29,6 +29,19 @@ GMIN = 1e-18
 SUPPLY_PORTS = ("VPWR", "VGND", "VPB", "VNB")
 
 
+# Latches, described here because the rail prover reads combinational models only.
+# The latched bit IQ follows data_in while the enable is true. Side levels of D
+# stand for IQ, because D is held from the start and loads the latch before the
+# clock rises, and a side level of 1 on the clock is raised early for that reason.
+LATCHES = {
+    "ovr_conv_1": {"enable": "!CK", "clock": "CK", "data": "D",
+                   "functions": {"Y_T": "(CKD | (CK & IQ))", "Y_F": "(CKD | (CK & IQN))"}},
+}
+PRESET = 0.02                       # ns, when a side clock level of 1 is raised
+SEARCH = (-0.4, 0.6)                # ns, range of the setup and hold searches
+SEARCH_STEPS = 12
+
+
 class CharError(RuntimeError):
     """A characterisation that could not be completed."""
 
@@ -60,6 +73,7 @@ class Cell:
     tables: dict = field(default_factory=dict)       # output -> {input state: level}
     arcs: list = field(default_factory=list)
     area: float = 0.0
+    latch: dict = None                               # LATCHES entry of a latch
 
 
 # Corners and model cards
@@ -126,6 +140,8 @@ def read_cell(name, netlist, lef, verilog):
     signals = [port for port in cell.ports if port not in SUPPLY_PORTS]
     if not signals:
         return cell
+    if name in LATCHES:
+        return _latch_cell(cell, signals)
     try:
         model = proofs.read(verilog)
     except proofs.ModelError as error:
@@ -143,6 +159,69 @@ def read_cell(name, netlist, lef, verilog):
     return cell
 
 
+def _latch_cell(cell, signals):
+    """Arcs of a latch from its clock and other inputs, with D standing for the latched bit."""
+    latch = cell.latch = LATCHES[cell.name]
+    cell.functions = dict(latch["functions"])
+    cell.outputs = [port for port in signals if port in cell.functions]
+    cell.inputs = [port for port in signals if port not in cell.functions]
+    if latch["data"] not in cell.inputs or latch["clock"] not in cell.inputs:
+        raise CharError(f"{cell.name}: no {latch['data']} or {latch['clock']} port")
+    variables = {pin: z3.Bool(pin) for pin in cell.inputs}
+    bit = variables[latch["data"]]
+    for output, function in cell.functions.items():
+        text = function.replace("IQN", "!IQ").replace("!", "~")
+        expression = _parse_function(text, {**variables, "IQ": bit})
+        cell.tables[output] = _truth(expression, cell.inputs)
+    cell.arcs = _arcs(cell, skip=(latch["data"],))
+    return cell
+
+
+def _parse_function(text, variables):
+    """A Liberty function of pins, with ~ for not, & and |, as a z3 expression."""
+    tokens = re.findall(r"\w+|[~&|()]", text)
+    position = 0
+
+    def take():
+        nonlocal position
+        if position >= len(tokens):
+            raise CharError(f"{text!r} ends early or has unbalanced parentheses")
+        position += 1
+        return tokens[position - 1]
+
+    def factor():
+        token = take()
+        if token == "~":
+            return z3.Not(factor())
+        if token == "(":
+            inner = either()
+            if take() != ")":
+                raise CharError(f"unbalanced parentheses in {text!r}")
+            return inner
+        if token not in variables:
+            raise CharError(f"unknown pin {token!r} in {text!r}")
+        return variables[token]
+
+    def both():
+        terms = [factor()]
+        while position < len(tokens) and tokens[position] == "&":
+            take()
+            terms.append(factor())
+        return z3.And(terms) if len(terms) > 1 else terms[0]
+
+    def either():
+        terms = [both()]
+        while position < len(tokens) and tokens[position] == "|":
+            take()
+            terms.append(both())
+        return z3.Or(terms) if len(terms) > 1 else terms[0]
+
+    expression = either()
+    if position != len(tokens):
+        raise CharError(f"unexpected {tokens[position]!r} in {text!r}")
+    return expression
+
+
 def _truth(expression, inputs):
     table = {}
     for levels in itertools.product((0, 1), repeat=len(inputs)):
@@ -151,12 +230,14 @@ def _truth(expression, inputs):
     return table
 
 
-def _arcs(cell):
+def _arcs(cell, skip=()):
     """Every input that can switch an output, with the side states that let it, positive unate only."""
     arcs = []
     for output in cell.outputs:
         table = cell.tables[output]
         for index, related in enumerate(cell.inputs):
+            if related in skip:
+                continue
             states = []
             for levels in itertools.product((0, 1), repeat=len(cell.inputs) - 1):
                 low = levels[:index] + (0,) + levels[index:]
@@ -228,6 +309,8 @@ def _run_lines(cell, run, vdd):
     for pin in cell.inputs:
         if pin == run.related:
             points = [(0, 0), (start, 0), (start + ramp, vdd), (fall, vdd), (fall + ramp, 0)]
+        elif cell.latch and pin == cell.latch["clock"] and run.side[pin]:
+            points = [(0, 0), (PRESET, 0), (PRESET + 0.03, vdd), (stop, vdd)]
         else:
             level = vdd * run.side[pin]
             points = [(0, level), (stop, level)]
@@ -282,11 +365,57 @@ def preamble(cell, corner, netlist, title, load=0.001):
                     "set num_threads=1"]
 
 
+CONSTRAINTS = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"))
+
+
+def _constraint_lines(cell, vdd):
+    """Bisect the setup and hold of the latch's data against the rise of its clock.
+
+    The data edge is placed by its 50% point against the clock's. A setup run
+    passes when the new bit reaches its output rail and the other rail never
+    moves by half its swing, and a hold run when the old bit does so. Each
+    search keeps the smallest time that passes.
+    """
+    latch = cell.latch
+    data, clock = latch["data"].lower(), latch["clock"].lower()
+    ramp = SLEWS[MIDDLE] / 0.6
+    edge, stop = 2.0, 4.0 + 2 * ramp
+    sample = f"{stop - 0.2:.6g}e-9"
+    lines = [f"alter @v{clock}[pwl] = [ {_pwl([(0, 0), (edge - ramp / 2, 0), (edge + ramp / 2, vdd), (stop, vdd)])} ]"]
+    for pin in cell.inputs:
+        if pin not in (latch["data"], latch["clock"]):
+            lines.append(f"alter @v{pin.lower()}[pwl] = [ 0 0 {stop * 1e-9:.6g} 0 ]")
+    # The lightest load, on which a glitch of the standing rail is largest
+    for output in cell.outputs:
+        lines.append(f"alter cload_{output.lower()} {LOADS[0]:.6g}p")
+    for kind, direction in CONSTRAINTS:
+        start, end = (0, vdd) if direction == "rise" else (vdd, 0)
+
+        # The rail of the bit that must win rises, and the other must not move by half its swing
+        new_bit = direction == "rise"
+        winner = new_bit if kind == "setup" else not new_bit
+        rising, standing = [output.lower() for output in (cell.outputs if winner else cell.outputs[::-1])]
+        passed = f"(level > {vdd / 2:g}) & (peak < {vdd / 2:g})"
+        sign = "-" if kind == "setup" else "+"
+        # Shell variables carry the bounds, because each tran starts a plot of its own vectors
+        lines += [f"* {kind} of {direction}", f"set lo = {SEARCH[0]}e-9", f"set hi = {SEARCH[1]}e-9",
+                  f"repeat {SEARCH_STEPS}", "let mid = ($lo + $hi) / 2", 'set middle = "$&mid"',
+                  f"let t1 = {edge}e-9 {sign} mid - {ramp / 2:.6g}e-9", f"let t2 = t1 + {ramp:.6g}e-9",
+                  f"alter @v{data}[pwl] = [ 0 {start:g} $&t1 {start:g} $&t2 {end:g} {stop * 1e-9:.6g} {end:g} ]",
+                  f"tran 1p {stop:.6g}n 0 10p", f"meas tran level find v({rising}) at={sample}",
+                  f"meas tran peak max v({standing}) from={edge - 0.5:.6g}e-9 to={stop:.6g}e-9",
+                  "if " + passed, 'set hi = "$middle"', "else", 'set lo = "$middle"', "end", "end",
+                  f'echo "CONSTRAINT {kind}_{direction} $hi $lo"']
+    return lines
+
+
 def deck(cell, corner, netlist, runs, leak_states):
     vdd = corner.vdd
     lines = preamble(cell, corner, netlist, "characterisation")
     for run in runs:
         lines += _run_lines(cell, run, vdd)
+    if cell.latch:
+        lines += _constraint_lines(cell, vdd)
 
     # Leakage of each input state, as a DC operating point
     for levels in leak_states:
@@ -332,6 +461,9 @@ def _ngspice(folder, name, text, cell, corner):
                 key, _, value = word.partition("=")
                 values[key] = _number(value, f"{cell.name} {corner.name} {words[1]} {key}")
             results[words[1]] = values
+        elif words[:1] == ["CONSTRAINT"] and len(words) == 4:
+            results[f"constraint:{words[1]}"] = {"pass": _number(words[2], f"{cell.name} {words[1]}"),
+                                                 "fail": _number(words[3], f"{cell.name} {words[1]}")}
         elif words[:1] == ["LEAK"]:
             values = dict(word.split("=", 1) for word in words[2:])
             leaks[words[1]] = {key: _number(value, f"{cell.name} {corner.name} leak {words[1]}")
@@ -370,6 +502,16 @@ def slowest(cell, corner, netlist, folder):
     return chosen
 
 
+def check_constraints(cell, corner, results):
+    """A search that ends at an end of its range found no boundary inside it."""
+    step = (SEARCH[1] - SEARCH[0]) / 2 ** SEARCH_STEPS
+    for kind, direction in CONSTRAINTS:
+        found = results[f"constraint:{kind}_{direction}"]
+        if found["pass"] * 1e9 > SEARCH[1] - step or found["fail"] * 1e9 < SEARCH[0] + step:
+            raise CharError(f"{cell.name} at {corner.name}: the {kind} of a {direction} of "
+                            f"{cell.latch['data']} lies outside {SEARCH[0]} to {SEARCH[1]} ns")
+
+
 def simulate(cell, corner, netlist, work):
     """Two ngspice processes for a cell at a corner: the slowest side states, then the tables."""
     if not Path(netlist).is_file():
@@ -395,6 +537,12 @@ def simulate(cell, corner, netlist, work):
     leak_states = list(itertools.product((0, 1), repeat=len(cell.inputs)))
     results, leaks, log = _ngspice(folder, "char.sp", deck(cell, corner, netlist, runs, leak_states), cell, corner)
     _missing(cell, corner, runs, results, log)
+    if cell.latch:
+        absent = [f"{kind} of {direction}" for kind, direction in CONSTRAINTS
+                  if f"constraint:{kind}_{direction}" not in results]
+        if absent:
+            raise CharError(f"{cell.name} at {corner.name}: no result for {absent}, see {log}")
+        check_constraints(cell, corner, results)
     absent = [f"leak {''.join(map(str, s))}" for s in leak_states if ''.join(map(str, s)) not in leaks]
     if absent:
         raise CharError(f"{cell.name} at {corner.name}: no result for {absent[:4]}, see {log}")
@@ -431,6 +579,7 @@ def tables(cell, corner, chosen, results, leaks):
     for related in cell.inputs:
         found = [value for tag, value in results.items() if tag.startswith(f"{related}:")
                  and tag.endswith(f":{SLEWS[MIDDLE]}:{LOADS[MIDDLE]}") and ":quiet:" not in tag]
+        found = found or [value for tag, value in results.items() if tag.startswith(f"{related}:quiet:")]
         if not found:
             raise CharError(f"{cell.name}: no run drives {related}")
         rise = sum(-r["qr"] for r in found) / len(found) / vdd * 1e12
@@ -446,6 +595,12 @@ def tables(cell, corner, chosen, results, leaks):
     leakage = {}
     for tag, value in leaks.items():
         leakage[tag] = -(value["ipwr"] + value["ipb"]) * vdd * 1e9
+
+    # Setup and hold of the latch, in ns, the smallest time that passed
+    if cell.latch:
+        for kind in ("setup", "hold"):
+            timing["constraint", kind] = tuple(results[f"constraint:{kind}_{direction}"]["pass"] * 1e9
+                                               for direction in ("rise", "fall"))
     return timing, power, capacitance, leakage
 
 
@@ -509,6 +664,9 @@ def liberty(corner, cells, figures):
         f'    index_1("{_row(SLEWS)}");', f'    index_2("{_row(LOADS)}");', "  }",
         '  power_lut_template ("energy_1") {', "    variable_1 : input_transition_time;",
         f'    index_1("{SLEWS[MIDDLE]:.6f}");', "  }",
+        '  lu_table_template ("constraint_1x1") {', "    variable_1 : related_pin_transition;",
+        "    variable_2 : constrained_pin_transition;",
+        f'    index_1("{SLEWS[MIDDLE]:.6f}");', f'    index_2("{SLEWS[MIDDLE]:.6f}");', "  }",
     ]
     for cell in sorted(cells, key=lambda cell: cell.name):
         lines += _cell(cell, figures.get(cell.name))
@@ -528,6 +686,9 @@ def _cell(cell, figures):
         return lines + ["  }"]
 
     timing, power, capacitance, leakage = figures
+    if cell.latch:
+        lines += ['    latch ("IQ", "IQN") {', f'      enable : "{cell.latch["enable"]}";',
+                  f'      data_in : "{cell.latch["data"]}";', "    }"]
     for tag in sorted(leakage):
         lines += ["    leakage_power () {", f"      value : {leakage[tag]:.6f};", f'      when : "{_when(cell, tag)}";', "    }"]
     lines.append(f"    cell_leakage_power : {sum(leakage.values()) / len(leakage):.6f};")
@@ -537,6 +698,14 @@ def _cell(cell, figures):
         lines += [f'    pin ("{pin}") {{', "      direction : input;",
                   f"      capacitance : {(rise + fall) / 2:.6f};", f"      rise_capacitance : {rise:.6f};",
                   f"      fall_capacitance : {fall:.6f};", f"      max_transition : {SLEWS[-1]:g};"] + power_pins
+        if cell.latch and pin == cell.latch["clock"]:
+            lines.append("      clock : true;")
+        if cell.latch and pin == cell.latch["data"]:
+            for kind in ("setup", "hold"):
+                rise, fall = timing["constraint", kind]
+                lines += ["      timing () {", f'        related_pin : "{cell.latch["clock"]}";',
+                          f"        timing_type : {kind}_rising;",
+                          *_constraint("rise_constraint", rise), *_constraint("fall_constraint", fall), "      }"]
         if pin in power:
             lines += ["      internal_power () {",
                       f'        rise_power ("energy_1") {{ index_1("{SLEWS[MIDDLE]:.6f}"); values("{power[pin][0]:.6f}"); }}',
@@ -559,6 +728,12 @@ def _cell(cell, figures):
             lines.append("      }")
         lines.append("    }")
     return lines + ["  }"]
+
+
+def _constraint(name, value):
+    """A constraint at the slews of the setup and hold searches, both the middle of the delay tables."""
+    return [f'        {name} ("constraint_1x1") {{', f'          index_1("{SLEWS[MIDDLE]:.6f}");',
+            f'          index_2("{SLEWS[MIDDLE]:.6f}");', f'          values("{value:.6f}");', "        }"]
 
 
 # Verilog delays
@@ -586,6 +761,8 @@ def timing_tables(text, cell, keys=("cell_rise", "cell_fall")):
         for timing in re.finditer(r"timing \(\)", group):
             arc = _block(group, timing.end())
             related = re.search(r'related_pin : "(\w+)"', arc)
+            if re.search(r"timing_type : (setup|hold)_", arc):
+                continue
             values = {}
             for key in keys:
                 table = re.search(rf'{key} \("\w+"\) \{{.*?values\((.*?)\);', arc, re.DOTALL)

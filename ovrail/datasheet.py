@@ -581,8 +581,9 @@ def markdown(corners, areas, figures, checks, stopped_found, day):
         for cell, kit, corner_name, found in stopped_found:
             if corner_name == corner.name:
                 lines += _stopped_rows(cell, kit, found)
-    lines += ["", "The tap cells have no arcs, so only their areas are compared. ovr_conv_1 has no Liberty "
-              "view yet, so its delay and energy are not compared.", "",
+    lines += ["", "The tap cells have no arcs, so only their areas are compared. The delay and energy decks "
+              "drive rail pairs and two-input kit cells, so ovr_conv_1 and dlxtn_1 are compared in area and "
+              "stopped-clock current only.", "",
               "To make this page again, extract the netlists from the top of the repository and run the command:", "",
               "```", "signoff extract signoff/ovrail.toml " + " ".join(name for pair in PAIRS for name in pair
                                                                   if name in FUNCTIONS or name in leak.KIT

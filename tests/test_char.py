@@ -122,3 +122,50 @@ def test_both_outputs_switch_in_a_shared_state():
     assert char.switching(dand2, "A_T", {"A_F": 0, "B_T": 1, "B_F": 1}) == ["Y_T", "Y_F"]
     assert char.switching(dand2, "A_T", {"A_F": 0, "B_T": 0, "B_F": 1}) == ["Y_F"]
     assert char.switching(dand2, "A_T", {"A_F": 1, "B_T": 0, "B_F": 0}) == []
+
+
+# Latches
+def test_converter_arcs_come_from_clock_and_delayed_clock():
+    conv = cell("ovr_conv_1")
+    found = {(arc.output, arc.related): arc.states for arc in conv.arcs}
+    assert set(found) == {("Y_T", "CK"), ("Y_F", "CK"), ("Y_T", "CKD"), ("Y_F", "CKD")}
+    assert found["Y_T", "CK"] == [{"D": 1, "CKD": 0}]
+    assert found["Y_F", "CK"] == [{"D": 0, "CKD": 0}]
+    assert {"D": 0, "CK": 1} in found["Y_T", "CKD"] and {"D": 1, "CK": 1} in found["Y_F", "CKD"]
+
+
+@pytest.mark.parametrize("text, words", [("(CK & IQX)", "unknown pin 'IQX'"), ("((CK & IQ)", "unbalanced")])
+def test_garbled_latch_function_fails(text, words):
+    variables = {"CK": char.z3.Bool("CK"), "IQ": char.z3.Bool("IQ")}
+    with pytest.raises(char.CharError, match=words):
+        char._parse_function(text, variables)
+
+
+def constraint_results(setup_pass, setup_fail):
+    results = {f"constraint:{kind}_{direction}": {"pass": 0.1e-9, "fail": 0.09e-9}
+               for kind, direction in char.CONSTRAINTS}
+    results["constraint:setup_rise"] = {"pass": setup_pass, "fail": setup_fail}
+    return results
+
+
+@pytest.mark.parametrize("passed, failed, inside", [
+    (0.2e-9, 0.1998e-9, True),
+    (char.SEARCH[1] * 1e-9, (char.SEARCH[1] - 0.0002) * 1e-9, False),
+    ((char.SEARCH[0] + 0.0002) * 1e-9, char.SEARCH[0] * 1e-9, False),
+])
+def test_constraint_search_must_end_inside_its_range(passed, failed, inside):
+    conv = cell("ovr_conv_1")
+    results = constraint_results(passed, failed)
+    if inside:
+        char.check_constraints(conv, char.corners()[0], results)
+    else:
+        with pytest.raises(char.CharError, match="setup of a rise of D lies outside"):
+            char.check_constraints(conv, char.corners()[0], results)
+
+
+def test_constraint_groups_are_not_delays():
+    text = (CASES / "char_small.lib").read_text().replace(
+        '    pin ("A_T") {\n      direction : input;\n',
+        '    pin ("A_T") {\n      direction : input;\n      timing () {\n        related_pin : "CK";\n'
+        '        timing_type : setup_rising;\n      }\n')
+    assert char.delays(text, "small_1") == {("A_T", "Y_T"): (0.32, 0.42)}

@@ -49,7 +49,7 @@ With the clock stopped low, every input pair of a combinational ovr cell rests i
 | ovr_dxor2_1 | 0 | A=0 B=0 11.728, A=0 B=1 11.729, A=1 B=0 11.729, A=1 B=1 11.729 | 0.0085 | sky130_fd_sc_hd__xor2_1 | A=0 B=0 1.731, A=0 B=1 1.705, A=1 B=0 0.297, A=1 B=1 1.622 | 107.1 | 7.96e-05 |
 | ovr_dxor2_1 | 1 | A=0 B=0 17.660, A=0 B=1 17.660, A=1 B=0 17.660, A=1 B=1 17.660 | 0.0023 | sky130_fd_sc_hd__xor2_1 | A=0 B=0 1.731, A=0 B=1 1.705, A=1 B=0 0.297, A=1 B=1 1.622 | 107.1 | 2.12e-05 |
 | ovr_conv_1 | 0 | D=0 13.384, D=1 13.385 | 0.0045 | sky130_fd_sc_hd__dlxtn_1 | D=0 5.424, D=1 4.545 | 17.6 | 2.54e-04 |
-| ovr_conv_1 | 1 | D=0 S=0 13.305, D=1 S=0 13.306, D=0 S=1 13.306, D=1 S=1 13.306 | 0.0038 | sky130_fd_sc_hd__dlxtn_1 | D=0 Q=0 5.446, D=1 Q=0 6.851, D=0 Q=1 3.178, D=1 Q=1 4.544 | 73.4 | 5.12e-05 |
+| ovr_conv_1 | 1 | D=0 S=0 13.305, D=1 S=0 13.306, D=0 S=1 13.306, D=1 S=1 13.306 | 0.0045 | sky130_fd_sc_hd__dlxtn_1 | D=0 Q=0 5.446, D=1 Q=0 6.851, D=0 Q=1 3.178, D=1 Q=1 4.544 | 73.4 | 6.14e-05 |
 
 ### ss_100C_1v60
 
@@ -62,7 +62,7 @@ With the clock stopped low, every input pair of a combinational ovr cell rests i
 | ovr_conv_1 | 0 | D=0 30.651, D=1 30.651 | 0.0010 | sky130_fd_sc_hd__dlxtn_1 | D=0 13.132, D=1 13.540 | 3.1 | 3.20e-04 |
 | ovr_conv_1 | 1 | D=0 S=0 37.761, D=1 S=0 37.762, D=0 S=1 37.761, D=1 S=1 37.761 | 0.0019 | sky130_fd_sc_hd__dlxtn_1 | D=0 Q=0 12.703, D=1 Q=0 13.691, D=0 Q=1 12.651, D=1 Q=1 13.540 | 7.9 | 2.34e-04 |
 
-The tap cells have no arcs, so only their areas are compared. ovr_conv_1 has no Liberty view yet, so its delay and energy are not compared.
+The tap cells have no arcs, so only their areas are compared. The delay and energy decks drive rail pairs and two-input kit cells, so ovr_conv_1 and dlxtn_1 are compared in area and stopped-clock current only.
 
 To make this page again, extract the netlists from the top of the repository and run the command:
 
