@@ -14,7 +14,6 @@ from pathlib import Path
 
 from . import char, spice
 from .benches import leak
-from .cdl import SchematicError, logical_lines
 from .tech import pdk_root
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -103,14 +102,12 @@ def subcircuit(netlist, name):
     if not path.is_file():
         raise DatasheetError(f"missing extracted netlist {path} (run signoff extract signoff/ovrail.toml {name})")
     try:
-        lines = logical_lines(path.read_text(errors="replace"), path, inline_comments=True)
-    except SchematicError as error:
+        found = spice.subcircuits(path)
+    except spice.NetlistError as error:
         raise DatasheetError(str(error)) from error
-    for _, line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
-            return [word for word in words[2:] if "=" not in word]
-    raise DatasheetError(f"{path}: no subcircuit {name}")
+    if name not in found:
+        raise DatasheetError(f"{path}: no subcircuit {name}")
+    return found[name][0]
 
 
 def rail_tables(function):

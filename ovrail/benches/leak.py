@@ -9,7 +9,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import spice
-from ..cdl import SchematicError, logical_lines
 
 # Simulator conductance: the default 1e-12 S adds about 1.8 pA a junction, as much
 # as an off hvt pfet leaks, so the operating points run at 1e-18 S and are solved
@@ -49,30 +48,17 @@ class State:
 
 def subcircuit(netlist):
     """Name, ports and internal nets of the one subcircuit of an extracted netlist."""
-    path = Path(netlist)
-    if not path.is_file():
-        raise LeakError(f"{path}: no such netlist")
     try:
-        lines = logical_lines(path.read_text(errors="replace"), path, inline_comments=True)
-    except SchematicError as error:
+        found = spice.subcircuits(netlist)
+    except spice.NetlistError as error:
         raise LeakError(str(error)) from error
-    name, ports, nets = None, [], set()
-    for _, line in lines:
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            if name is not None:
-                raise LeakError(f"{path}: more than one subcircuit")
-            name, ports = words[1], [word for word in words[2:] if "=" not in word]
-        elif head[0] in "xmc" and name is not None:
-            count = 4 if head[0] in "xm" else 2
-            nets.update(word for word in words[1:1 + count] if "=" not in word)
-    if name is None:
-        raise LeakError(f"{path}: no .subckt")
+    if len(found) != 1:
+        raise LeakError(f"{netlist}: {len(found)} subcircuits, the bench reads one")
+    (name, (ports, nets)), = found.items()
     missing = [port for port in SUPPLIES if port not in ports]
     if missing:
         raise LeakError(f"{path}: {name} has no {', '.join(missing)}")
-    return name, ports, sorted(nets - set(ports))
+    return name, ports, nets
 
 
 def tel_states(ports):

@@ -12,7 +12,6 @@ from pathlib import Path
 import numpy as np
 
 from .. import spice
-from ..cdl import SchematicError, logical_lines
 
 # Stimulus and load
 # TEVAL stands for the delay of ovr_ckd_1, which is not built yet. One gate takes
@@ -155,19 +154,11 @@ def converter_stimulus(vectors, vdd):
 def subcircuit(netlist):
     """The name and ports of the one cell in the netlist that the bench knows."""
     path = Path(netlist)
-    if not path.is_file():
-        raise OrderError(f"{path}: no such netlist")
-    try:
-        lines = logical_lines(path.read_text(errors="replace"), path, inline_comments=True)
-    except SchematicError as error:
-        raise OrderError(str(error)) from error
-
-    found = {}
     known = (*FUNCTIONS, *CONVERTERS)
-    for _, line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] in known:
-            found[words[1]] = [word for word in words[2:] if "=" not in word]
+    try:
+        found = {name: ports for name, (ports, _) in spice.subcircuits(path).items() if name in known}
+    except spice.NetlistError as error:
+        raise OrderError(str(error)) from error
     if not found:
         raise OrderError(f"{path}: no subcircuit of a cell the bench knows ({', '.join(known)})")
     if len(found) > 1:
