@@ -71,17 +71,20 @@ Everything that the build writes goes to build/, which is not committed.
 
 CI runs `.ci/run`, which installs the system packages it needs, checks the tools and the PDK, and calls `make test` with a limit of 60 minutes for the whole run. It prints the time of each stage as it goes, the sign-off verdicts and signoff/pending.
 
-The figures below are from one run of `.ci/run` on a clean clone on an 8-core machine (2026-12-20). Times on a 2-core machine have not been measured.
+The figures below are from one run of `.ci/run` on a clean clone on an 8-core machine (2026-12-20, commit b96cbc3, with four cells).
 
 | stage | time |
 |---|---|
-| system packages | 4 s |
-| install (.venv) | 33 s |
-| rail function proofs | 0 s |
-| build cells (CP-SAT synthesis) | 69 s |
-| unit tests | 113 s |
+| system packages | 5 s |
+| install (.venv) | 40 s |
+| rail function proofs | 1 s |
+| build cells (CP-SAT synthesis) | 53 s |
+| characterise (Liberty, two corners) | 181 s |
+| unit tests | 302 s |
 | build PCell grid | 0 s |
-| place and route (blocks/tour) | 59 s |
-| sign-off of the library | 18 s |
+| place and route (blocks/tour) | 32 s |
+| sign-off of the library | 100 s |
 | sign-off of the PCell grid | 8 s |
-| whole CI run | 304 s |
+| whole CI run | 722 s |
+
+On 2 of the same machine's cores, `taskset -c 0,1 make char JOBS=2` took 102 s to build the four cells and 352 s to characterise them (an earlier `make cells` alone took 91 s). The whole CI run has not been measured on 2 cores.
