@@ -14,6 +14,7 @@ from pathlib import Path
 import z3
 
 from . import cdl, proofs
+from .symmetry import SUPPLIES
 from .tech import pdk_root
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,7 +27,6 @@ SLEWS = (0.01, 0.04, 0.12, 0.35, 1.0)
 LOADS = (0.0005, 0.0015, 0.0045, 0.0135, 0.04)
 MIDDLE = 2
 GMIN = 1e-18
-SUPPLY_PORTS = ("VPWR", "VGND", "VPB", "VNB")
 
 
 # Latches, described here because the rail prover reads combinational models only.
@@ -137,7 +137,7 @@ def _functions(verilog):
 
 def read_cell(name, netlist, lef, verilog):
     cell = Cell(name, _ports(Path(verilog).with_suffix(".cdl"), name), area=_area(lef, name))
-    signals = [port for port in cell.ports if port not in SUPPLY_PORTS]
+    signals = [port for port in cell.ports if port not in SUPPLIES]
     if not signals:
         return cell
     if name in LATCHES:
@@ -678,7 +678,7 @@ def _cell(cell, figures):
     lines = [f'  cell ("{cell.name}") {{', f"    area : {cell.area:.6f};"]
     if figures is None:
         lines += ["    dont_touch : true;", "    dont_use : true;"]
-    supplies = [port for port in cell.ports if port in SUPPLY_PORTS]
+    supplies = [port for port in cell.ports if port in SUPPLIES]
     kinds = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
     for port in supplies:
         lines += [f'    pg_pin ("{port}") {{', f'      pg_type : "{kinds[port]}";', f'      voltage_name : "{port}";', "    }"]

@@ -14,6 +14,7 @@ from pathlib import Path
 
 from . import char, spice
 from .benches import leak
+from .symmetry import SUPPLIES
 from .tech import pdk_root
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,7 +38,6 @@ FUNCTIONS = {
 DATA = ("A", "B")
 KIT_LEF = "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 PLATFORM_LEF = "platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef"
-SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 
 # Operating point, the middle of the Liberty tables
 SLEW = char.SLEWS[char.MIDDLE]      # ns, 20% to 80%
@@ -464,13 +464,9 @@ def stopped(job):
     header = char.header(corner)
     found = {}
     for name, states_of in ((cell, leak.cell_states), (kit, leak.reference_states)):
-        netlist = Path(netlists) / f"{name}.spice"
-        subcircuit_name, ports, nets = leak.subcircuit(netlist)
-        states = states_of(ports)
-        currents = leak.currents(Path(folder) / name, header, netlist, subcircuit_name, ports, nets, states,
-                                 corner.vdd)
-        leak.check_conductance(currents)
-        found[name] = [(state.name, state.clock, value) for state, value in zip(states, currents[leak.GMIN])]
+        _, states = leak.stopped_states(Path(folder) / name, header, Path(netlists) / f"{name}.spice", states_of,
+                                        corner.vdd)
+        found[name] = [(state.name, state.clock, state.current) for state in states]
     return cell, kit, corner.name, found
 
 

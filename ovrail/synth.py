@@ -16,7 +16,6 @@ from .tech import CELL_HEIGHT, ROW_HEIGHT, SITE_WIDTH, snap
 NFET_TOP = 0.89
 PFET_BOTTOM = 1.51
 ENDCAP = 0.13
-SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 
 
 @dataclass

@@ -88,19 +88,20 @@ def test_converter_input_stage_is_unmatched():
     assert unmatched_nets(circuit, netmap, pairs) == {"D", "d_t", "d_f"}
 
 
+def edited_converter(folder, old, new):
+    """The converter's schematic with one text replaced, read back."""
+    path = folder / "ovr_conv_1.cdl"
+    path.write_text((ROOT / "cells" / "ovr_conv_1.cdl").read_text().replace(old, new))
+    return cdl.read(path)
+
+
 def test_asymmetric_line_naming_no_device_is_refused(tmp_path):
-    text = (ROOT / "cells" / "ovr_conv_1.cdl").read_text().replace("*.ASYMMETRIC MPI MNI", "*.ASYMMETRIC MPI MNX")
-    path = tmp_path / "ovr_conv_1.cdl"
-    path.write_text(text)
-    circuit = cdl.read(path)
+    circuit = edited_converter(tmp_path, "*.ASYMMETRIC MPI MNI", "*.ASYMMETRIC MPI MNX")
     with pytest.raises(SymmetryError, match="ASYMMETRIC names MNX, which has no MNX_t and MNX_f"):
         check_branches(circuit, read_map(circuit))
 
 
 def test_converter_without_asymmetric_line_names_the_inverter(tmp_path):
-    text = (ROOT / "cells" / "ovr_conv_1.cdl").read_text().replace("*.ASYMMETRIC MPI MNI\n", "")
-    path = tmp_path / "ovr_conv_1.cdl"
-    path.write_text(text)
-    circuit = cdl.read(path)
+    circuit = edited_converter(tmp_path, "*.ASYMMETRIC MPI MNI\n", "")
     with pytest.raises(SymmetryError, match="device MPI_f has gate D, the image of MPI_t has d_t"):
         check_branches(circuit, read_map(circuit))

@@ -9,6 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import spice
+from ..symmetry import SUPPLIES
 
 # Simulator conductance: the default 1e-12 S adds about 1.8 pA a junction, as much
 # as an off hvt pfet leaks, so the operating points run at 1e-18 S and are solved
@@ -23,13 +24,12 @@ RAMP = SLEW / 0.6
 TEVAL = 600e-12
 PHASE = 2e-9
 
-# Nearest kit cell of each cell, and the cell's inputs as rail pairs
+# Nearest kit cell of each cell
 KIT = {
     "ovr_dand2_1": "sky130_fd_sc_hd__and2_1",
     "ovr_dxor2_1": "sky130_fd_sc_hd__xor2_1",
     "ovr_conv_1": "sky130_fd_sc_hd__dlxtn_1",
 }
-SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 
 
 class LeakError(RuntimeError):
@@ -289,22 +289,24 @@ def check_conductance(found):
                             f"more than {100 * MOVE:g}%")
 
 
-def measure(netlist, header, folder, vdd, kit_netlist):
+def stopped_states(folder, header, netlist, states_of, vdd):
+    """The subcircuit's name and its states, each with its current at gmin GMIN."""
     name, ports, nets = subcircuit(netlist)
-    states = cell_states(ports)
-    found = currents(Path(folder) / "cell", header, netlist, name, ports, nets, states, vdd)
+    states = states_of(ports)
+    found = currents(folder, header, netlist, name, ports, nets, states, vdd)
     check_conductance(found)
     for state, value in zip(states, found[GMIN]):
         state.current = value
-        print(f"{name} {state.name}: {value * 1e12:.4f} pA")
+    return name, states
 
-    kit_name, kit_ports, kit_nets = subcircuit(kit_netlist)
-    kit = reference_states(kit_ports)
-    kit_found = currents(Path(folder) / "kit", header, kit_netlist, kit_name, kit_ports, kit_nets, kit, vdd)
-    check_conductance(kit_found)
-    for state, value in zip(kit, kit_found[GMIN]):
-        state.current = value
-        print(f"{kit_name} {state.name}: {value * 1e12:.4f} pA")
+
+def measure(netlist, header, folder, vdd, kit_netlist):
+    name, states = stopped_states(Path(folder) / "cell", header, netlist, cell_states, vdd)
+    kit_name, kit = stopped_states(Path(folder) / "kit", header, kit_netlist, reference_states, vdd)
+    for owner, found in ((name, states), (kit_name, kit)):
+        for state in found:
+            print(f"{owner} {state.name}: {state.current * 1e12:.4f} pA")
+
     # A combinational kit cell has no clock, so its spread serves both levels
     figures = {}
     for clock in (0, 1):
