@@ -3,23 +3,26 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := ovr_tap_2h ovr_dxor2_1 ovr_dand2_1 ovr_conv_1
-LOGIC_CELLS := ovr_dxor2_1 ovr_dand2_1 ovr_conv_1
+CELLS := ovr_tap_2h ovr_dxor2_1 ovr_dand2_1 ovr_conv_1 ovr_ddff_1
+LOGIC_CELLS := ovr_dxor2_1 ovr_dand2_1 ovr_conv_1 ovr_ddff_1
 # Cells whose Verilog models are rail functions, which the prover reads
 PROOF_CELLS := ovr_dxor2_1 ovr_dand2_1
 # Nearest kit cells, extracted for the leakage bench and the datasheet
-KIT_CELLS := sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__dlxtn_1
+KIT_CELLS := sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__dlxtn_1 sky130_fd_sc_hd__dfrtp_1
 JOBS ?= $(shell nproc)
 
 # Print a stage's wall time when its recipe line ends, also on failure
 STAGE = @echo "stage $(1): start"; start=$$(date +%s); trap 'echo "stage $(1): $$(( $$(date +%s) - start )) s"' EXIT;
 
-.PHONY: all test venv proofs cells char datasheet pcells tour unit signoff signoff-library signoff-pcells clean
+.PHONY: all test venv proofs cells char characterise datasheet pcells tour route unit signoff signoff-library signoff-pcells clean
 
 all: venv proofs cells char pcells tour signoff
 
-# The unit tests read the built cells, so the cells come first
-test: venv proofs cells char unit pcells tour signoff
+# The unit tests synthesise the cells on their own, so they run beside the
+# characterisation, which mostly waits on the flip-flop's two ngspice runs
+test: venv proofs cells
+	$(MAKE) --no-print-directory -j2 characterise unit
+	$(MAKE) --no-print-directory pcells route signoff
 
 # Python environment
 venv: $(VENV)/.installed
@@ -40,6 +43,9 @@ cells: venv
 
 # Liberty from the extracted netlists, one ngspice process a cell and corner at a time
 char: cells
+	$(MAKE) --no-print-directory characterise
+
+characterise:
 	$(call STAGE,characterise) signoff extract signoff/ovrail.toml $(LOGIC_CELLS) $(KIT_CELLS) && \
 		$(PY) -m ovrail.char --jobs $(JOBS) --lef build/lef --out build/lib $(CELLS)
 
@@ -53,6 +59,9 @@ pcells: venv
 
 # Routed block
 tour: cells
+	$(MAKE) --no-print-directory route
+
+route:
 	$(call STAGE,place and route) $(MAKE) -C blocks/tour
 
 unit: venv

@@ -55,8 +55,11 @@ cells.
      - high
      - Verilog and Liberty hold one state bit per branch, and the order bench
        tests the TEL behaviour.
-     - Not built yet (signoff logic on ovr_ddff_1 with invalid codes among the
-       vectors).
+     - cells/ovr_ddff_1.v holds S_T and S_F, and the Liberty files give each
+       its own ff group. The logic check of ``signoff run`` drives ovr_ddff_1
+       through every input vector, (1, 1) at D included. order_ovr_ddff_1
+       captures (1, 1) twice and prints the next evaluation: Q = (1, 1) at tt
+       (both rails 119 ps after CK on the schematic).
    * - R4 (O3b, L5)
      - D to Y_F of ovr_conv_1 is negative unate, and D was transparent from CK
        rise to CKD rise. A D that moves during evaluation can make a downstream
@@ -114,8 +117,10 @@ cells.
        and the generator places counterparts of unequal size.
      - The faults check of ``signoff run signoff/ovrail.toml``: the entry
        symmetry_dropped rebuilds ovr_dand2_1 with the patched router and is
-       caught by spec:pairs_ovr_dand2_1. The resize fault of ovr_ddff_1 is
-       not built yet.
+       caught by spec:pairs_ovr_dand2_1. The entries ddff_branch_resized_ck0
+       and ddff_branch_resized_ck1 rebuild ovr_ddff_1 with MPHI_f drawn
+       0.42 um wide, and are caught by spec:leak_ovr_ddff_1_spread_ck0
+       (4.03% at tt) and _ck1 (4.33% at tt) in ``signoff run`` on 2026-12-20.
    * - R9 (L4)
      - The kit's Liberty leakage differs from its own netlist by factors of 3
        to 6, so it cannot serve as the second calculation of the leakage
@@ -163,7 +168,13 @@ cells.
      - medium
      - The patch resizes one named slave or output-stage device in place,
        where its off current dominates one stored state.
-     - Not built yet (a unit test that the patched ovr_ddff_1 builds).
+     - test_resized_flip_flop_builds in tests/test_faults.py builds the
+       patched cell and finds the one stepped diffusion. The hand calculation
+       in tests/faults/ddff_branch_resized.patch, from one off pfet of 0.42 um
+       against 0.79 um simulated alone, expects spreads of about 4.3% (CK low)
+       and 4.7% (CK high) at tt, and the faults check of ``signoff run``
+       measured 4.03% and 4.33% there. At ss it measured 0.63% and 0.60%, below
+       the 1% bar, so the catch rests on tt.
    * - R12 (B5)
      - A floorplan of ovr_dh rows only leaves n-well gaps below 1.27 um
        between cells, and the flow's fill, CTS and port buffering need
@@ -229,9 +240,9 @@ cells.
      - high
      - The patch also lets the symmetry check pass unequal sizes, and two
        entries target the ck0 and ck1 rows.
-     - Not built yet. The refusal that the patch must lift is tested:
-       test_unmatched_branch_names_device[sym_other_width] in
-       tests/test_symmetry.py.
+     - test_resized_flip_flop_is_refused_by_name in tests/test_symmetry.py
+       applies the patch's schematic to the unpatched synthesiser, which
+       names MPHI_f. The faults check runs both entries.
    * - R19 (review)
      - With ties that differ, the map is not a property of the rail
        functions, so a z3 proof of Y_F = Y_T(map(x)) fails on ovr_dand2_1.
@@ -299,9 +310,9 @@ R13 and R14 came from probes and were given no severity.
 Cases from the second review of the plan
 ----------------------------------------
 
-A second reading of the plan found three more cases. The converter's case is
-built and simulated. The other two are planned, not built, and each is listed
-in signoff/pending until its part is built.
+A second reading of the plan found three more cases. The flip-flop's and the
+converter's cases are built and simulated. The third is planned, not built,
+and listed in signoff/pending until its part is built.
 
 .. list-table::
    :header-rows: 1
@@ -317,7 +328,10 @@ in signoff/pending until its part is built.
      - An asynchronous reset on ovr_ddff_1 forces S_T = 0 and S_F = 1. Both
        branches get set and reset devices so that they stay identical, and
        the unused ones are tied off.
-     - Not built yet, listed in signoff/pending.
+     - Built. order_ovr_ddff_1 starts with RESET_B low, so its first
+       evaluation must decode 0, and pulses RESET_B low over a stored 1 at
+       both clock levels. The logic check drives RESET_B with every other
+       input.
    * - With CK stopped high, an ovr_conv_1 whose D differs from the latched
        bit leaks differently from one where D matches. Both branches differ
        in the same way, so the branch swap doubles the difference instead of

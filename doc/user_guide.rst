@@ -99,6 +99,10 @@ and ties the bodies to them inside the cell.
    * - ovr_conv_1
      - S = D latched while CK = 0; Y_T = CKD + CK S, Y_F = CKD + CK S'
      - sky130_fd_sc_hd__dlxtn_1
+   * - ovr_ddff_1
+     - S_T = D_T and S_F = D_F at CKD rise; Q_T = CKD + CK S_T,
+       Q_F = CKD + CK S_F; RESET_B low sets (S_T, S_F) = (0, 1)
+     - sky130_fd_sc_hd__dfrtp_1
    * - ovr_tap_2h
      - ties VPB to VPWR and VNB to VGND in both rows
      - sky130_fd_sc_hd__tapvpwrvgnd_1
@@ -167,6 +171,44 @@ for their gates, which the schematic declares in a ``*.ASYMMETRIC MPI MNI``
 line, and D, d_t and d_f are routed without the image constraint. The cell
 has 44 devices.
 
+ovr_ddff_1 holds the sampled value twice, once in each branch. Each branch is a
+static master-slave flip-flop on CKD that stores one rail: a clocked inverter
+(open while CKD is low) into the master's storage gate, a clocked inverter
+back, and the same again for the slave, which is open while CKD is high. The
+output stage is that of the converter, so Q is in TEL whatever is stored. With
+D = (1, 1) at CKD rise both branches store 1, and the next evaluation gives
+Q = (1, 1), as the model of one state bit a branch says. RESET_B, active low,
+leaves the code for 0 in master and slave. The true branch's storage gates are
+NOR-like, cut from VPWR and pulled low by reset (RESET_B inverted in the
+branch), and the false branch's are NAND-like, cut from VGND and pulled high by
+RESET_B. Each storage gate holds both a series and a parallel device of each
+kind, and those that its branch does not use are tied on or off, so either
+stored value leaves one off nfet and one off pfet on every storage node. The
+false branch also inverts RESET_B, into reset_image, which drives nothing, so
+that the branches stay images of each other. The cell has 80 devices.
+
+.. list-table:: ovr_ddff_1 ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - D_T, D_F
+     - input
+     - rail pair D, stored at CKD rise
+   * - CK, CKD
+     - input
+     - clock and delayed clock, as for ovr_conv_1
+   * - RESET_B
+     - input
+     - single-rail asynchronous reset, active low
+   * - Q_T, Q_F
+     - output
+     - rail pair Q
+   * - VPWR, VGND, VPB, VNB
+     - supply and body
+     - as for the gates
+
 .. list-table:: ovr_conv_1 ports
    :header-rows: 1
 
@@ -208,6 +250,9 @@ models with z3.
    * - ovr_conv_1
      - 31
      - 77.57
+   * - ovr_ddff_1
+     - 51
+     - 127.62
    * - ovr_tap_2h
      - 1
      - 2.50
@@ -424,21 +469,18 @@ the utilisation plus a fifth of the free area.
      - routing
      - ``placement`` stops after the placement checks and writes 3_place.odb
 
-Note that the tap columns are spaced evenly without regard to the widest
-cell. A core of 70 or 76 sites leaves gaps of 33 to 37 sites between them,
-narrower than ovr_dxor2_1, and such a floorplan cannot be placed (see
-signoff/pending).
+The tap columns of a row are placed as far apart as the 14 um limit allows
+(61 sites), with one more at the row's end, so every gap but the last holds
+ovr_ddff_1 (51 sites). Note that the last gap can be too narrow for any ovr
+cell. A core of 76 sites leaves 13 sites there, and the tour netlist does not
+fit such a floorplan (see signoff/pending).
 
 Cells still to come
 -------------------
 
 The other cells of the library are not built yet. Their descriptions already
-carry these rules:
+carry this rule:
 
-- ovr_ddff_1 gets an asynchronous reset that forces S_T = 0 and S_F = 1 in
-  master and slave, with set and reset devices in both branches and the unused
-  ones tied off. Without it, a register in a feedback loop that powers up at
-  (0, 0) never leaves that state, because every gate uses complete minterms.
 - A block with TEL registers constrains CK-launched paths with a setup
   multicycle of 0, so that static timing checks them against the CKD rise of
   the same cycle, and its routed slack at either corner gates CI.

@@ -20,6 +20,14 @@ GENERATOR = "ovrail.build"
 # Deterministic seconds of routing where a cell needs another limit than the default
 ROUTING_LIMITS = {}
 
+# Solver seeds where the default one leaves a cell unroutable
+SEEDS = {"ovr_ddff_1": 2}
+
+# Nets that are their own image but route without the image constraint. The two
+# clocks of ovr_ddff_1 cannot both cross the VPWR rail at the centre, and with the
+# constraint the router found no route at 51 or 53 sites for six seeds.
+FREE_NETS = {"ovr_ddff_1": ("CK", "CKD")}
+
 
 def build_cell(name, out, cells_dir=ROOT / "cells", settings=None, width=None):
     """Synthesise one cell from its schematic and write its GDS and LEF."""
@@ -45,7 +53,8 @@ def build_cell(name, out, cells_dir=ROOT / "cells", settings=None, width=None):
 def _build_one(name, args):
     """One cell in a worker process; returns (name, report or None, error text)."""
     limit = args.routing_limit or ROUTING_LIMITS.get(name, synth.Settings.routing_limit)
-    settings = synth.Settings(seed=args.seed, routing_limit=limit)
+    seed = args.seed if args.seed is not None else SEEDS.get(name, synth.Settings.seed)
+    settings = synth.Settings(seed=seed, routing_limit=limit, free_nets=FREE_NETS.get(name, ()))
     try:
         _, report = build_cell(name, args.out, args.cells_dir, settings, args.width)
     except (ValueError, RuntimeError) as error:
@@ -65,7 +74,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build")
     parser.add_argument("--cells-dir", default=str(ROOT / "cells"))
     parser.add_argument("--width", type=int, help="sites, instead of the narrowest that routes")
-    parser.add_argument("--seed", type=int, default=synth.Settings.seed)
+    parser.add_argument("--seed", type=int, help="solver seed for every cell, instead of each cell's own")
     parser.add_argument("--routing-limit", type=float,
                         help="deterministic seconds for the router, for every cell")
     parser.add_argument("--jobs", type=int, default=1, help="cells built at once, one process each")

@@ -29,16 +29,23 @@ MIDDLE = 2
 GMIN = 1e-18
 
 
-# Latches, described here because the rail prover reads combinational models only.
-# The latched bit IQ follows data_in while the enable is true. Side levels of D
-# stand for IQ, because D is held from the start and loads the latch before the
-# clock rises, and a side level of 1 on the clock is raised early for that reason.
-LATCHES = {
-    "ovr_conv_1": {"enable": "!CK", "clock": "CK", "data": "D",
+# Storage cells, described here because the rail prover reads combinational models only.
+# Each group is written to Liberty as it stands. For the arcs, side levels of a data pin
+# stand for its stored bit: D is held from the start, a latch loads it before its clock
+# rises (a side level of 1 on that clock is raised early for that reason), and a
+# flip-flop's clock pulses once before each run. A clear or preset held active wins.
+STORAGE = {
+    "ovr_conv_1": {"groups": [("latch", "IQ", "IQN", {"enable": "!CK", "data_in": "D"})],
                    "functions": {"Y_T": "(CKD | (CK & IQ))", "Y_F": "(CKD | (CK & IQN))"}},
+    "ovr_ddff_1": {"groups": [("ff", "IQ_T", "IQN_T", {"clocked_on": "CKD", "next_state": "D_T", "clear": "!RESET_B"}),
+                              ("ff", "IQ_F", "IQN_F", {"clocked_on": "CKD", "next_state": "D_F", "preset": "!RESET_B"})],
+                   "functions": {"Q_T": "(CKD | (CK & IQ_T))", "Q_F": "(CKD | (CK & IQ_F))"}},
 }
-PRESET = 0.02                       # ns, when a side clock level of 1 is raised
-SEARCH = (-0.4, 0.6)                # ns, range of the setup and hold searches
+PRESET = 0.02                       # ns, when a latch's side clock level of 1 is raised
+LOAD_PULSE = (0.3, 1.3)             # ns, 50% points of the flip-flop clock pulse that loads the data
+QUICK = 0.03                        # ns, ramp of the edges that only set a state up
+SEARCH = (-0.8, 0.8)                # ns, range of the setup, hold, recovery and removal searches
+WIDTH_SEARCH = (0.0, 1.0)           # ns, range of the pulse width searches
 SEARCH_STEPS = 12
 
 
@@ -61,6 +68,14 @@ class Arc:
     output: str
     related: str
     states: list          # side inputs {pin: level} that let related switch output
+    kind: str = "combinational"
+    edges: tuple = (("rise", "rise"), ("fall", "fall"))    # (output edge, related edge)
+    sense: str = "positive_unate"
+
+    @property
+    def first(self):
+        """The related pin's first edge in a run: a clear or preset pin starts inactive."""
+        return "rise" if self.kind == "combinational" else self.edges[0][1]
 
 
 @dataclass
@@ -73,7 +88,8 @@ class Cell:
     tables: dict = field(default_factory=dict)       # output -> {input state: level}
     arcs: list = field(default_factory=list)
     area: float = 0.0
-    latch: dict = None                               # LATCHES entry of a latch
+    storage: dict = None                             # STORAGE entry of a latch or flip-flop
+    stored: list = field(default_factory=list)       # flip-flop bits that the leakage states name
 
 
 # Corners and model cards
@@ -140,8 +156,8 @@ def read_cell(name, netlist, lef, verilog):
     signals = [port for port in cell.ports if port not in SUPPLIES]
     if not signals:
         return cell
-    if name in LATCHES:
-        return _latch_cell(cell, signals)
+    if name in STORAGE:
+        return _storage_cell(cell, signals)
     try:
         model = proofs.read(verilog)
     except proofs.ModelError as error:
@@ -159,22 +175,130 @@ def read_cell(name, netlist, lef, verilog):
     return cell
 
 
-def _latch_cell(cell, signals):
-    """Arcs of a latch from its clock and other inputs, with D standing for the latched bit."""
-    latch = cell.latch = LATCHES[cell.name]
-    cell.functions = dict(latch["functions"])
+# Storage groups
+
+def _literal(text, where):
+    """(pin, active level) of a control that is one pin or its complement."""
+    match = re.fullmatch(r"\s*(!?)\s*(\w+)\s*", text)
+    if not match:
+        raise CharError(f"{where}: {text!r} is not one pin or its complement")
+    return match.group(2), 0 if match.group(1) else 1
+
+
+def flip_flop(cell):
+    return bool(cell.storage) and any(group[0] == "ff" for group in cell.storage["groups"])
+
+
+def storing_edge(cell):
+    """(clock pin, edge) at which every group of the cell stores: a latch closes, a flip-flop samples."""
+    found = set()
+    for kind, node, _, attributes in cell.storage["groups"]:
+        key = "clocked_on" if kind == "ff" else "enable"
+        if key not in attributes:
+            raise CharError(f"{cell.name}: the {kind} {node} has no {key}")
+        pin, level = _literal(attributes[key], f"{cell.name} {node} {key}")
+        # A latch stores as its enable ends, a flip-flop as its clock begins
+        found.add((pin, "rise" if level == (kind == "ff") else "fall"))
+    if len(found) != 1:
+        raise CharError(f"{cell.name}: its groups store at {sorted(found)}, and one clock edge is characterised")
+    return found.pop()
+
+
+def data_pins(cell):
+    """{data pin: its group's stored bit}."""
+    found = {}
+    for kind, node, _, attributes in cell.storage["groups"]:
+        key = "next_state" if kind == "ff" else "data_in"
+        if key not in attributes:
+            raise CharError(f"{cell.name}: the {kind} {node} has no {key}")
+        pin, level = _literal(attributes[key], f"{cell.name} {node} {key}")
+        if level != 1:
+            raise CharError(f"{cell.name}: {node} stores the complement of {pin}, which is not characterised")
+        found[pin] = node
+    return found
+
+
+def asynchronous_pins(cell):
+    """{pin: (active level, {stored bit: the value that the pin forces})} of the clear and preset controls."""
+    found = {}
+    for _, node, _, attributes in cell.storage["groups"]:
+        for key, value in (("clear", 0), ("preset", 1)):
+            if key in attributes:
+                pin, level = _literal(attributes[key], f"{cell.name} {node} {key}")
+                active, forced = found.setdefault(pin, (level, {}))
+                if active != level:
+                    raise CharError(f"{cell.name}: {pin} is active high for one group and low for another")
+                forced[node] = value
+    return found
+
+
+def _storage_cell(cell, signals):
+    """Arcs of a latch or flip-flop from its clocks and controls, with data pins standing for the stored bits."""
+    entry = cell.storage = STORAGE[cell.name]
+    cell.functions = dict(entry["functions"])
     cell.outputs = [port for port in signals if port in cell.functions]
     cell.inputs = [port for port in signals if port not in cell.functions]
-    if latch["data"] not in cell.inputs or latch["clock"] not in cell.inputs:
-        raise CharError(f"{cell.name}: no {latch['data']} or {latch['clock']} port")
+    clock, _ = storing_edge(cell)
+    data, controls = data_pins(cell), asynchronous_pins(cell)
+    absent = [pin for pin in [clock, *data, *controls] if pin not in cell.inputs]
+    if absent:
+        raise CharError(f"{cell.name}: no {' or '.join(absent)} port")
+
+    # Stored bits as the held inputs leave them
     variables = {pin: z3.Bool(pin) for pin in cell.inputs}
-    bit = variables[latch["data"]]
+    bits = {}
+    for kind, node, inverse, attributes in entry["groups"]:
+        held = variables[next(pin for pin, bit in data.items() if bit == node)]
+        for pin, (active, forced) in controls.items():
+            if node in forced:
+                asserted = variables[pin] if active else z3.Not(variables[pin])
+                held = z3.If(asserted, z3.BoolVal(bool(forced[node])), held)
+        bits[node], bits[inverse] = held, z3.Not(held)
     for output, function in cell.functions.items():
-        text = function.replace("IQN", "!IQ").replace("!", "~")
-        expression = _parse_function(text, {**variables, "IQ": bit})
+        expression = _parse_function(function.replace("!", "~"), {**variables, **bits})
         cell.tables[output] = _truth(expression, cell.inputs)
-    cell.arcs = _arcs(cell, skip=(latch["data"],))
+
+    cell.arcs = _arcs(cell, skip=(*data, *controls)) + _control_arcs(cell, controls)
+    if flip_flop(cell):
+        cell.stored = [node for kind, node, _, _ in entry["groups"] if kind == "ff"]
     return cell
+
+
+def _control_arcs(cell, controls):
+    """A clear or preset arc from each asynchronous pin, for the edge that asserts it."""
+    arcs = []
+    for pin, (active, _) in controls.items():
+        index = cell.inputs.index(pin)
+        related_edge = "rise" if active else "fall"
+        for output in cell.outputs:
+            table, states, edges = cell.tables[output], [], set()
+            for levels in itertools.product((0, 1), repeat=len(cell.inputs) - 1):
+                idle = levels[:index] + (1 - active,) + levels[index:]
+                asserted = levels[:index] + (active,) + levels[index:]
+                if table[idle] != table[asserted]:
+                    edges.add("rise" if table[asserted] else "fall")
+                    states.append({name: level for name, level in zip(cell.inputs, idle) if name != pin})
+            if len(edges) > 1:
+                raise CharError(f"{cell.name}: {pin} makes {output} rise in one state and fall in another")
+            if states:
+                edge = edges.pop()
+                sense = "positive_unate" if edge == related_edge else "negative_unate"
+                arcs.append(Arc(output, pin, states, "preset" if edge == "rise" else "clear",
+                                ((edge, related_edge),), sense))
+    return arcs
+
+
+def stored_outputs(cell, levels, stored):
+    """Each output's level from input levels and the flip-flop bits, {node: level}."""
+    variables = {pin: z3.BoolVal(bool(level)) for pin, level in levels.items()}
+    inverses = {group[2]: group[1] for group in cell.storage["groups"]}
+    bits = {node: z3.BoolVal(bool(level)) for node, level in stored.items()}
+    bits |= {inverse: z3.BoolVal(not stored[node]) for inverse, node in inverses.items() if node in stored}
+    found = {}
+    for output, function in cell.functions.items():
+        expression = _parse_function(function.replace("!", "~"), {**variables, **bits})
+        found[output] = int(z3.is_true(z3.simplify(expression)))
+    return found
 
 
 def _parse_function(text, variables):
@@ -279,7 +403,7 @@ def run_tag(related, side, slew, load, quiet=False):
 
 @dataclass
 class Run:
-    """One transient: a rising then a falling edge on the related pin."""
+    """One transient: two opposite edges on the related pin, a rise first unless first says fall."""
 
     tag: str
     related: str
@@ -287,12 +411,17 @@ class Run:
     slew: float
     load: float
     outputs: list
+    first: str = "rise"
 
 
-def _timing(slew, load):
+def lead(cell, load):
+    """Start of a cell's runs (ns): a flip-flop's clock first loads its data, and its outputs settle from that pulse."""
+    return LOAD_PULSE[1] + 1.5 + 80 * load if flip_flop(cell) else 0.1
+
+
+def _timing(slew, load, start=0.1):
     ramp = slew / 0.6
     settle = 1.5 + 2 * ramp + 80 * load
-    start = 0.1
     fall = start + ramp + settle
     stop = fall + ramp + settle
     return ramp, start, fall, stop
@@ -303,13 +432,30 @@ def _pwl(points):
     return " ".join(f"{time * 1e-9:.6g} {volts:.6g}" for time, volts in points)
 
 
+def _loading(vdd, stays=False):
+    """A flip-flop clock that pulses once to load the data, or rises there and stays high."""
+    (rise, fall), half = LOAD_PULSE, QUICK / 2
+    points = [(0, 0), (rise - half, 0), (rise + half, vdd)]
+    return points if stays else points + [(fall - half, vdd), (fall + half, 0)]
+
+
+def _arc(cell, output, related):
+    return next(arc for arc in cell.arcs if (arc.output, arc.related) == (output, related))
+
+
 def _run_lines(cell, run, vdd):
-    ramp, start, fall, stop = _timing(run.slew, run.load)
+    ramp, start, fall, stop = _timing(run.slew, run.load, lead(cell, run.load))
+    clock = storing_edge(cell)[0] if cell.storage else None
     lines = [f"* {run.tag}"]
     for pin in cell.inputs:
         if pin == run.related:
-            points = [(0, 0), (start, 0), (start + ramp, vdd), (fall, vdd), (fall + ramp, 0)]
-        elif cell.latch and pin == cell.latch["clock"] and run.side[pin]:
+            low, high = (0, vdd) if run.first == "rise" else (vdd, 0)
+            points = [(0, low), (start, low), (start + ramp, high), (fall, high), (fall + ramp, low)]
+            if flip_flop(cell) and pin == clock:
+                points = _loading(vdd) + points[1:]
+        elif flip_flop(cell) and pin == clock:
+            points = _loading(vdd, stays=bool(run.side[pin])) + [(stop, vdd * run.side[pin])]
+        elif cell.storage and pin == clock and run.side[pin]:
             points = [(0, 0), (PRESET, 0), (PRESET + 0.03, vdd), (stop, vdd)]
         else:
             level = vdd * run.side[pin]
@@ -317,31 +463,41 @@ def _run_lines(cell, run, vdd):
         lines.append(f"alter @v{pin.lower()}[pwl] = [ {_pwl(points)} ]")
     for output in cell.outputs:
         lines.append(f"alter cload_{output.lower()} {run.load:.6g}p")
-    lines.append(f"tran 1p {stop:.6g}n 0 {max(0.01, ramp / 10):.6g}n")
+    # A flip-flop's run goes on past the window of its standing current, whose end it can miss by rounding
+    lines.append(f"tran 1p {stop + QUICK * flip_flop(cell):.6g}n 0 {max(0.01, ramp / 10):.6g}n")
 
+    # Each measure starts at the window of its related edge, after any loading pulse
     half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
     related = run.related.lower()
-    rise_end, fall_end = f"{fall:.6g}n", f"{stop:.6g}n"
+    at = {run.first: start, ({"rise": "fall", "fall": "rise"})[run.first]: fall}
+    ends = {edge: f"{time + fall - start:.6g}n" for edge, time in at.items()}
+
+    def after(edge):
+        return f" td={at[edge]:.6g}n" if flip_flop(cell) else ""
+
     results = []
     for output in run.outputs:
         out = output.lower()
-        lines += [
-            f"meas tran dr_{out} trig v({related}) val={half} rise=1 targ v({out}) val={half} rise=1",
-            f"meas tran sr_{out} trig v({out}) val={low} rise=1 targ v({out}) val={high} rise=1",
-            f"meas tran df_{out} trig v({related}) val={half} fall=1 targ v({out}) val={half} fall=1",
-            f"meas tran sf_{out} trig v({out}) val={high} fall=1 targ v({out}) val={low} fall=1",
-        ]
-        results += [f"dr_{out}", f"sr_{out}", f"df_{out}", f"sf_{out}"]
+        for edge, related_edge in _arc(cell, output, run.related).edges:
+            letter, late = edge[0], after(related_edge)
+            first, last = (low, high) if edge == "rise" else (high, low)
+            lines += [
+                f"meas tran d{letter}_{out} trig v({related}) val={half}{late} {related_edge}=1 "
+                f"targ v({out}) val={half}{late} {edge}=1",
+                f"meas tran s{letter}_{out} trig v({out}) val={first}{late} {edge}=1 "
+                f"targ v({out}) val={last}{late} {edge}=1",
+            ]
+            results += [f"d{letter}_{out}", f"s{letter}_{out}"]
 
-    # Energy from the supplies and charge into the related pin
-    window = f"from={start:.6g}n to={rise_end}"
-    back = f"from={fall:.6g}n to={fall_end}"
+    # Energy from the supplies and charge into the related pin, in the window of each related edge
+    window = f"from={at['rise']:.6g}n to={ends['rise']}"
+    back = f"from={at['fall']:.6g}n to={ends['fall']}"
     tail = 0.2
     lines += [
         f"meas tran er integ i(vvpwr) {window}", f"meas tran erb integ i(vvpb) {window}",
         f"meas tran ef integ i(vvpwr) {back}", f"meas tran efb integ i(vvpb) {back}",
-        f"meas tran il avg i(vvpwr) from={stop - tail:.6g}n to={fall_end}",
-        f"meas tran ilb avg i(vvpb) from={stop - tail:.6g}n to={fall_end}",
+        f"meas tran il avg i(vvpwr) from={stop - tail:.6g}n to={stop:.6g}n",
+        f"meas tran ilb avg i(vvpb) from={stop - tail:.6g}n to={stop:.6g}n",
         f"meas tran qr integ i(v{related}) {window}",
         f"meas tran qf integ i(v{related}) {back}",
     ]
@@ -365,65 +521,299 @@ def preamble(cell, corner, netlist, title, load=0.001):
                     "set num_threads=1"]
 
 
-CONSTRAINTS = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"))
+# Constraint searches
+
+KINDS = ("setup", "hold", "recovery", "removal", "pulse")
+HIGH = 1.0                          # ns, how long a flip-flop's clock stays high after the edge under test
+EDGE = 2.0                          # ns, 50% point of a latch's clock edge under test
+FLIP_EDGE = 3.0                     # ns, the same for a flip-flop, after its loading pulse and new data
 
 
-def _constraint_lines(cell, vdd):
-    """Bisect the setup and hold of the latch's data against the rise of its clock.
+@dataclass
+class Constraint:
+    """One bisection: the least time between a pin's edge and the related clock edge, or the least pulse width."""
 
-    The data edge is placed by its 50% point against the clock's. A setup run
-    passes when the new bit reaches its output rail and the other rail never
-    moves by half its swing, and a hold run when the old bit does so. Each
-    search keeps the smallest time that passes.
-    """
-    latch = cell.latch
-    data, clock = latch["data"].lower(), latch["clock"].lower()
-    ramp = SLEWS[MIDDLE] / 0.6
-    edge, stop = 2.0, 4.0 + 2 * ramp
-    sample = f"{stop - 0.2:.6g}e-9"
-    lines = [f"alter @v{clock}[pwl] = [ {_pwl([(0, 0), (edge - ramp / 2, 0), (edge + ramp / 2, vdd), (stop, vdd)])} ]"]
-    for pin in cell.inputs:
-        if pin not in (latch["data"], latch["clock"]):
-            lines.append(f"alter @v{pin.lower()}[pwl] = [ 0 0 {stop * 1e-9:.6g} 0 ]")
-    # The lightest load, on which a glitch of the standing rail is largest
-    for output in cell.outputs:
-        lines.append(f"alter cload_{output.lower()} {LOADS[0]:.6g}p")
-    for kind, direction in CONSTRAINTS:
-        start, end = (0, vdd) if direction == "rise" else (vdd, 0)
+    kind: str             # setup, hold, recovery, removal or pulse
+    direction: str        # edge of the constrained pin (for a pulse, rise is a high pulse)
+    pin: str
+    related: str
+    span: tuple           # ns, range of the search
 
-        # The rail of the bit that must win rises, and the other must not move by half its swing
-        new_bit = direction == "rise"
-        winner = new_bit if kind == "setup" else not new_bit
-        rising, standing = [output.lower() for output in (cell.outputs if winner else cell.outputs[::-1])]
-        passed = f"(level > {vdd / 2:g}) & (peak < {vdd / 2:g})"
-        sign = "-" if kind == "setup" else "+"
-        # Shell variables carry the bounds, because each tran starts a plot of its own vectors
-        lines += [f"* {kind} of {direction}", f"set lo = {SEARCH[0]}e-9", f"set hi = {SEARCH[1]}e-9",
-                  f"repeat {SEARCH_STEPS}", "let mid = ($lo + $hi) / 2", 'set middle = "$&mid"',
-                  f"let t1 = {edge}e-9 {sign} mid - {ramp / 2:.6g}e-9", f"let t2 = t1 + {ramp:.6g}e-9",
-                  f"alter @v{data}[pwl] = [ 0 {start:g} $&t1 {start:g} $&t2 {end:g} {stop * 1e-9:.6g} {end:g} ]",
-                  f"tran 1p {stop:.6g}n 0 10p", f"meas tran level find v({rising}) at={sample}",
-                  f"meas tran peak max v({standing}) from={edge - 0.5:.6g}e-9 to={stop:.6g}e-9",
-                  "if " + passed, 'set hi = "$middle"', "else", 'set lo = "$middle"', "end", "end",
-                  f'echo "CONSTRAINT {kind}_{direction} $hi $lo"']
+    @property
+    def key(self):
+        return f"{self.kind}:{self.direction}:{self.pin}"
+
+    @property
+    def label(self):
+        if self.kind == "pulse":
+            return f"{'high' if self.direction == 'rise' else 'low'} pulse width of {self.pin}"
+        return f"{self.kind} of a {self.direction} of {self.pin}"
+
+
+def constraints(cell):
+    """Every search of a storage cell, in the order of the Liberty groups."""
+    if not cell.storage:
+        return []
+    clock, clock_edge = storing_edge(cell)
+    found = [Constraint(kind, direction, pin, clock, SEARCH)
+             for pin in data_pins(cell) for kind in ("setup", "hold") for direction in ("rise", "fall")]
+    if not flip_flop(cell):
+        return found
+    for pin, (active, _) in asynchronous_pins(cell).items():
+        release = "fall" if active else "rise"
+        found += [Constraint("recovery", release, pin, clock, SEARCH), Constraint("removal", release, pin, clock, SEARCH),
+                  Constraint("pulse", "rise" if active else "fall", pin, pin, WIDTH_SEARCH)]
+    if clock_edge != "rise":
+        raise CharError(f"{cell.name}: a flip-flop that stores at the fall of {clock} is not characterised")
+    found += [Constraint("pulse", direction, clock, clock, WIDTH_SEARCH) for direction in ("rise", "fall")]
+    return found
+
+
+def _bisection(constraint, moving, stop, sample, checks, standing=(), since=0.0):
+    """A search that keeps the least time that passes: every check holds at the sample, and no standing output rises by half."""
+    # Shell variables carry the bounds, because each tran starts a plot of its own vectors
+    lines = [f"* {constraint.label}",
+             f"set lo = {constraint.span[0]}e-9", f"set hi = {constraint.span[1]}e-9",
+             f"repeat {SEARCH_STEPS}", "let mid = ($lo + $hi) / 2", 'set middle = "$&mid"', *moving,
+             f"tran 1p {stop:.6g}n 0 10p"]
+    tests = []
+    for index, (output, level, threshold) in enumerate(checks):
+        name = "level" if len(checks) == 1 else f"level{index}"
+        lines.append(f"meas tran {name} find v({output.lower()}) at={sample:.6g}e-9")
+        tests.append(f"({name} {'>' if level else '<'} {threshold:g})")
+    for index, (output, threshold) in enumerate(standing):
+        name = "peak" if len(standing) == 1 else f"peak{index}"
+        lines.append(f"meas tran {name} max v({output.lower()}) from={since:.6g}e-9 to={stop:.6g}e-9")
+        tests.append(f"({name} < {threshold:g})")
+    lines += ["if " + " & ".join(tests), 'set hi = "$middle"', "else", 'set lo = "$middle"', "end", "end",
+              f'echo "CONSTRAINT {constraint.key} $hi $lo"']
     return lines
 
 
-def deck(cell, corner, netlist, runs, leak_states):
+def _edge_lines(pin, before, after, base, sign, ramp, stop):
+    """Control lines that set one moving edge of a pin, its 50% point at base (ns) plus or minus mid."""
+    return [f"let t1 = {base:.6g}e-9 {sign} mid - {ramp / 2:.6g}e-9", f"let t2 = t1 + {ramp:.6g}e-9",
+            f"alter @v{pin.lower()}[pwl] = [ 0 {before:g} $&t1 {before:g} $&t2 {after:g} {stop * 1e-9:.6g} {after:g} ]"]
+
+
+def _pulse_lines(pin, idle, active, base, ramp, head=(), tail=None, stop=None):
+    """Control lines for a pulse of width mid from base (ns), its two ramps summed as where a source turns over twice.
+
+    head holds fixed (ns, V) points before the pulse, and tail, a (ns after the pulse's
+    second edge, V) point, adds one more edge. A pulse shorter than a ramp never reaches
+    its level.
+    """
+    before = "".join(f"{time * 1e-9:.6g} {volts:g} " for time, volts in head)
+    lines = [f"let a = {base - ramp / 2:.6g}e-9", f"let b = {base - ramp / 2:.6g}e-9 + mid",
+             f"let c = {base + ramp / 2:.6g}e-9", f"let d = {base + ramp / 2:.6g}e-9 + mid",
+             f"let share = mid / {ramp:.6g}e-9", f"let top = {idle:g} + ({active:g} - {idle:g}) * share"]
+    after = ""
+    if tail:
+        lines += [f"let e1 = {base + tail[0] - ramp / 2:.6g}e-9 + mid", f"let e2 = {base + tail[0] + ramp / 2:.6g}e-9 + mid"]
+        after = f" $&e1 {idle:g} $&e2 {tail[1]:g}"
+    end = f" {stop * 1e-9:.6g} {tail[1] if tail else idle:g}"
+    return lines + ["if share < 1",
+                    f"alter @v{pin.lower()}[pwl] = [ {before}$&a {idle:g} $&b $&top $&c $&top $&d {idle:g}{after}{end} ]",
+                    "else",
+                    f"alter @v{pin.lower()}[pwl] = [ {before}$&a {idle:g} $&c {active:g} $&b {active:g} $&d {idle:g}{after}{end} ]",
+                    "end"]
+
+
+def _latch_search(cell, constraint, vdd):
+    """Setup or hold of a latch's data against its closing clock edge.
+
+    The rail of the bit that must win rises, and the other must never move by half
+    its swing. Data and clock edges are placed by their 50% points.
+    """
+    data, clock = constraint.pin, constraint.related
+    ramp = SLEWS[MIDDLE] / 0.6
+    stop = 4.0 + 2 * ramp
+    lines = [f"alter @v{clock.lower()}[pwl] = [ {_pwl([(0, 0), (EDGE - ramp / 2, 0), (EDGE + ramp / 2, vdd), (stop, vdd)])} ]"]
+    for pin in cell.inputs:
+        if pin not in (data, clock):
+            lines.append(f"alter @v{pin.lower()}[pwl] = [ {_pwl([(0, 0), (stop, 0)])} ]")
+    # The lightest load, on which a glitch of the standing rail is largest
+    for output in cell.outputs:
+        lines.append(f"alter cload_{output.lower()} {LOADS[0]:.6g}p")
+    start, end = (0, vdd) if constraint.direction == "rise" else (vdd, 0)
+    new_bit = constraint.direction == "rise"
+    winner = new_bit if constraint.kind == "setup" else not new_bit
+    rising, standing = cell.outputs if winner else cell.outputs[::-1]
+    moving = _edge_lines(data, start, end, EDGE, "-" if constraint.kind == "setup" else "+", ramp, stop)
+    return lines + _bisection(constraint, moving, stop, stop - 0.2, [(rising, 1, vdd / 2)],
+                              [(standing, vdd / 2)], EDGE - 0.5)
+
+
+def _flip_flop_search(cell, constraint, vdd):
+    """A constraint of a flip-flop, read from its outputs after the clock has fallen again.
+
+    The clock pulses first to load the old bits, and every input but the clock, data and
+    controls stays high. Data and control edges are placed by their 50% points against the
+    clock's. The search passes where every output ends past half its swing on the side of
+    the bits that the cell must hold.
+    """
+    clock = storing_edge(cell)[0]
+    data, controls = data_pins(cell), asynchronous_pins(cell)
+    pin, kind = constraint.pin, constraint.kind
+    ramp, stop, half, moved, edge = SLEWS[MIDDLE] / 0.6, 7.0, QUICK / 2, 1.6, FLIP_EDGE
+    bits = list(data.values())
+    closing = _loading(vdd) + [(edge - ramp / 2, 0), (edge + ramp / 2, vdd),
+                               (edge + HIGH - ramp / 2, vdd), (edge + HIGH + ramp / 2, 0), (stop, 0)]
+
+    # Stored bits before the event under test, the bits it must leave, and those of a failure
+    if kind in ("setup", "hold"):
+        old = {bit: 0 for bit in bits} | {data[pin]: int(constraint.direction == "fall")}
+        new = old | {data[pin]: 1 - old[data[pin]]}
+        wanted, lost = (new, old) if kind == "setup" else (old, new)
+        waves = {name: [(0, vdd * old[bit]), (stop, vdd * old[bit])] for name, bit in data.items() if name != pin}
+        waves[clock] = closing
+        moving = _edge_lines(pin, vdd * old[data[pin]], vdd * new[data[pin]], edge,
+                             "-" if kind == "setup" else "+", ramp, stop)
+    elif pin == clock:
+        old = {bit: index % 2 for index, bit in enumerate(bits)}
+        wanted, lost = {bit: 1 - level for bit, level in old.items()}, old
+        # Old bits loaded first, then new data well ahead of the edge, or while the clock stays high
+        waves = {name: [(0, vdd * old[bit]), (moved - half, vdd * old[bit]), (moved + half, vdd * wanted[bit]),
+                        (stop, vdd * wanted[bit])] for name, bit in data.items()}
+        if constraint.direction == "rise":
+            moving = _pulse_lines(pin, 0, vdd, edge, ramp, head=_loading(vdd), stop=stop)
+        else:
+            moving = _pulse_lines(pin, vdd, 0, edge, ramp, head=_loading(vdd, stays=True), tail=(HIGH, 0), stop=stop)
+    else:
+        active, forced = controls[pin]
+        captured = {bit: 1 - forced[bit] if bit in forced else 0 for bit in bits}
+        forced = captured | forced
+        waves = {name: [(0, vdd * captured[bit]), (stop, vdd * captured[bit])] for name, bit in data.items()}
+        if kind == "pulse":
+            wanted, lost = forced, captured
+            waves[clock] = _loading(vdd) + [(stop, 0)]
+            moving = _pulse_lines(pin, vdd * (1 - active), vdd * active, edge, ramp, stop=stop)
+        else:
+            wanted, lost = (captured, forced) if kind == "recovery" else (forced, captured)
+            waves[clock] = closing
+            moving = _edge_lines(pin, vdd * active, vdd * (1 - active), edge,
+                                 "-" if kind == "recovery" else "+", ramp, stop)
+    for name in cell.inputs:
+        if name not in waves and name != pin:
+            level = vdd * (1 - controls[name][0]) if name in controls else vdd
+            waves[name] = [(0, level), (stop, level)]
+
+    # Outputs with the clock low, the controls idle and every other input high
+    held = {name: 1 for name in cell.inputs} | {clock: 0} | {name: 1 - active for name, (active, _) in controls.items()}
+    shown, failed = stored_outputs(cell, held, wanted), stored_outputs(cell, held, lost)
+    if shown == failed:
+        raise CharError(f"{cell.name}: the outputs do not show whether the {kind} of {pin} held")
+    lines = [f"alter cload_{output.lower()} {LOADS[0]:.6g}p" for output in cell.outputs]
+    lines += [f"alter @v{name.lower()}[pwl] = [ {_pwl(points)} ]" for name, points in waves.items()]
+    checks = [(output, shown[output], vdd / 2) for output in cell.outputs]
+    return lines + _bisection(constraint, moving, stop, stop - 0.2, checks)
+
+
+def _search_lines(cell, constraint, vdd):
+    if flip_flop(cell):
+        return _flip_flop_search(cell, constraint, vdd)
+    return _latch_search(cell, constraint, vdd)
+
+
+# Leakage states
+
+LEAK_STOP = 3.0                     # ns, when a flip-flop's leakage state is set up
+# Inner nodes of the off stacks settle through leakage alone, over milliseconds, and the
+# operating point of a flip-flop cannot be steered to one stored state. Each state is
+# therefore set up by a transient that runs on to SETTLE and is read at its end. Its
+# largest step stays a thousandth of SETTLE, because ngspice's least step scales with it
+# and a larger one ends the run at the edges that set the state up.
+SETTLE = 10e-3                      # s
+
+
+def leak_states(cell):
+    """(input levels, flip-flop bits) of every leakage state; a held clear or preset allows only its own bits."""
+    found = []
+    controls = asynchronous_pins(cell) if flip_flop(cell) else {}
+    for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
+        held, forced = dict(zip(cell.inputs, levels)), {}
+        for pin, (active, bits) in controls.items():
+            if held[pin] == active:
+                forced |= bits
+        for stored in itertools.product((0, 1), repeat=len(cell.stored)):
+            if all(forced.get(node, level) == level for node, level in zip(cell.stored, stored)):
+                found.append((levels, stored))
+    return found
+
+
+def leak_tag(levels, stored=()):
+    return "".join(str(level) for level in (*levels, *stored))
+
+
+def _settling_lines(cell, states, vdd):
+    """A transient for each flip-flop leakage state, read once its inner nodes have settled.
+
+    The clock pulses to load the bits from the data, or rises and stays high. Then the
+    data and other inputs move to their levels, and the controls move last.
+    """
+    clock = storing_edge(cell)[0]
+    data, controls = data_pins(cell), asynchronous_pins(cell)
+    half, moved, last = QUICK / 2, 1.6, 2.0
+    lines = []
+    for levels, stored in states:
+        held, bits = dict(zip(cell.inputs, levels)), dict(zip(cell.stored, stored))
+        tag = leak_tag(levels, stored)
+        lines.append(f"* leakage state {tag}")
+        for pin in cell.inputs:
+            target = vdd * held[pin]
+            if pin == clock:
+                points = _loading(vdd, stays=bool(held[pin])) + [(LEAK_STOP, target)]
+            else:
+                if pin in data:
+                    begin, when = vdd * bits[data[pin]], moved
+                elif pin in controls:
+                    begin, when = vdd * (1 - controls[pin][0]), last
+                else:
+                    begin, when = 0, moved
+                points = [(0, begin), (when - half, begin), (when + half, target), (LEAK_STOP, target)]
+            lines.append(f"alter @v{pin.lower()}[pwl] = [ {_pwl(points)} ]")
+        names = ["ipwr", "ipb"] + [output.lower() for output in cell.outputs]
+        lines += [f"tran 1p {SETTLE:.6g} 0 {SETTLE / 1000:.6g}",
+                  f"meas tran ipwr find i(vvpwr) at={SETTLE:.6g}", f"meas tran ipb find i(vvpb) at={SETTLE:.6g}"]
+        lines += [f"meas tran {output.lower()} find v({output.lower()}) at={SETTLE:.6g}" for output in cell.outputs]
+        lines.append(f'echo "LEAK {tag} ' + " ".join(f"{name}=$&{name}" for name in names) + '"')
+    return lines
+
+
+def check_leak_states(cell, corner, states, leaks):
+    """Every state must be solved, and its outputs must show the bits that were set up."""
+    for levels, stored in states:
+        tag = leak_tag(levels, stored)
+        if tag not in leaks:
+            raise CharError(f"{cell.name} at {corner.name}: no leakage for state {tag}")
+        expected = stored_outputs(cell, dict(zip(cell.inputs, levels)), dict(zip(cell.stored, stored)))
+        for output, level in expected.items():
+            volts = leaks[tag].get(output.lower())
+            if volts is None:
+                raise CharError(f"{cell.name} at {corner.name}: no voltage of {output} in state {tag}")
+            if (volts > corner.vdd / 2) != bool(level):
+                raise CharError(f"{cell.name} at {corner.name}: {output} is {volts:.3g} V in leakage state {tag}, "
+                                f"which must show {level}: the state was lost as it settled")
+
+
+def deck(cell, corner, netlist, runs, leak_states, searches=True):
     vdd = corner.vdd
     lines = preamble(cell, corner, netlist, "characterisation")
     for run in runs:
         lines += _run_lines(cell, run, vdd)
-    if cell.latch:
-        lines += _constraint_lines(cell, vdd)
+    if searches:
+        for constraint in constraints(cell):
+            lines += _search_lines(cell, constraint, vdd)
 
-    # Leakage of each input state, as a DC operating point
-    for levels in leak_states:
-        for pin, level in zip(cell.inputs, levels):
-            lines.append(f"alter @v{pin.lower()}[pwl] = [ 0 {vdd * level:g} 1 {vdd * level:g} ]")
-        lines += ["op", "let ipwr = vvpwr#branch", "let ipb = vvpb#branch"]
-        tag = "".join(str(level) for level in levels)
-        lines.append(f'echo "LEAK {tag} ipwr=$&ipwr ipb=$&ipb"')
+    # Leakage of each input state, as a DC operating point, or of each flip-flop state once settled
+    if flip_flop(cell):
+        lines += _settling_lines(cell, leak_states, vdd)
+    else:
+        for levels, _ in leak_states:
+            for pin, level in zip(cell.inputs, levels):
+                lines.append(f"alter @v{pin.lower()}[pwl] = [ 0 {vdd * level:g} 1 {vdd * level:g} ]")
+            lines += ["op", "let ipwr = vvpwr#branch", "let ipb = vvpb#branch"]
+            lines.append(f'echo "LEAK {leak_tag(levels)} ipwr=$&ipwr ipb=$&ipb"')
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -479,37 +869,38 @@ def _missing(cell, corner, runs, results, log):
 
 
 def slowest(cell, corner, netlist, folder):
-    """The side state of each arc with the longest rise and fall delay at the middle of the table.
+    """The side state of each arc with the longest delay of each output edge at the middle of the table.
 
-    Returns {(output, related): (rise state, fall state)}.
+    Returns {(output, related): {output edge: state}}.
     """
     slew, load = SLEWS[MIDDLE], LOADS[MIDDLE]
     runs = {}
     for arc in cell.arcs:
         for side in arc.states:
             tag = run_tag(arc.related, side, slew, load)
-            runs.setdefault(tag, Run(tag, arc.related, side, slew, load, [])).outputs.append(arc.output)
+            runs.setdefault(tag, Run(tag, arc.related, side, slew, load, [], arc.first)).outputs.append(arc.output)
     runs = list(runs.values())
-    results, _, log = _ngspice(folder, "select.sp", deck(cell, corner, netlist, runs, []), cell, corner)
+    results, _, log = _ngspice(folder, "select.sp", deck(cell, corner, netlist, runs, [], searches=False), cell, corner)
     _missing(cell, corner, runs, results, log)
     chosen = {}
     for arc in cell.arcs:
         out = arc.output.lower()
         found = [(results[run_tag(arc.related, side, slew, load)], side) for side in arc.states]
-        rise = max(found, key=lambda item: item[0][f"dr_{out}"])[1]
-        fall = max(found, key=lambda item: item[0][f"df_{out}"])[1]
-        chosen[arc.output, arc.related] = (rise, fall)
+        chosen[arc.output, arc.related] = {edge: max(found, key=lambda item: item[0][f"d{edge[0]}_{out}"])[1]
+                                           for edge, _ in arc.edges}
     return chosen
 
 
 def check_constraints(cell, corner, results):
     """A search that ends at an end of its range found no boundary inside it."""
-    step = (SEARCH[1] - SEARCH[0]) / 2 ** SEARCH_STEPS
-    for kind, direction in CONSTRAINTS:
-        found = results[f"constraint:{kind}_{direction}"]
-        if found["pass"] * 1e9 > SEARCH[1] - step or found["fail"] * 1e9 < SEARCH[0] + step:
-            raise CharError(f"{cell.name} at {corner.name}: the {kind} of a {direction} of "
-                            f"{cell.latch['data']} lies outside {SEARCH[0]} to {SEARCH[1]} ns")
+    for constraint in constraints(cell):
+        low, high = constraint.span
+        step = (high - low) / 2 ** SEARCH_STEPS
+        found = results.get(f"constraint:{constraint.key}")
+        if found is None:
+            raise CharError(f"{cell.name} at {corner.name}: no result for the {constraint.label}")
+        if found["pass"] * 1e9 > high - step or found["fail"] * 1e9 < low + step:
+            raise CharError(f"{cell.name} at {corner.name}: the {constraint.label} lies outside {low} to {high} ns")
 
 
 def simulate(cell, corner, netlist, work):
@@ -522,10 +913,10 @@ def simulate(cell, corner, netlist, work):
 
     runs = {}
     for arc in cell.arcs:
-        for side in chosen[arc.output, arc.related]:
+        for side in chosen[arc.output, arc.related].values():
             for slew, load in itertools.product(SLEWS, LOADS):
                 tag = run_tag(arc.related, side, slew, load)
-                run = runs.setdefault(tag, Run(tag, arc.related, side, slew, load, []))
+                run = runs.setdefault(tag, Run(tag, arc.related, side, slew, load, [], arc.first))
                 if arc.output not in run.outputs:
                     run.outputs.append(arc.output)
     for related in cell.inputs:
@@ -534,22 +925,25 @@ def simulate(cell, corner, netlist, work):
             tag = run_tag(related, side, SLEWS[MIDDLE], LOADS[MIDDLE], quiet=True)
             runs[tag] = Run(tag, related, side, SLEWS[MIDDLE], LOADS[MIDDLE], [])
     runs = list(runs.values())
-    leak_states = list(itertools.product((0, 1), repeat=len(cell.inputs)))
-    results, leaks, log = _ngspice(folder, "char.sp", deck(cell, corner, netlist, runs, leak_states), cell, corner)
+    states = leak_states(cell)
+    results, leaks, log = _ngspice(folder, "char.sp", deck(cell, corner, netlist, runs, states), cell, corner)
     _missing(cell, corner, runs, results, log)
-    if cell.latch:
-        absent = [f"{kind} of {direction}" for kind, direction in CONSTRAINTS
-                  if f"constraint:{kind}_{direction}" not in results]
-        if absent:
-            raise CharError(f"{cell.name} at {corner.name}: no result for {absent}, see {log}")
-        check_constraints(cell, corner, results)
-    absent = [f"leak {''.join(map(str, s))}" for s in leak_states if ''.join(map(str, s)) not in leaks]
+    check_constraints(cell, corner, results)
+    if flip_flop(cell):
+        check_leak_states(cell, corner, states, leaks)
+    absent = [leak_tag(*state) for state in states if leak_tag(*state) not in leaks]
     if absent:
-        raise CharError(f"{cell.name} at {corner.name}: no result for {absent[:4]}, see {log}")
+        raise CharError(f"{cell.name} at {corner.name}: no result for leak {absent[:4]}, see {log}")
     return chosen, results, leaks
 
 
 # Tables
+
+def rising(cell, related, side, edge):
+    """The outputs that rise as the related pin makes this edge at these side levels."""
+    after = tuple((1 if edge == "rise" else 0) if pin == related else side[pin] for pin in cell.inputs)
+    return [output for output in switching(cell, related, side) if cell.tables[output][after]]
+
 
 def tables(cell, corner, chosen, results, leaks):
     """Liberty tables in ns, pF, pJ and nW from the raw results."""
@@ -557,22 +951,20 @@ def tables(cell, corner, chosen, results, leaks):
     timing, power, capacitance = {}, {}, {}
     for arc in cell.arcs:
         out = arc.output.lower()
-        table = {key: [[None] * len(LOADS) for _ in SLEWS] for key in
-                 ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")}
+        table = {f"{kind}": [[None] * len(LOADS) for _ in SLEWS] for edge, _ in arc.edges
+                 for kind in (f"cell_{edge}", f"{edge}_transition", f"{edge}_power")}
         for i, slew in enumerate(SLEWS):
             for j, load in enumerate(LOADS):
                 # Slowest side state for each edge
-                rise_state, fall_state = chosen[arc.output, arc.related]
-                rise = results[run_tag(arc.related, rise_state, slew, load)]
-                fall = results[run_tag(arc.related, fall_state, slew, load)]
-                table["cell_rise"][i][j] = rise[f"dr_{out}"] * 1e9
-                table["rise_transition"][i][j] = rise[f"sr_{out}"] * 1e9
-                table["cell_fall"][i][j] = fall[f"df_{out}"] * 1e9
-                table["fall_transition"][i][j] = fall[f"sf_{out}"] * 1e9
-                # Every output that rises with this one charges its own load
-                rising = len(switching(cell, arc.related, rise_state))
-                table["rise_power"][i][j] = _energy(rise, "r", vdd, rising * load, _timing(slew, load)) * 1e12
-                table["fall_power"][i][j] = _energy(fall, "f", vdd, 0.0, _timing(slew, load)) * 1e12
+                for edge, related_edge in arc.edges:
+                    state = chosen[arc.output, arc.related][edge]
+                    result = results[run_tag(arc.related, state, slew, load)]
+                    table[f"cell_{edge}"][i][j] = result[f"d{edge[0]}_{out}"] * 1e9
+                    table[f"{edge}_transition"][i][j] = result[f"s{edge[0]}_{out}"] * 1e9
+                    # Every output that rises in the same window charges its own load
+                    charged = len(rising(cell, arc.related, state, related_edge)) * load
+                    table[f"{edge}_power"][i][j] = _energy(result, related_edge[0], vdd, charged,
+                                                           _timing(slew, load, lead(cell, load))) * 1e12
         timing[arc.output, arc.related] = table
 
     # Input pins: charge over swing, and energy when no output switches
@@ -588,7 +980,7 @@ def tables(cell, corner, chosen, results, leaks):
         side = quiet_state(cell, related)
         quiet = results.get(run_tag(related, side, SLEWS[MIDDLE], LOADS[MIDDLE], quiet=True)) if side is not None else None
         if quiet is not None:
-            timing_window = _timing(SLEWS[MIDDLE], LOADS[MIDDLE])
+            timing_window = _timing(SLEWS[MIDDLE], LOADS[MIDDLE], lead(cell, LOADS[MIDDLE]))
             power[related] = (_energy(quiet, "r", vdd, 0.0, timing_window) * 1e12,
                               _energy(quiet, "f", vdd, 0.0, timing_window) * 1e12)
 
@@ -596,11 +988,10 @@ def tables(cell, corner, chosen, results, leaks):
     for tag, value in leaks.items():
         leakage[tag] = -(value["ipwr"] + value["ipb"]) * vdd * 1e9
 
-    # Setup and hold of the latch, in ns, the smallest time that passed
-    if cell.latch:
-        for kind in ("setup", "hold"):
-            timing["constraint", kind] = tuple(results[f"constraint:{kind}_{direction}"]["pass"] * 1e9
-                                               for direction in ("rise", "fall"))
+    # Constraints in ns, the least time that passed
+    for constraint in constraints(cell):
+        related, values = timing.setdefault(("constraint", constraint.kind, constraint.pin), (constraint.related, {}))
+        values[constraint.direction] = results[f"constraint:{constraint.key}"]["pass"] * 1e9
     return timing, power, capacitance, leakage
 
 
@@ -629,7 +1020,10 @@ def _table(name, template, grid):
 
 
 def _when(cell, tag):
-    return "&".join(pin if level == "1" else f"!{pin}" for pin, level in zip(cell.inputs, tag))
+    names = cell.inputs + cell.stored
+    if len(tag) != len(names):
+        raise CharError(f"{cell.name}: leakage state {tag} does not name {' '.join(names)}")
+    return "&".join(pin if level == "1" else f"!{pin}" for pin, level in zip(names, tag))
 
 
 def liberty(corner, cells, figures):
@@ -686,9 +1080,11 @@ def _cell(cell, figures):
         return lines + ["  }"]
 
     timing, power, capacitance, leakage = figures
-    if cell.latch:
-        lines += ['    latch ("IQ", "IQN") {', f'      enable : "{cell.latch["enable"]}";',
-                  f'      data_in : "{cell.latch["data"]}";', "    }"]
+    clock = storing_edge(cell)[0] if cell.storage else None
+    for kind, node, inverse, attributes in cell.storage["groups"] if cell.storage else []:
+        lines.append(f'    {kind} ("{node}", "{inverse}") {{')
+        lines += [f'      {key} : "{value}";' for key, value in attributes.items()]
+        lines.append("    }")
     for tag in sorted(leakage):
         lines += ["    leakage_power () {", f"      value : {leakage[tag]:.6f};", f'      when : "{_when(cell, tag)}";', "    }"]
     lines.append(f"    cell_leakage_power : {sum(leakage.values()) / len(leakage):.6f};")
@@ -698,14 +1094,9 @@ def _cell(cell, figures):
         lines += [f'    pin ("{pin}") {{', "      direction : input;",
                   f"      capacitance : {(rise + fall) / 2:.6f};", f"      rise_capacitance : {rise:.6f};",
                   f"      fall_capacitance : {fall:.6f};", f"      max_transition : {SLEWS[-1]:g};"] + power_pins
-        if cell.latch and pin == cell.latch["clock"]:
+        if pin == clock:
             lines.append("      clock : true;")
-        if cell.latch and pin == cell.latch["data"]:
-            for kind in ("setup", "hold"):
-                rise, fall = timing["constraint", kind]
-                lines += ["      timing () {", f'        related_pin : "{cell.latch["clock"]}";',
-                          f"        timing_type : {kind}_rising;",
-                          *_constraint("rise_constraint", rise), *_constraint("fall_constraint", fall), "      }"]
+        lines += _constraint_groups(cell, timing, pin)
         if pin in power:
             lines += ["      internal_power () {",
                       f'        rise_power ("energy_1") {{ index_1("{SLEWS[MIDDLE]:.6f}"); values("{power[pin][0]:.6f}"); }}',
@@ -718,20 +1109,42 @@ def _cell(cell, figures):
                   f"      max_transition : {SLEWS[-1]:g};"] + power_pins
         for arc in [a for a in cell.arcs if a.output == output]:
             table = timing[output, arc.related]
+            edges = [edge for edge in ("rise", "fall") if f"cell_{edge}" in table]
             lines += ["      internal_power () {", f'        related_pin : "{arc.related}";']
-            lines += [f"  {line}" for line in _table("rise_power", "energy_5x5", table["rise_power"])]
-            lines += [f"  {line}" for line in _table("fall_power", "energy_5x5", table["fall_power"])]
+            for edge in edges:
+                lines += [f"  {line}" for line in _table(f"{edge}_power", "energy_5x5", table[f"{edge}_power"])]
             lines += ["      }", "      timing () {", f'        related_pin : "{arc.related}";',
-                      "        timing_sense : positive_unate;", "        timing_type : combinational;"]
-            for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                lines += _table(key, "delay_5x5", table[key])
+                      f"        timing_sense : {arc.sense};", f"        timing_type : {arc.kind};"]
+            for edge in edges:
+                for key in (f"cell_{edge}", f"{edge}_transition"):
+                    lines += _table(key, "delay_5x5", table[key])
             lines.append("      }")
         lines.append("    }")
     return lines + ["  }"]
 
 
+def _constraint_groups(cell, timing, pin):
+    """The setup, hold, recovery, removal and pulse width groups of a constrained pin."""
+    lines = []
+    if not cell.storage:
+        return lines
+    clock_edge = {"rise": "rising", "fall": "falling"}[storing_edge(cell)[1]]
+    for kind in KINDS:
+        found = timing.get(("constraint", kind, pin))
+        if not found:
+            continue
+        related, values = found
+        lines += ["      timing () {", f'        related_pin : "{related}";',
+                  f"        timing_type : {'min_pulse_width' if kind == 'pulse' else f'{kind}_{clock_edge}'};"]
+        for direction in ("rise", "fall"):
+            if direction in values:
+                lines += _constraint(f"{direction}_constraint", values[direction])
+        lines.append("      }")
+    return lines
+
+
 def _constraint(name, value):
-    """A constraint at the slews of the setup and hold searches, both the middle of the delay tables."""
+    """A constraint at the slews of the searches, both the middle of the delay tables."""
     return [f'        {name} ("constraint_1x1") {{', f'          index_1("{SLEWS[MIDDLE]:.6f}");',
             f'          index_2("{SLEWS[MIDDLE]:.6f}");', f'          values("{value:.6f}");', "        }"]
 
@@ -749,39 +1162,83 @@ def _block(text, start):
     raise CharError("unbalanced braces in the Liberty file")
 
 
-def timing_tables(text, cell, keys=("cell_rise", "cell_fall")):
-    """{(related, output): {key: rows}} of a cell's delay tables in a Liberty text written here."""
+CHECKS = re.compile(r"timing_type : ((setup|hold|recovery|removal)_(rising|falling)|min_pulse_width)")
+
+
+def _cell_body(text, cell):
     match = re.search(rf'cell \("{re.escape(cell)}"\)', text)
     if not match:
         raise CharError(f"no cell {cell} in the Liberty file")
-    body = _block(text, match.end())
-    found = {}
+    return _block(text, match.end())
+
+
+def _timing_groups(text, cell):
+    """(pin, related pin, timing_type, group text) of each timing group of a cell."""
+    body = _cell_body(text, cell)
     for pin in re.finditer(r'pin \("(\w+)"\)', body):
         group = _block(body, pin.end())
         for timing in re.finditer(r"timing \(\)", group):
             arc = _block(group, timing.end())
             related = re.search(r'related_pin : "(\w+)"', arc)
-            if re.search(r"timing_type : (setup|hold)_", arc):
+            kind = re.search(r"timing_type : (\w+)", arc)
+            yield pin.group(1), related and related.group(1), kind.group(1) if kind else "combinational", arc
+
+
+def timing_tables(text, cell, keys=("cell_rise", "cell_fall")):
+    """{(related, output): {key: rows}} of a cell's delay tables in a Liberty text written here.
+
+    A clear arc has only its fall tables and a preset arc only its rise tables.
+    """
+    found = {}
+    for pin, related, kind, arc in _timing_groups(text, cell):
+        if CHECKS.search(arc):
+            continue
+        needed = [key for key in keys if {"clear": "fall", "preset": "rise"}.get(kind, "") in key]
+        values = {}
+        for key in keys:
+            table = re.search(rf'{key} \("\w+"\) \{{.*?values\((.*?)\);', arc, re.DOTALL)
+            if not related or not table and key in needed:
+                raise CharError(f"{cell}: a timing group of {pin} lacks related_pin or {key}")
+            if not table:
                 continue
-            values = {}
-            for key in keys:
-                table = re.search(rf'{key} \("\w+"\) \{{.*?values\((.*?)\);', arc, re.DOTALL)
-                if not related or not table:
-                    raise CharError(f"{cell}: a timing group of {pin.group(1)} lacks related_pin or {key}")
-                where = f"{cell} {key} of {related.group(1)} to {pin.group(1)}"
-                rows = [[_number(v.strip(), where) for v in row.split(",")]
-                        for row in re.findall(r'"([^"]+)"', table.group(1))]
-                if len(rows) != len(SLEWS) or any(len(row) != len(LOADS) for row in rows):
-                    raise CharError(f"{where} is not {len(SLEWS)} by {len(LOADS)}")
-                values[key] = rows
-            found[related.group(1), pin.group(1)] = values
+            where = f"{cell} {key} of {related} to {pin}"
+            rows = [[_number(v.strip(), where) for v in row.split(",")]
+                    for row in re.findall(r'"([^"]+)"', table.group(1))]
+            if len(rows) != len(SLEWS) or any(len(row) != len(LOADS) for row in rows):
+                raise CharError(f"{where} is not {len(SLEWS)} by {len(LOADS)}")
+            values[key] = rows
+        found[related, pin] = values
     return found
 
 
 def delays(text, cell):
-    """{(related, output): (rise, fall)} in ns from the middle entry of each delay table."""
-    return {arc: (tables["cell_rise"][MIDDLE][MIDDLE], tables["cell_fall"][MIDDLE][MIDDLE])
+    """{(related, output): (rise, fall)} in ns from the middle entry of each delay table, None for an edge with none."""
+    return {arc: tuple(tables[key][MIDDLE][MIDDLE] if key in tables else None for key in ("cell_rise", "cell_fall"))
             for arc, tables in timing_tables(text, cell).items()}
+
+
+def limits(text, cell):
+    """{(kind, pin, related): (clock edge, {edge: ns})} of a cell's setup, hold, recovery, removal and pulse width groups.
+
+    The clock edge is rising or falling, or None for a pulse width.
+    """
+    found = {}
+    for pin, related, kind, arc in _timing_groups(text, cell):
+        match = CHECKS.search(arc)
+        if not match:
+            continue
+        if not related:
+            raise CharError(f"{cell}: a {kind} group of {pin} has no related_pin")
+        name = match.group(2) or "pulse"
+        values = {}
+        for edge in ("rise", "fall"):
+            table = re.search(rf'{edge}_constraint \("\w+"\) \{{.*?values\("([^"]*)"\);', arc, re.DOTALL)
+            if table:
+                values[edge] = _number(table.group(1).strip(), f"{cell} {name} {edge}_constraint of {pin}")
+        if not values:
+            raise CharError(f"{cell}: the {kind} group of {pin} has no constraint")
+        found[name, pin, related] = (match.group(3), values)
+    return found
 
 
 def lookup(rows, slew, load):
@@ -797,11 +1254,25 @@ def lookup(rows, slew, load):
 
 
 def specify(text, cell, source):
-    """A specify block from the middle entry of each delay table of a Liberty text."""
+    """A specify block from the middle entry of each delay table of a Liberty text, and its setup and hold checks.
+
+    A path with one edge in Liberty (a clear or preset) takes one delay. A check takes the
+    larger of the rise and fall constraints, so that it holds for either data edge.
+    """
     lines = [f"  // Delays from {source} at {SLEWS[MIDDLE]} ns and {LOADS[MIDDLE]} pF, written by {GENERATOR}",
              "  specify"]
-    for (related, output), (rise, fall) in delays(text, cell).items():
-        lines.append(f"    ({related} => {output}) = ({rise:.4f}, {fall:.4f});")
+    for (related, output), edges in delays(text, cell).items():
+        values = ", ".join(f"{value:.4f}" for value in edges if value is not None)
+        lines.append(f"    ({related} => {output}) = ({values});")
+    found = limits(text, cell)
+    for (kind, pin, related), (edge, setup) in found.items():
+        if kind != "setup":
+            continue
+        if ("hold", pin, related) not in found:
+            raise CharError(f"{cell}: {pin} has a setup against {related} and no hold")
+        hold = found["hold", pin, related][1]
+        clock = "posedge" if edge == "rising" else "negedge"
+        lines.append(f"    $setuphold({clock} {related}, {pin}, {max(setup.values()):.4f}, {max(hold.values()):.4f});")
     lines.append("  endspecify")
     return lines
 
@@ -816,6 +1287,172 @@ def write_specify(verilog, lines):
     else:
         text = text.replace("\nendmodule", "\n" + block + "\nendmodule", 1)
     Path(verilog).write_text(text)
+
+
+# Second simulation of flip-flop constraints
+
+MARGIN = 0.05                       # share of a constraint past which the cell must work
+SHORT = 0.3                         # share of a constraint short of which it must fail
+LEAST = 0.002                       # ns, least margin either way
+CONFIRM_EDGE = 3.0                  # ns, 50% point of the clock or control edge under test
+
+
+@dataclass
+class Trial:
+    """One transient of the confirmation: the inputs, and the outputs wanted at the sample time."""
+
+    name: str
+    waves: dict           # pin -> (ns, V) points
+    sample: float         # ns
+    wanted: dict          # output -> level
+
+
+def _ramps(level, edges, vdd, stop):
+    """(ns, V) points of a source that starts at a level (0 or 1) and turns over at each (50% time, slew) edge.
+
+    Overlapping ramps are summed and clipped, so a pulse shorter than its ramps stops short of its level.
+    """
+    ramps = []
+    for index, (time, slew) in enumerate(sorted(edges)):
+        ramp = slew / 0.6
+        ramps.append((time - ramp / 2, ramp, 1 if (level + index) % 2 == 0 else -1))
+    times = sorted({0.0, stop, *(begin for begin, _, _ in ramps), *(begin + ramp for begin, ramp, _ in ramps)})
+    if times[-1] > stop or times[0] < 0:
+        raise CharError(f"an edge lies outside 0 to {stop} ns")
+    points = []
+    for time in times:
+        share = level + sum(sign * min(max((time - begin) / ramp, 0.0), 1.0) for begin, ramp, sign in ramps)
+        points.append((time, vdd * min(max(share, 0.0), 1.0)))
+    return points
+
+
+def confirmation_trials(cell, constraint, value, vdd):
+    """Two trials of one constraint of a flip-flop (ns): the cell must work past it and fail short of it.
+
+    Unlike the search, the cell starts from its control's forced bits, the clock edge is
+    read by raising the other inputs after the clock falls, and the outputs carry the
+    middle load.
+    """
+    clock = storing_edge(cell)[0]
+    data, controls = data_pins(cell), asynchronous_pins(cell)
+    if len(controls) != 1:
+        raise CharError(f"{cell.name}: the confirmation needs exactly one clear or preset pin")
+    (control, (active, forced)), = controls.items()
+    bits = list(data.values())
+    forced = {bit: forced.get(bit, 0) for bit in bits}
+    captured = {bit: 1 - level for bit, level in forced.items()}
+    pin, kind, slew = constraint.pin, constraint.kind, SLEWS[MIDDLE]
+    edge, quick, stop = CONFIRM_EDGE, QUICK * 0.6, CONFIRM_EDGE + 5.0
+    trials = []
+    for name, shift in (("works", value + max(MARGIN * abs(value), LEAST)), ("short", value - max(SHORT * abs(value), LEAST))):
+        # Released control, data at the forced bits, clock low, every other input low
+        edges = {port: [] for port in cell.inputs}
+        start = {port: 0 for port in cell.inputs} | {control: active} | {port: forced[bit] for port, bit in data.items()}
+        edges[control].append((0.4, quick))
+        closes, shown = edge + 1.0, edge + 1.5
+        if kind in ("setup", "hold"):
+            old = dict(forced) | {data[pin]: int(constraint.direction == "fall")}
+            new = old | {data[pin]: 1 - old[data[pin]]}
+            if old[data[pin]] != forced[data[pin]]:
+                start[pin] = old[data[pin]]
+                edges[clock] += [(1.0, quick), (2.0, quick)]
+            edges[pin].append((edge - shift if kind == "setup" else edge + shift, slew))
+            edges[clock] += [(edge, slew), (closes, quick)]
+            wanted, lost = (new, old) if kind == "setup" else (old, new)
+        elif kind in ("recovery", "removal"):
+            start |= {port: captured[bit] for port, bit in data.items()}
+            edges[control] = [(edge - shift if kind == "recovery" else edge + shift, slew)]
+            edges[clock] += [(edge, slew), (closes, quick)]
+            wanted, lost = (captured, forced) if kind == "recovery" else (forced, captured)
+        elif pin == clock and constraint.direction == "rise":
+            start |= {port: captured[bit] for port, bit in data.items()}
+            edges[clock] += [(edge, slew), (edge + shift, slew)]
+            closes, shown = edge + shift, edge + shift + 1.0
+            wanted, lost = captured, forced
+        elif pin == clock:
+            edges[clock] += [(1.2, quick), (edge, slew), (edge + shift, slew), (edge + shift + 1.0, quick)]
+            for port in data:
+                edges[port].append((1.8, quick))
+            closes, shown = edge + shift + 1.0, edge + shift + 1.5
+            wanted, lost = captured, forced
+        else:
+            start |= {port: captured[bit] for port, bit in data.items()}
+            edges[clock] += [(1.0, quick), (2.0, quick)]
+            edges[control].append((edge, slew))
+            edges[control].append((edge + shift, slew))
+            closes, shown = edge + shift, 2.2
+            wanted, lost = forced, captured
+        for port in cell.inputs:
+            if port not in (clock, control, *data):
+                edges[port].append((shown, quick))
+        held = {port: 1 for port in cell.inputs} | {clock: 0, control: 1 - active}
+        outputs, failed = stored_outputs(cell, held, wanted), stored_outputs(cell, held, lost)
+        if outputs == failed:
+            raise CharError(f"{cell.name}: the outputs do not show whether the {kind} of {pin} held")
+        sample = max(closes, shown) + 2.0
+        waves = {port: _ramps(start[port], edges[port], vdd, stop) for port in cell.inputs}
+        trials.append(Trial(f"{constraint.key}:{name}", waves, sample, outputs))
+    return trials
+
+
+def confirm_deck(cell, corner, netlist, trials):
+    vdd = corner.vdd
+    lines = preamble(cell, corner, netlist, "constraint confirmation")
+    lines += [f"alter cload_{output.lower()} {LOADS[MIDDLE]:.6g}p" for output in cell.outputs]
+    for trial in trials:
+        stop = max(points[-1][0] for points in trial.waves.values())
+        lines.append(f"* {trial.name}")
+        lines += [f"alter @v{pin.lower()}[pwl] = [ {_pwl(points)} ]" for pin, points in trial.waves.items()]
+        lines.append(f"tran 1p {stop:.6g}n 0 10p")
+        lines += [f"meas tran {output.lower()} find v({output.lower()}) at={trial.sample:.6g}n" for output in cell.outputs]
+        lines.append(f'echo "RESULT {trial.name} ' + " ".join(f"{output.lower()}=$&{output.lower()}" for output in cell.outputs) + '"')
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def verdict(trial, result, vdd):
+    """Whether every output ends within 30% of the rail that the trial wants."""
+    for output, level in trial.wanted.items():
+        if output.lower() not in result:
+            raise CharError(f"{trial.name}: no level of {output}")
+        volts = result[output.lower()]
+        if (volts < 0.7 * vdd) if level else (volts > 0.3 * vdd):
+            return False
+    return True
+
+
+def confirm(cell, corner, netlist, text, work):
+    """[(constraint, value, works past it, fails short of it)] of a flip-flop, by a second simulation."""
+    if not flip_flop(cell):
+        raise CharError(f"{cell.name} is not a flip-flop; the sign-off simulates its constraints again")
+    if not Path(netlist).is_file():
+        raise CharError(f"missing extracted netlist {netlist} (run signoff extract)")
+    found = limits(text, cell.name)
+    plan, trials = [], []
+    for constraint in constraints(cell):
+        key = (constraint.kind, constraint.pin, constraint.related)
+        values = found.get(key, (None, {}))[1]
+        if constraint.direction not in values:
+            raise CharError(f"{cell.name}: the Liberty file has no {constraint.direction} {constraint.kind} of {constraint.pin}")
+        plan.append((constraint, values[constraint.direction]))
+        trials += confirmation_trials(cell, constraint, values[constraint.direction], corner.vdd)
+    folder = Path(work) / cell.name / corner.name
+    folder.mkdir(parents=True, exist_ok=True)
+    results, _, log = _ngspice(folder, "confirm.sp", confirm_deck(cell, corner, netlist, trials), cell, corner)
+    missing = [trial.name for trial in trials if trial.name not in results]
+    if missing:
+        raise CharError(f"{cell.name} at {corner.name}: no result for {missing[:4]}, see {log}")
+    outcome = {trial.name: verdict(trial, results[trial.name], corner.vdd) for trial in trials}
+    return [(constraint, value, outcome[f"{constraint.key}:works"], not outcome[f"{constraint.key}:short"])
+            for constraint, value in plan]
+
+
+def corner_of(text):
+    """The corner whose library a Liberty text holds."""
+    match = re.search(rf'library \("{LIBRARY}__(\w+)"\)', text)
+    found = [corner for corner in corners() if match and corner.name == match.group(1)]
+    if not found:
+        raise CharError("the Liberty file names no corner of the specification")
+    return found[0]
 
 
 # Command line
@@ -840,6 +1477,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=1, help="ngspice processes at once, one a cell and corner")
     parser.add_argument("--specify", metavar="LIB",
                         help="only rewrite each model's specify block from this Liberty file")
+    parser.add_argument("--confirm", metavar="LIB",
+                        help="only simulate each flip-flop again at the constraints of this Liberty file")
     args = parser.parse_args(argv)
 
     try:
@@ -855,6 +1494,20 @@ def main(argv=None):
                     write_specify(views[name][2], specify(text, name, args.specify))
                     print(f"wrote the specify block of {views[name][2]}")
             return 0
+
+        # Flip-flop constraints, which the sign-off cannot reach through two input events
+        if args.confirm:
+            text = Path(args.confirm).read_text()
+            corner, failed = corner_of(text), 0
+            for name, cell in cells.items():
+                for constraint, value, works, fails in confirm(cell, corner, views[name][0], text, args.work):
+                    ok = works and fails
+                    failed += not ok
+                    print(f"{name} {corner.name} {constraint.label}: "
+                          f"{value:.4f} ns, {'works' if works else 'FAILS'} {100 * MARGIN:g}% past it, "
+                          f"{'fails' if fails else 'STILL WORKS'} {100 * SHORT:g}% short of it")
+            print(f"{failed} of the constraints disagree with the second simulation")
+            return 1 if failed else 0
 
         found = corners()
         jobs = [(name, corner, *views[name], args.work) for corner in found for name in args.cells]

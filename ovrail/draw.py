@@ -25,9 +25,10 @@ def _check_strip(plan, strip, circuit, drawn):
         drawn.add(device.name)
         if device.kind != strip.kind:
             raise PlanError(f"{where}: {device.name} is {device.kind}-type, the strip is {strip.kind}-type")
-        if abs(device.w - strip.w) > 1e-6 or abs(device.l - strip.l) > 1e-6:
+        width = strip.w if column.w is None else column.w
+        if abs(device.w - width) > 1e-6 or abs(device.l - strip.l) > 1e-6:
             raise PlanError(f"{where}: {device.name} is W {device.w} L {device.l}, "
-                            f"the strip W {strip.w} L {strip.l}")
+                            f"the strip W {width} L {strip.l}")
         if device.nf != 1:
             raise PlanError(f"{where}: {device.name} has nf {device.nf}; plans draw single fingers")
         if index == 0 or index == len(strip.columns) - 1:
@@ -38,20 +39,37 @@ def _check_strip(plan, strip, circuit, drawn):
                             f"the schematic {device.drain} and {device.source}")
 
 
+def _extent(strip, column):
+    y0 = strip.y0 if column.y0 is None else column.y0
+    return y0, snap(y0 + (strip.w if column.w is None else column.w))
+
+
 def _strip(shapes, strip):
     half = RULES["licon.1"] / 2
     end = half + RULES["licon.5a"]
-    first, last = strip.columns[0], strip.columns[-1]
-    if first.role == "gate" or last.role == "gate":
+    columns = strip.columns
+    if columns[0].role == "gate" or columns[-1].role == "gate":
         raise PlanError("a strip must start and end with a contact or node")
-    top = snap(strip.y0 + strip.w)
-    shapes.add("diff", first.x - end, strip.y0, last.x + end, top)
-    for column in strip.columns:
+
+    # Diffusion in runs of columns of one extent, which step halfway between columns
+    start = 0
+    for index, column in enumerate(columns):
+        last = index == len(columns) - 1
+        if not last and _extent(strip, columns[index + 1]) == _extent(strip, column):
+            continue
+        left = columns[start].x - end if start == 0 else snap((columns[start - 1].x + columns[start].x) / 2)
+        right = column.x + end if last else snap((column.x + columns[index + 1].x) / 2)
+        y0, top = _extent(strip, column)
+        shapes.add("diff", left, y0, right, top)
+        start = index + 1
+
+    for column in columns:
+        y0, top = _extent(strip, column)
         if column.role == "contact":
-            pcells.diff_contact(shapes, column.x, strip.y0, top, column.net, short_side=strip.rail_side)
+            pcells.diff_contact(shapes, column.x, y0, top, column.net, short_side=strip.rail_side)
         elif column.role == "gate":
             reach = RULES["poly.8"]
-            shapes.add("poly", column.x - strip.l / 2, strip.y0 - reach, column.x + strip.l / 2, top + reach)
+            shapes.add("poly", column.x - strip.l / 2, y0 - reach, column.x + strip.l / 2, top + reach)
 
 
 def draw(plan, circuit):

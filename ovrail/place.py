@@ -54,16 +54,16 @@ def solve(model, engine, cell, width, stage):
     return status
 
 
-def one_size_a_row(circuit):
-    """The template draws one width and length a diffusion row."""
+def one_length_a_row(circuit):
+    """Gates of one diffusion row sit at one pitch, so they share one length."""
     for kind in ("n", "p"):
-        sizes = Counter((d.w, d.l) for d in circuit.devices.values() if d.kind == kind)
-        if len(sizes) > 1:
-            first = sizes.most_common(1)[0][0]
-            odd = sorted(d.name for d in circuit.devices.values() if d.kind == kind and (d.w, d.l) != first)
+        lengths = Counter(d.l for d in circuit.devices.values() if d.kind == kind)
+        if len(lengths) > 1:
+            first = lengths.most_common(1)[0][0]
+            odd = sorted(d.name for d in circuit.devices.values() if d.kind == kind and d.l != first)
             device = circuit.devices[odd[0]]
-            raise SynthesisError(f"{circuit.name}: {device.name} is W {device.w} L {device.l} um, other "
-                                 f"{kind}fets W {first[0]} L {first[1]} um; the template draws one size a row")
+            raise SynthesisError(f"{circuit.name}: {device.name} is L {device.l} um, other "
+                                 f"{kind}fets L {first} um; the template draws one length a row")
 
 
 def series_nodes(circuit, devices):
@@ -84,7 +84,7 @@ def place(circuit, pairs, width, settings):
     Returns {true device: (gate track, flipped)}, the narrowest width in
     sites, the solver's figures and the series nodes of the true branch.
     """
-    one_size_a_row(circuit)
+    one_length_a_row(circuit)
     twins = {true.name: false for true, false in pairs}
     devices = [true for true, _ in pairs]
     series = series_nodes(circuit, devices)
@@ -135,7 +135,7 @@ def place(circuit, pairs, width, settings):
 
     # A tie wire runs down its own gate column, so it may cross only its own poly
     for device in devices:
-        if not is_tie(device.gate):
+        if not (is_tie(device.gate) or is_tie(twins[device.name].gate)):
             continue
         partners = [together[device.name, other.name] for other in devices
                     if (device.name, other.name) in together]
@@ -147,12 +147,30 @@ def place(circuit, pairs, width, settings):
     # Narrowest placement, then the shortest nets
     right = model.new_int_var(FIRST_GATE, last, "right")
     model.add_max_equality(right, list(track.values()))
+
+    # A net that is its own image and reaches both halves can only be its own
+    # image if it crosses the VPWR rail at the cell centre, so the cell gets a
+    # centre column, and no pfet contact or tie takes it
+    if own_images(pairs):
+        centre = model.new_int_var(FIRST_GATE, last, "centre")
+        model.add(2 * centre == right + FIRST_GATE)
+        for device in devices:
+            gate_track = track[device.name]
+            if is_tie(device.gate) or is_tie(twins[device.name].gate):
+                model.add(gate_track != centre)
+            if device.kind != "p":
+                continue
+            for flipped in (False, True):
+                for net, offset in zip(sides(device, flipped), (-1, 1)):
+                    if net not in series:
+                        model.add(gate_track + offset != centre).only_enforce_if(literal(device, flipped))
+
     spans = []
     for net in sorted(_signal_nets(devices)):
-        # A net's terminals in the true half, and its image's in the false half
+        # A net's terminals in the true half, and the image of its terminals in the false half
         where = [track[d.name] for d in devices if net in (d.gate, d.drain, d.source)]
         where += [right + FIRST_GATE - track[true.name] for true, false in pairs
-                  if net in (false.gate, false.drain, false.source) and net in circuit.ports]
+                  if net in (false.gate, false.drain, false.source)]
         if len(where) < 2:
             continue
         high = model.new_int_var(FIRST_GATE, last, f"high_{net}")
@@ -160,12 +178,38 @@ def place(circuit, pairs, width, settings):
         model.add_max_equality(high, where)
         model.add_min_equality(low, where)
         spans.append(high - low)
+
     # Width first: the spans can never add up to one site's weight
     model.minimize(4 * len(devices) * width * right + sum(spans))
     engine = solver(settings, settings.placement_limit)
     status = solve(model, engine, circuit.name, width, "placement")
     placed = {d.name: (engine.value(track[d.name]), bool(engine.value(flip[d.name]))) for d in devices}
-    return placed, engine.value(right) + 1 + FIRST_GATE, figures(model, engine, status), series
+    result = figures(model, engine, status)
+
+    # A limit that ends before the optimum leaves long nets: keep the width and shorten them
+    if status != cp_model.OPTIMAL:
+        model.add(right == engine.value(right))
+        for device in devices:
+            model.add_hint(track[device.name], placed[device.name][0])
+            model.add_hint(flip[device.name], placed[device.name][1])
+        model.minimize(sum(spans))
+        before = engine.objective_value - 4 * len(devices) * width * engine.value(right)
+        engine = solver(settings, settings.placement_limit)
+        status = solve(model, engine, circuit.name, width, "placement")
+        placed = {d.name: (engine.value(track[d.name]), bool(engine.value(flip[d.name]))) for d in devices}
+        result["spans"] = {"before": int(before), **figures(model, engine, status),
+                           "objective": int(engine.objective_value)}
+    return placed, engine.value(right) + 1 + FIRST_GATE, result, series
+
+
+def own_images(pairs):
+    """Signal nets on the same terminal of a device and its counterpart."""
+    nets = set()
+    for true, false in pairs:
+        for key in ("gate", "drain", "source"):
+            if getattr(true, key) == getattr(false, key) and getattr(true, key) not in SUPPLIES:
+                nets.add(getattr(true, key))
+    return nets
 
 
 def _signal_nets(devices):

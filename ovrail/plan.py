@@ -11,6 +11,8 @@ class Column:
     role: str            # "contact", "node" or "gate"
     net: str = ""        # contact or node net
     device: str = ""     # gate: the schematic's device name
+    y0: float = None     # diffusion under this column, where it differs from the strip's
+    w: float = None
 
 
 @dataclass

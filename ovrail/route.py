@@ -12,6 +12,9 @@ LI1_COST = 1
 MET1_COST = 1
 VIA_COST = 3
 
+# Greedy routing orders tried after the rotations, per net
+PROMOTIONS = 4
+
 
 def grid(width):
     li1 = {(i, j) for i in range(width) for j in LI1_ROWS}
@@ -56,6 +59,12 @@ class Router:
         # Its landing is drawn wider for met1 area (m1.6), so no met1 may sit beside it
         self.crowded_met1 = {(i + step, j) for (i, j) in self.access.values() for step in (-1, 1)}
         self.regions = {net: self._region(net) for net in self.nets}
+
+        # A net that is its own image can only cross the VPWR rail at the cell
+        # centre, so the centre is kept for such nets
+        middle = (layout.width - 1) // 2
+        own = [net for net in self.nets if net not in self.unmatched and netmap(net) == net]
+        self.centre = {(middle, j) for j in CROSS_ROWS} if layout.width % 2 and own else set()
         self.literals = {}
         self.flows = {}
 
@@ -92,6 +101,8 @@ class Router:
         if layer == "met1":
             return point in self.met1 and point not in self.crowded_met1
         if point not in self.li1 or point in self.blocked:
+            return False
+        if point in self.centre and (net in self.unmatched or self.netmap(net) != net):
             return False
         return self.fixed.get(point, net) == net
 
@@ -226,10 +237,28 @@ class Router:
         orders = [sorted(flows, key=lambda net: (net not in crossing, -len(self.layout.terminals[net]), net))]
         orders += [orders[0][k:] + orders[0][:k] for k in range(1, len(flows))]
         for order in orders:
-            trees = self._greedy(order)
-            if trees is not None:
+            trees, failed = self._greedy(order)
+            if failed is None:
                 self._apply(trees)
                 return " ".join(order)
+
+        # Then move the net that found no path to the front, a fixed number of times
+        order, seen, best = list(orders[0]), set(), {}
+        for _ in range(PROMOTIONS * len(flows)):
+            trees, failed = self._greedy(order)
+            if failed is None:
+                self._apply(trees)
+                return " ".join(order)
+            if len(trees) > len(best):
+                best = trees
+            order = [failed] + [net for net in order if net != failed]
+            if tuple(order) in seen:
+                break
+            seen.add(tuple(order))
+
+        # The nets that did route still guide the solver
+        if best:
+            self._apply(best)
         return None
 
     def _partner(self, net, layer, point):
@@ -254,26 +283,27 @@ class Router:
 
         for net in order:
             groups = self.layout.terminals[net]
-            nodes = {("li1", point) for point in groups[0]}
-            links = [(("li1", a), ("li1", b)) for a, b in zip(groups[0], groups[0][1:])]
+            start = {("li1", point) for point in groups[0]}
+            first = [(("li1", a), ("li1", b)) for a, b in zip(groups[0], groups[0][1:])]
             if net in self.access:
                 point = self.access[net]
                 if self._crowded(net, point, vias) or not self._usable(net, "met1", point, taken):
-                    return None
-                nodes.add(("met1", point))
-                links.append((("li1", point), ("met1", point)))
-            claim(net, nodes, links)
+                    return trees, net
+                start.add(("met1", point))
+                first.append((("li1", point), ("met1", point)))
+            claim(net, start, first)
+            nodes, links = set(start), list(first)
             for group in sorted(groups[1:], key=lambda g: min(abs(g[0][0] - q[1][0]) for q in nodes)):
                 path = self._path(net, nodes, {("li1", p) for p in group}, taken, vias)
                 if path is None:
-                    return None
+                    return trees, net
                 added = {node for link in path for node in link} | {("li1", p) for p in group}
                 chain = [(("li1", a), ("li1", b)) for a, b in zip(group, group[1:])]
                 claim(net, added, path + chain)
                 nodes |= added
                 links += path + chain
             trees[net] = (nodes, links)
-        return trees
+        return trees, None
 
     def _usable(self, net, layer, point, taken):
         if self.node(net, layer, point) is None:
@@ -324,14 +354,16 @@ class Router:
     def _apply(self, trees):
         """Hint every literal of the model, and the flow along each tree."""
         used = set()
+        routed = set(trees) | {self.netmap(net) for net in trees}
         for net, (nodes, links) in trees.items():
             for layer, point in nodes:
                 used.add(id(self.node(net, layer, point)))
             for (layer_a, a), (layer_b, b) in links:
                 literal = self.via(net, a) if layer_a != layer_b else self.edge(net, layer_a, min(a, b), max(a, b))
                 used.add(id(literal))
-        for literal in self.literals.values():
-            self.model.add_hint(literal, id(literal) in used)
+        for key, literal in self.literals.items():
+            if key[0] in routed:
+                self.model.add_hint(literal, id(literal) in used)
 
         # Flow: each arc carries the sinks below it in the tree
         for net, (nodes, links) in trees.items():

@@ -4,8 +4,8 @@ import sys
 from dataclasses import dataclass, field
 
 from .pcells import licon_stack
-from .place import (NFET_ROWS, PAD_ROW, PFET_ROWS, Infeasible, SynthesisError, Unknown, place, row,
-                    terminals)
+from .place import (NFET_ROWS, PAD_ROW, PFET_ROWS, Infeasible, SynthesisError, Unknown, own_images, place,
+                    row, terminals)
 from .plan import Column, Plan, Strip
 from .route import route
 from .symmetry import check_branches, read_map, unmatched_nets
@@ -25,6 +25,7 @@ class Settings:
     routing_limit: float = 2.0
     extra_sites: int = 4              # widths tried past the narrowest placement
     margin: int = 2                   # tracks a net may stray beyond its terminals
+    free_nets: tuple = ()             # nets routed without the image constraint
 
 
 @dataclass
@@ -61,17 +62,26 @@ def _span(a, b, half):
 def to_plan(circuit, layout, wires, points):
     """A plan for ovrail.draw from a placement and its routes."""
     plan = Plan(circuit.name, snap(layout.width * SITE_WIDTH))
-    sizes = {d.kind: (d.w, d.l) for d in circuit.devices.values()}
-
-    # Diffusion strips, with the li1 over each contact column
-    for half, kind, strip in layout.strips:
-        w, l = sizes[kind]
+    def extent(kind, half, w):
         y0 = PFET_BOTTOM if kind == "p" else snap(NFET_TOP - w)
-        if half == "t":
-            y0 = snap(CELL_HEIGHT - y0 - w)
+        return snap(CELL_HEIGHT - y0 - w) if half == "t" else y0
+
+    # Diffusion strips, with the li1 over each contact column. A column between
+    # gates of two widths takes the wider, so the diffusion steps beside the narrow gate.
+    for half, kind, strip in layout.strips:
+        gates = [circuit.devices[name] if role == "gate" else None for _, role, name in strip]
+        widths = []
+        for index, device in enumerate(gates):
+            beside = [gates[k].w for k in (index - 1, index + 1) if 0 <= k < len(gates) and gates[k]]
+            widths.append(device.w if device else max(beside))
+        w = max(widths)
+        l = next(device.l for device in gates if device)
         columns = [Column(track_x(track), role, **({"device": name} if role == "gate" else {"net": name}))
                    for track, role, name in strip]
-        plan.strips.append(Strip(kind, y0, w, l, columns))
+        for column, width in zip(columns, widths):
+            if abs(width - w) > 1e-9:
+                column.y0, column.w = extent(kind, half, width), width
+        plan.strips.append(Strip(kind, extent(kind, half, w), w, l, columns))
         rows = PFET_ROWS if kind == "p" else NFET_ROWS
         licons = licon_stack(PFET_BOTTOM if kind == "p" else snap(NFET_TOP - w),
                              (PFET_BOTTOM + w) if kind == "p" else NFET_TOP, 0.06)
@@ -107,10 +117,14 @@ def to_plan(circuit, layout, wires, points):
     # Tie stubs over their own gate column, and the closure that each tie needs
     tied = {(track, half): net for track, half, net, _ in layout.ties}
     for track, half, net, closure in layout.ties:
-        image = tied[layout.width - 1 - track, "f" if half == "t" else "t"]
+        image = tied.get((layout.width - 1 - track, "f" if half == "t" else "t"))
         unmatched = plan.closures if image != net else []
         low, high = (track, row(NFET_ROWS[0], half)), (track, row(PFET_ROWS[-1], half))
         plan.li1.append((_span(low, high, 0.085), net))
+
+        # A tie whose image gate is a signal has no stub at the image point
+        if image is None:
+            unmatched.append(("li1", _span(low, high, 0.085)))
         end = low if net == "VGND" else high
         if closure is not None:
             box = _span(end, (closure, end[1]), 0.085)
@@ -179,7 +193,7 @@ def synthesise(circuit, settings=None, width=None, log=None):
 
     netmap = read_map(circuit)
     pairs = check_branches(circuit, netmap)
-    unmatched = unmatched_nets(circuit, netmap, pairs)
+    unmatched = unmatched_nets(circuit, netmap, pairs) | set(settings.free_nets)
     placed, narrowest, report.placement, series = place(circuit, pairs, width or 96, settings)
     if width is not None and narrowest > width:
         raise Infeasible(f"{circuit.name}: placement is infeasible at a width of {width} sites")
@@ -189,7 +203,10 @@ def synthesise(circuit, settings=None, width=None, log=None):
     widths = [width] if width else range(narrowest, widest + 1, 2)
     failures = []
     for sites in widths:
-        layout = terminals(circuit, netmap, pairs, placed, series, sites)
+        # A cell with a net that is its own image widens on both sides, to keep its centre column
+        shift = (sites - narrowest) // 2 if own_images(pairs) else 0
+        moved = {name: (track + shift, flipped) for name, (track, flipped) in placed.items()}
+        layout = terminals(circuit, netmap, pairs, moved, series, sites)
         try:
             wires, points, report.routing = route(circuit, layout, netmap, settings, unmatched)
         except (Infeasible, Unknown) as error:

@@ -77,3 +77,31 @@ def test_draw_rejects_device_missing_from_schematic(dxor2_plan):
     del circuit.devices["MP2B_t"]
     with pytest.raises(PlanError, match="MP2B_t"):
         draw(plan, circuit)
+
+
+# Cell settings of the build
+@pytest.mark.parametrize("given, cell, seed", [(None, "ovr_ddff_1", 2), (None, "ovr_dand2_1", 1), (7, "ovr_ddff_1", 7)])
+def test_seed_is_the_cells_own_unless_given(monkeypatch, tmp_path, given, cell, seed):
+    seen = {}
+
+    def record(name, out, cells_dir, settings, width):
+        seen[name] = settings
+        raise ValueError("stop before synthesis")
+
+    monkeypatch.setattr(build, "build_cell", record)
+    argv = ["--out", str(tmp_path), cell] + (["--seed", str(given)] if given is not None else [])
+    assert build.main(argv) == 1
+    assert seen[cell].seed == seed
+
+
+def test_clocks_of_the_flip_flop_route_freely(monkeypatch, tmp_path):
+    seen = {}
+
+    def record(name, out, cells_dir, settings, width):
+        seen[name] = settings
+        raise ValueError("stop before synthesis")
+
+    monkeypatch.setattr(build, "build_cell", record)
+    build.main(["--out", str(tmp_path), "ovr_ddff_1", "ovr_conv_1"])
+    assert seen["ovr_ddff_1"].free_nets == ("CK", "CKD")
+    assert seen["ovr_conv_1"].free_nets == ()

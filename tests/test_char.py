@@ -1,6 +1,7 @@
 """Liberty characterisation"""
 
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -141,10 +142,9 @@ def test_garbled_latch_function_fails(text, words):
         char._parse_function(text, variables)
 
 
-def constraint_results(setup_pass, setup_fail):
-    results = {f"constraint:{kind}_{direction}": {"pass": 0.1e-9, "fail": 0.09e-9}
-               for kind, direction in char.CONSTRAINTS}
-    results["constraint:setup_rise"] = {"pass": setup_pass, "fail": setup_fail}
+def constraint_results(cell, key, passed, failed):
+    results = {f"constraint:{constraint.key}": {"pass": 0.1e-9, "fail": 0.09e-9} for constraint in char.constraints(cell)}
+    results[f"constraint:{key}"] = {"pass": passed, "fail": failed}
     return results
 
 
@@ -155,7 +155,7 @@ def constraint_results(setup_pass, setup_fail):
 ])
 def test_constraint_search_must_end_inside_its_range(passed, failed, inside):
     conv = cell("ovr_conv_1")
-    results = constraint_results(passed, failed)
+    results = constraint_results(conv, "setup:rise:D", passed, failed)
     if inside:
         char.check_constraints(conv, char.corners()[0], results)
     else:
@@ -169,3 +169,337 @@ def test_constraint_groups_are_not_delays():
         '    pin ("A_T") {\n      direction : input;\n      timing () {\n        related_pin : "CK";\n'
         '        timing_type : setup_rising;\n      }\n')
     assert char.delays(text, "small_1") == {("A_T", "Y_T"): (0.32, 0.42)}
+
+
+# Flip-flops
+def flip_flop():
+    return char.read_cell("ovr_ddff_1", ROOT / "cells" / "ovr_ddff_1.cdl", CASES / "char_ddff.lef",
+                          ROOT / "cells" / "ovr_ddff_1.v")
+
+
+def test_flip_flop_arcs_come_from_clocks_and_reset():
+    ddff = flip_flop()
+    found = {(arc.output, arc.related): arc for arc in ddff.arcs}
+    assert set(found) == {(output, related) for output in ("Q_T", "Q_F") for related in ("CK", "CKD", "RESET_B")}
+    clear, preset = found["Q_T", "RESET_B"], found["Q_F", "RESET_B"]
+    assert (clear.kind, clear.edges, clear.sense, clear.first) == ("clear", (("fall", "fall"),), "positive_unate", "fall")
+    assert (preset.kind, preset.edges, preset.sense) == ("preset", (("rise", "fall"),), "negative_unate")
+    assert all(state["CK"] == 1 and state["CKD"] == 0 and state["D_T"] == 1 for state in clear.states)
+    assert all(state["CK"] == 1 and state["CKD"] == 0 and state["D_F"] == 0 for state in preset.states)
+    assert found["Q_T", "CK"].kind == "combinational" and all(state["RESET_B"] == 1 for state in found["Q_T", "CK"].states)
+
+
+def test_held_reset_wins_over_the_data():
+    ddff = flip_flop()
+    order = ddff.inputs
+    level = lambda output, **pins: ddff.tables[output][tuple(pins[pin] for pin in order)]
+    assert level("Q_T", D_T=1, D_F=0, CK=1, CKD=0, RESET_B=1) == 1
+    assert level("Q_T", D_T=1, D_F=0, CK=1, CKD=0, RESET_B=0) == 0
+    assert level("Q_F", D_T=1, D_F=0, CK=1, CKD=0, RESET_B=1) == 0
+    assert level("Q_F", D_T=1, D_F=0, CK=1, CKD=0, RESET_B=0) == 1
+
+
+def test_outputs_rise_in_the_window_of_their_edge():
+    ddff = flip_flop()
+    side = {"D_T": 1, "D_F": 0, "CK": 1, "CKD": 0}
+    assert char.rising(ddff, "RESET_B", side, "fall") == ["Q_F"]
+    assert char.rising(ddff, "RESET_B", side, "rise") == ["Q_T"]
+    assert char.rising(ddff, "CKD", {"D_T": 0, "D_F": 0, "CK": 0, "RESET_B": 1}, "rise") == ["Q_T", "Q_F"]
+    assert char.rising(ddff, "CKD", {"D_T": 0, "D_F": 0, "CK": 0, "RESET_B": 1}, "fall") == []
+
+
+def test_storing_edges():
+    conv, ddff = cell("ovr_conv_1"), flip_flop()
+    assert char.storing_edge(conv) == ("CK", "rise") and char.storing_edge(ddff) == ("CKD", "rise")
+    model = char.Cell("other", [], storage={"groups": [("ff", "IQ", "IQN", {"clocked_on": "!CK", "next_state": "D"})]})
+    assert char.storing_edge(model) == ("CK", "fall")
+    model.storage = {"groups": [("latch", "IQ", "IQN", {"enable": "G", "data_in": "D"})]}
+    assert char.storing_edge(model) == ("G", "fall")
+
+
+@pytest.mark.parametrize("groups, words", [
+    ([("ff", "IQ", "IQN", {"clocked_on": "(CK & EN)", "next_state": "D"})], "not one pin"),
+    ([("ff", "IQ", "IQN", {"clocked_on": "CK", "next_state": "D"}),
+      ("ff", "IQ2", "IQN2", {"clocked_on": "!CK", "next_state": "D2"})], "one clock edge"),
+    ([("ff", "IQ", "IQN", {"next_state": "D"})], "has no clocked_on"),
+])
+def test_storage_that_is_not_characterised_fails(groups, words):
+    model = char.Cell("other", [], storage={"groups": groups})
+    with pytest.raises(char.CharError, match=words):
+        char.storing_edge(model)
+
+
+def test_complemented_data_fails():
+    model = char.Cell("other", [], storage={"groups": [("ff", "IQ", "IQN", {"clocked_on": "CK", "next_state": "!D"})]})
+    with pytest.raises(char.CharError, match="complement of D"):
+        char.data_pins(model)
+
+
+def test_flip_flop_constraints():
+    keys = [constraint.key for constraint in char.constraints(flip_flop())]
+    assert keys == [f"{kind}:{edge}:{pin}" for pin in ("D_T", "D_F") for kind in ("setup", "hold") for edge in ("rise", "fall")] + [
+        "recovery:rise:RESET_B", "removal:rise:RESET_B", "pulse:fall:RESET_B", "pulse:rise:CKD", "pulse:fall:CKD"]
+    assert [constraint.key for constraint in char.constraints(cell("ovr_conv_1"))] == [
+        "setup:rise:D", "setup:fall:D", "hold:rise:D", "hold:fall:D"]
+
+
+@pytest.mark.parametrize("key, span", [("removal:rise:RESET_B", char.SEARCH), ("pulse:rise:CKD", char.WIDTH_SEARCH)])
+@pytest.mark.parametrize("where, inside", [("high_inside", True), ("high_end", False), ("low_end", False)])
+def test_flip_flop_search_must_end_inside_its_range(key, span, where, inside):
+    ddff = flip_flop()
+    step = (span[1] - span[0]) / 2 ** char.SEARCH_STEPS
+    passed, failed = {"high_inside": (span[1] - 2 * step, span[1] - 3 * step), "high_end": (span[1] - step / 2, span[1] - 1.5 * step),
+                      "low_end": (span[0] + 1.5 * step, span[0] + step / 2)}[where]
+    results = constraint_results(ddff, key, passed * 1e-9, failed * 1e-9)
+    if inside:
+        char.check_constraints(ddff, char.corners()[0], results)
+    else:
+        label = {"removal:rise:RESET_B": "removal of a rise of RESET_B", "pulse:rise:CKD": "high pulse width of CKD"}[key]
+        with pytest.raises(char.CharError, match=f"{label} lies outside"):
+            char.check_constraints(ddff, char.corners()[0], results)
+
+
+def test_missing_search_fails():
+    ddff = flip_flop()
+    results = constraint_results(ddff, "pulse:fall:CKD", 0.2e-9, 0.19e-9)
+    del results["constraint:recovery:rise:RESET_B"]
+    with pytest.raises(char.CharError, match="no result for the recovery"):
+        char.check_constraints(ddff, char.corners()[0], results)
+
+
+def test_leakage_states_hold_each_stored_state():
+    ddff = flip_flop()
+    states = char.leak_states(ddff)
+    assert len(states) == 16 * 4 + 16
+    assert {stored for levels, stored in states if levels[ddff.inputs.index("RESET_B")] == 0} == {(0, 1)}
+    assert char._when(ddff, char.leak_tag((1, 0, 1, 0, 1), (1, 0))) == "D_T&!D_F&CK&!CKD&RESET_B&IQ_T&!IQ_F"
+    with pytest.raises(char.CharError, match="does not name"):
+        char._when(ddff, "10101")
+
+
+def settled(q_t, q_f):
+    return {"1010110": {"ipwr": -1e-12, "ipb": -1e-11, "q_t": q_t, "q_f": q_f}}
+
+
+@pytest.mark.parametrize("leaks, words", [
+    (settled(1.79, 0.01), None),
+    (settled(0.91, 0.01), None),
+    (settled(0.89, 0.01), "Q_T is 0.89 V"),
+    (settled(1.79, 0.91), "Q_F is 0.91 V"),
+    ({"1010110": {"ipwr": -1e-12, "ipb": -1e-11, "q_t": 1.79}}, "no voltage of Q_F"),
+    ({}, "no leakage for state 1010110"),
+])
+def test_settled_state_must_show_its_bits(leaks, words):
+    ddff, corner = flip_flop(), char.corners()[0]
+    states = [((1, 0, 1, 0, 1), (1, 0))]
+    if words is None:
+        char.check_leak_states(ddff, corner, states, leaks)
+    else:
+        with pytest.raises(char.CharError, match=words):
+            char.check_leak_states(ddff, corner, states, leaks)
+
+
+def test_flip_flop_search_reads_the_stored_bits():
+    ddff, vdd = flip_flop(), 1.8
+    for constraint in char.constraints(ddff):
+        lines = char._search_lines(ddff, constraint, vdd)
+        assert lines[-1] == f'echo "CONSTRAINT {constraint.key} $hi $lo"'
+        test = next(line for line in lines if line.startswith("if "))
+        # Setup of a rise of D_T stores 1 in the true branch; the false branch keeps its 0
+        if constraint.key == "setup:rise:D_T":
+            assert test == "if (level0 > 0.9) & (level1 < 0.9)"
+        if constraint.key == "hold:rise:D_T":
+            assert test == "if (level0 < 0.9) & (level1 < 0.9)"
+        # Removal keeps the reset code, recovery takes the data
+        if constraint.key == "removal:rise:RESET_B":
+            assert test == "if (level0 < 0.9) & (level1 > 0.9)"
+        if constraint.key == "recovery:rise:RESET_B":
+            assert test == "if (level0 > 0.9) & (level1 < 0.9)"
+
+
+# Pulses and the second simulation of flip-flop constraints
+def crossing(points, level):
+    """The first time (ns) at which PWL points cross a level."""
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 - level) * (v1 - level) < 0 or v1 == level != v0:
+            return t0 + (t1 - t0) * (level - v0) / (v1 - v0)
+    return None
+
+
+def test_short_pulse_stops_short_of_its_level():
+    ramp = 0.12 / 0.6
+    points = char._ramps(0, [(2.0, 0.12), (2.1, 0.12)], 1.8, 5.0)
+    assert max(volts for _, volts in points) == pytest.approx(1.8 * 0.1 / ramp)
+    assert crossing(points, 0.45) == pytest.approx(2.0 - ramp / 2 + ramp / 4)
+    full = char._ramps(1, [(2.5, 0.12), (2.0, 0.12)], 1.8, 5.0)
+    assert min(volts for _, volts in full) == pytest.approx(0.0)
+    assert crossing(full, 0.9) == pytest.approx(2.0)
+
+
+def test_edge_past_the_end_fails():
+    with pytest.raises(char.CharError, match="outside 0 to 3"):
+        char._ramps(0, [(2.95, 0.12)], 1.8, 3.0)
+
+
+def trials(key, value):
+    ddff = flip_flop()
+    constraint = next(constraint for constraint in char.constraints(ddff) if constraint.key == key)
+    return char.confirmation_trials(ddff, constraint, value, 1.8)
+
+
+@pytest.mark.parametrize("key, value, pin, sign", [
+    ("setup:rise:D_T", 0.2, "D_T", -1), ("hold:fall:D_F", -0.1, "D_F", 1),
+    ("recovery:rise:RESET_B", 0.15, "RESET_B", -1), ("removal:rise:RESET_B", -0.05, "RESET_B", 1),
+])
+def test_confirmation_places_edges_against_the_clock(key, value, pin, sign):
+    works, short = trials(key, value)
+    for trial, shift in ((works, value + max(0.05 * abs(value), 0.002)), (short, value - max(0.3 * abs(value), 0.002))):
+        clock = [time for time in (crossing(trial.waves["CKD"][k:], 0.9) for k in range(len(trial.waves["CKD"]))) if time]
+        edge = min(time for time in clock if time > 2.5)
+        moved = [crossing(trial.waves[pin][k:], 0.9) for k in range(len(trial.waves[pin]))]
+        moved = [time for time in moved if time and time > 2.0]
+        assert edge == pytest.approx(char.CONFIRM_EDGE)
+        assert min(moved) == pytest.approx(edge + sign * shift)
+
+
+def test_confirmation_wants_the_bits_of_each_kind():
+    works, short = trials("setup:fall:D_T", 0.2)
+    assert works.wanted == short.wanted == {"Q_T": 0, "Q_F": 1}
+    assert trials("hold:fall:D_T", -0.2)[0].wanted == {"Q_T": 1, "Q_F": 1}
+    assert trials("pulse:fall:RESET_B", 0.2)[0].wanted == {"Q_T": 0, "Q_F": 1}
+    assert trials("pulse:rise:CKD", 0.15)[0].wanted == {"Q_T": 1, "Q_F": 0}
+    assert trials("pulse:fall:CKD", 0.15)[0].wanted == {"Q_T": 1, "Q_F": 0}
+
+
+@pytest.mark.parametrize("q_t, q_f, works", [
+    (1.27, 0.53, True), (1.25, 0.53, False), (1.27, 0.55, False), (0.2, 1.7, False),
+])
+def test_verdict_wants_each_output_within_30_percent(q_t, q_f, works):
+    trial = char.Trial("t", {}, 5.0, {"Q_T": 1, "Q_F": 0})
+    assert char.verdict(trial, {"q_t": q_t, "q_f": q_f}, 1.8) is works
+
+
+def test_verdict_without_a_level_fails():
+    trial = char.Trial("t", {}, 5.0, {"Q_T": 1, "Q_F": 0})
+    with pytest.raises(char.CharError, match="no level of Q_F"):
+        char.verdict(trial, {"q_t": 1.7}, 1.8)
+
+
+def test_confirmation_needs_every_constraint(tmp_path):
+    text = (CASES / "char_checks.lib").read_text().replace('cell ("ff_1")', 'cell ("ovr_ddff_1")')
+    text = text.replace("recovery_rising", "removal_falling")
+    netlist = tmp_path / "ovr_ddff_1.spice"
+    netlist.write_text("* stand-in\n")
+    with pytest.raises(char.CharError, match="no rise recovery of RESET_B"):
+        char.confirm(flip_flop(), char.corners()[0], netlist, text, tmp_path)
+
+
+def test_converter_is_not_confirmed(tmp_path):
+    with pytest.raises(char.CharError, match="not a flip-flop"):
+        char.confirm(cell("ovr_conv_1"), char.corners()[0], tmp_path / "x.spice", "", tmp_path)
+
+
+def test_corner_of_a_liberty_text():
+    assert char.corner_of('library ("ovrail__ss_100C_1v60") {').name == "ss_100C_1v60"
+    with pytest.raises(char.CharError, match="names no corner"):
+        char.corner_of('library ("ovrail__ff_n40C_1v95") {')
+
+
+# Constraint groups and one-edge arcs read back from Liberty
+def test_limits_of_a_flip_flop():
+    found = char.limits((CASES / "char_checks.lib").read_text(), "ff_1")
+    assert found["setup", "D_T", "CKD"] == ("rising", {"rise": 0.06, "fall": 0.2})
+    assert found["removal", "RESET_B", "CKD"] == ("rising", {"rise": -0.05})
+    assert found["pulse", "RESET_B", "RESET_B"] == (None, {"fall": 0.18})
+    assert found["pulse", "CKD", "CKD"] == (None, {"rise": 0.13, "fall": 0.18})
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('values("0.150000")', 'values("0.15x")', "'0.15x' is not a number"),
+    ('related_pin : "RESET_B";\n        timing_type : min_pulse_width', 'timing_type : min_pulse_width', "no related_pin"),
+    ("rise_constraint", "other_constraint", "has no constraint"),
+])
+def test_garbled_limits_fail(old, new, words):
+    text = (CASES / "char_checks.lib").read_text()
+    assert old in text
+    with pytest.raises(char.CharError, match=words):
+        char.limits(text.replace(old, new, 1) if old != "rise_constraint" else text.replace(
+            'timing_type : recovery_rising;\n        rise_constraint', 'timing_type : recovery_rising;\n        other_constraint'), "ff_1")
+
+
+def test_specify_of_a_flip_flop():
+    lines = char.specify((CASES / "char_checks.lib").read_text(), "ff_1", "checks.lib")
+    assert "    (RESET_B => Q_T) = (0.3200);" in lines
+    assert "    (RESET_B => Q_F) = (0.4200);" in lines
+    # The larger constraint of either data edge, in both orders
+    assert "    $setuphold(posedge CKD, D_T, 0.2000, -0.0600);" in lines
+    assert "    $setuphold(posedge CKD, D_F, 0.2100, -0.0400);" in lines
+
+
+@pytest.mark.parametrize("kind, table, words", [
+    ("clear", "cell_fall", "lacks related_pin or cell_fall"),
+    ("combinational", "cell_rise", "lacks related_pin or cell_rise"),
+])
+def test_missing_edge_of_an_arc_fails(kind, table, words):
+    text = (CASES / "char_checks.lib").read_text()
+    text = text.replace("timing_type : clear;", f"timing_type : {kind};")
+    if kind == "clear":
+        text = text.replace('cell_fall ("delay_5x5")', 'other_fall ("delay_5x5")')
+    with pytest.raises(char.CharError, match=words):
+        char.delays(text, "ff_1")
+
+
+def fake_figures(model):
+    """Tables of a cell made up of distinct numbers, in the form that char.tables returns."""
+    grid = lambda base: [[base + 0.1 * i + 0.01 * j for j in range(5)] for i in range(5)]
+    timing = {}
+    for number, arc in enumerate(model.arcs):
+        timing[arc.output, arc.related] = {f"{kind}": grid(0.1 * number + 0.05)
+                                           for edge, _ in arc.edges
+                                           for kind in (f"cell_{edge}", f"{edge}_transition", f"{edge}_power")}
+    for constraint in char.constraints(model):
+        timing.setdefault(("constraint", constraint.kind, constraint.pin), (constraint.related, {}))[1][constraint.direction] = 0.1
+    capacitance = {pin: (0.002, 0.0021) for pin in model.inputs}
+    power = {pin: (0.01, 0.011) for pin in model.inputs}
+    leakage = {char.leak_tag(*state): 0.02 for state in char.leak_states(model)}
+    return timing, power, capacitance, leakage
+
+
+def test_flip_flop_liberty_groups():
+    ddff = flip_flop()
+    text = char.liberty(char.corners()[0], [ddff], {"ovr_ddff_1": fake_figures(ddff)})
+    assert text.count('    ff ("') == 2
+    assert '    ff ("IQ_F", "IQN_F") {\n      clocked_on : "CKD";\n      next_state : "D_F";\n      preset : "!RESET_B";\n    }' in text
+    assert text.count("leakage_power ()") == 80
+    for kind in ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width", "clear", "preset"):
+        assert f"timing_type : {kind};" in text
+    delays = char.delays(text, "ovr_ddff_1")
+    assert delays["RESET_B", "Q_T"][0] is None and delays["RESET_B", "Q_F"][1] is None
+    assert char.limits(text, "ovr_ddff_1")["pulse", "CKD", "CKD"] == (None, {"rise": 0.1, "fall": 0.1})
+
+
+def test_opensta_and_yosys_read_two_flip_flops(tmp_path):
+    ddff = flip_flop()
+    path = tmp_path / "ddff.lib"
+    path.write_text(char.liberty(char.corners()[0], [ddff], {"ovr_ddff_1": fake_figures(ddff)}))
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nreport_lib_cell ovrail__tt_025C_1v80/ovr_ddff_1\n")
+    sta = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    print(sta.stdout)
+    assert sta.returncode == 0
+    assert not re.search(r"(?im)^\[?(warning|error)", sta.stdout + sta.stderr)
+    assert "IQ_T internal" in sta.stdout and "IQ_F internal" in sta.stdout
+    yosys = subprocess.run(["yosys", "-q", "-p", f'read_liberty -lib "{path}"'], capture_output=True, text=True, timeout=60)
+    assert yosys.returncode == 0 and not re.search(r"(?i)warning|error", yosys.stdout + yosys.stderr)
+
+
+def test_flip_flop_pulse_search_sets_data_well_before_the_clock():
+    ddff = flip_flop()
+    for key in ("pulse:rise:CKD", "pulse:fall:CKD"):
+        constraint = next(constraint for constraint in char.constraints(ddff) if constraint.key == key)
+        lines = char._search_lines(ddff, constraint, 1.8)
+        data = next(line for line in lines if line.startswith("alter @vd_t[pwl]"))
+        moved = float(data.split()[6]) * 1e9
+        start = float(next(line for line in lines if line.startswith("let a = ")).split()[-1].removesuffix("e-9"))
+        # A whole nanosecond, against setups of 0.2 to 0.6 ns
+        assert start - moved > 1.0

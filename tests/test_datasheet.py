@@ -171,3 +171,68 @@ def test_dand2_energy_per_cycle_against_liberty(tmp_path):
     print(f"ovr_dand2_1 at tt: simulated {simulated.energy:.1f} fJ a cycle "
           f"({', '.join(f'{e:.1f}' for e in simulated.energies)}), estimate {estimate:.1f} fJ")
     assert simulated.energy == pytest.approx(estimate, rel=0.25)
+
+
+# The flip-flop against dfrtp_1
+def test_ddff_is_compared_with_dfrtp():
+    assert ("ovr_ddff_1", "sky130_fd_sc_hd__dfrtp_1") in datasheet.PAIRS
+
+
+def test_ddff_stopped_rows_name_states_without_clock():
+    ours = [("S=0 CK=0", 0, 10.0e-12), ("S=1 CK=0", 0, 10.1e-12), ("S=0 after reset CK=0", 0, 10.0e-12),
+            ("S=0 CK=1", 1, 9.0e-12), ("S=1 CK=1", 1, 9.0e-12), ("S=0 after reset CK=1", 1, 9.0e-12)]
+    kit = [(f"D={d} Q={q} CLK={clock}", clock, (1 + q + d + 2 * clock) * 1e-12)
+           for clock in (0, 1) for q, d in product((0, 1), repeat=2)]
+    found = {"ovr_ddff_1": ours, "sky130_fd_sc_hd__dfrtp_1": kit}
+    low, high = datasheet._stopped_rows("ovr_ddff_1", "sky130_fd_sc_hd__dfrtp_1", found)
+    print(low, high, sep="\n")
+    assert "| S=0 10.000, S=1 10.100, S=0 after reset 10.000 | 0.9967 |" in low
+    assert "| D=0 Q=0 1.000, D=1 Q=0 2.000, D=0 Q=1 2.000, D=1 Q=1 3.000 | 100.0 |" in low
+    assert "CLK=" not in low + high and "CK=" not in low + high
+    assert "| 0.0000 | sky130_fd_sc_hd__dfrtp_1 |" in high and "| 50.0 | 0.00e+00 |" in high
+
+
+def invalid_found(problems=(), second=()):
+    """Two results of D = (1, 1), over a stored 0 and a stored 1 (seconds)."""
+    return [(0, {"Q_T": 119.4e-12, "Q_F": 119.5e-12}, 0.1e-12, list(problems)),
+            (1, {"Q_T": 119.4e-12, "Q_F": 719.0e-12}, 599.6e-12, list(second))]
+
+
+def test_invalid_rows_state_the_result():
+    rows = datasheet._invalid_rows("ovr_ddff_1", "tt_025C_1v80", invalid_found(), 0, 119.3e-12)
+    print(*rows, sep="\n")
+    assert rows[0] == ("| tt_025C_1v80 | 0 | (1, 1), both rails rise in evaluation | 119.4 | 119.5 | 0.1 | 119.3 "
+                       "| 0 |")
+
+
+def test_invalid_rows_state_a_wrong_result():
+    late = "Q_F crossed vdd/2 119.0 ps after CKD, not in evaluation"
+    rows = datasheet._invalid_rows("ovr_ddff_1", "ss_100C_1v60", invalid_found(second=[late]), 0, 180.0e-12)
+    print(*rows, sep="\n")
+    assert "| (1, 1), both rails rise in evaluation |" in rows[0]
+    assert f"| not as the model: {late} | 119.4 | 719.0 | 599.6 |" in rows[1]
+
+
+@pytest.mark.parametrize("found, delay, words", [
+    ([], 119.3e-12, "no result for D = \\(1, 1\\)"),
+    (invalid_found(), None, "no CK to Q_T delay"),
+])
+def test_invalid_rows_need_the_bench_results(found, delay, words):
+    with pytest.raises(datasheet.DatasheetError, match=words):
+        datasheet._invalid_rows("ovr_ddff_1", "tt_025C_1v80", found, 0, delay)
+
+
+def test_invalid_code_without_a_netlist_fails(tmp_path):
+    corner = char.corners()[0]
+    with pytest.raises(datasheet.DatasheetError, match="ovr_ddff_1 at tt_025C_1v80: .*no such netlist"):
+        datasheet.invalid_code(("ovr_ddff_1", corner, tmp_path, tmp_path / "work"))
+
+
+def test_datasheet_states_the_invalid_code_and_extracts_dfrtp():
+    corners = char.corners()
+    areas = {name: 1.0 for pair in datasheet.PAIRS for name in pair}
+    text = datasheet.markdown(corners, areas, {}, [], [], "today",
+                              [("ovr_ddff_1", corner.name, invalid_found(), 0, 119.3e-12) for corner in corners])
+    assert "## Invalid code at ovr_ddff_1" in text
+    assert text.count("| (1, 1), both rails rise in evaluation |") == 4
+    assert "ovr_ddff_1 sky130_fd_sc_hd__dfrtp_1" in text

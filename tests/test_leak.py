@@ -3,6 +3,7 @@
 import os
 import subprocess
 import sys
+from itertools import product
 from pathlib import Path
 
 import pytest
@@ -143,3 +144,116 @@ def test_latch_kit_cell_states_match_the_converter():
     assert [(state.name, state.clock) for state in states] == [
         ("D=0 GATE_N=0", 0), ("D=1 GATE_N=0", 0), ("D=0 Q=0 GATE_N=1", 1), ("D=1 Q=0 GATE_N=1", 1),
         ("D=0 Q=1 GATE_N=1", 1), ("D=1 Q=1 GATE_N=1", 1)]
+
+
+# Flip-flop states
+DDFF_PORTS = ["D_T", "D_F", "CK", "CKD", "RESET_B", "Q_T", "Q_F", "VPWR", "VGND", "VPB", "VNB"]
+DFRTP_PORTS = ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
+
+
+def level_at(points, when):
+    """The level of a breakpoint list at a time, ramps included."""
+    before = [(time, level) for time, level in points if time <= when]
+    after = [(time, level) for time, level in points if time > when]
+    (t0, v0), = before[-1:]
+    if not after:
+        return v0
+    t1, v1 = after[0]
+    return v0 + (v1 - v0) * (when - t0) / (t1 - t0)
+
+
+def test_flop_states_capture_each_value_and_rest_in_tel_phases():
+    states = leak.cell_states(DDFF_PORTS)
+    assert [(state.name, state.clock) for state in states] == [
+        ("S=0 CK=0", 0), ("S=1 CK=0", 0), ("S=0 after reset CK=0", 0),
+        ("S=0 CK=1", 1), ("S=1 CK=1", 1), ("S=0 after reset CK=1", 1)]
+    for state in states:
+        points = state.points
+        final = {port: points[port][-1][1] for port in ("D_T", "D_F", "CK", "CKD")}
+        assert set(final.values()) == {state.clock}
+        assert points["RESET_B"][-1][1] == 1
+        assert state.holds == ({"y_t": 1, "y_f": 0} if state.name.startswith("S=1") else {"y_t": 0, "y_f": 1})
+
+        # At CKD rise D holds a valid code, a 1 where RESET_B clears it afterwards
+        ckd = next(time for time, level in points["CKD"] if level == 1) - leak.RAMP
+        code = (level_at(points["D_T"], ckd + leak.RAMP), level_at(points["D_F"], ckd + leak.RAMP))
+        assert code == ((0, 1) if state.name.startswith("S=0 CK") else (1, 0))
+        assert level_at(points["RESET_B"], ckd) == 1
+
+        # RESET_B pulses only once the clocks and D are at rest
+        lows = [time for time, level in points["RESET_B"] if level == 0]
+        if "after reset" in state.name:
+            assert lows and min(lows) > max(time for port in ("D_T", "D_F", "CK", "CKD") for time, _ in points[port])
+        else:
+            assert not lows
+
+
+def test_register_states_cover_every_d_and_q_at_both_levels():
+    states = leak.reference_states(DFRTP_PORTS)
+    assert [(state.name, state.clock) for state in states] == [
+        (f"D={d} Q={q} CLK={clock}", clock) for clock in (0, 1) for q, d in product((0, 1), repeat=2)]
+    for state in states:
+        stored = state.holds["Q"]
+        capture = next(time for time, level in state.points["CLK"] if level == 1)
+        assert level_at(state.points["D"], capture) == stored
+        assert state.points["CLK"][-1][1] == state.clock
+        assert state.points["D"][-1][1] == int(state.name[2])
+        assert state.points["D"][-2][0] > state.points["CLK"][-1][0]
+        assert {level for _, level in state.points["RESET_B"]} == {1}
+
+
+def test_ovr_flip_flop_has_dfrtp_as_its_kit_cell():
+    assert leak.KIT["ovr_ddff_1"] == "sky130_fd_sc_hd__dfrtp_1"
+
+
+# The stored-level check, 10% of vdd either side
+@pytest.mark.parametrize("volts, passes", [(0.179, True), (0.181, False), (1.621, True), (1.619, False)])
+def test_stored_level_limit(volts, passes):
+    state = leak.State("S=1 CK=0", 0, holds={"y_t": 1, "y_f": 0})
+    wanted_high = volts > 0.9
+    voltages = {"xs0.y_t": volts if wanted_high else 1.8, "xs0.y_f": 0.0 if wanted_high else volts}
+    if passes:
+        leak.check_holds([state], DDFF_PORTS, ["y_t", "y_f"], voltages, 1.8)
+    else:
+        with pytest.raises(leak.LeakError, match="the transient did not set it"):
+            leak.check_holds([state], DDFF_PORTS, ["y_t", "y_f"], voltages, 1.8)
+
+
+def test_stored_level_on_a_port():
+    state = leak.State("D=1 Q=1 CLK=1", 1, holds={"Q": 1})
+    leak.check_holds([state], DFRTP_PORTS, [], {"s0_q": 1.8}, 1.8)
+    with pytest.raises(leak.LeakError, match="leaves Q at 0.000 V"):
+        leak.check_holds([state], DFRTP_PORTS, [], {"s0_q": 0.0}, 1.8)
+
+
+def test_stored_net_missing_from_the_netlist_fails():
+    state = leak.State("S=0 CK=0", 0, holds={"y_t": 0, "y_f": 1})
+    with pytest.raises(leak.LeakError, match="no net y_t"):
+        leak.check_holds([state], DDFF_PORTS, ["a_27_47"], {"xs0.a_27_47": 0.0}, 1.8)
+
+
+def test_netlist_without_a_supply_fails():
+    with pytest.raises(leak.LeakError, match="leak_ddff_no_vpb.spice: ovr_ddff_1 has no VPB"):
+        leak.subcircuit(CASES / "leak_ddff_no_vpb.spice")
+
+
+# Second calculation on the schematic: one more off nfet on y_f, off only while S_F = 1 (a stored 0),
+# must raise the stored-0 states by one device's current, each simulated alone, and leave the stored 1 alone
+def test_extra_off_device_shows_in_the_stored_zero_only(tmp_path):
+    text = (ROOT / "cells" / "ovr_ddff_1.cdl").read_text()
+    extra = "XMNHX_f y_f s_f nh_f VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15"
+    assert "\nXMNHI_f y_f s_f nh_f VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n" in text
+    netlist = tmp_path / "ovr_ddff_1.cdl"
+    netlist.write_text(text.replace("\n.ENDS ovr_ddff_1", f"\n{extra}\n.ENDS ovr_ddff_1"))
+
+    header = char.header(char.corners()[0])
+    name, ports, nets = leak.subcircuit(netlist)
+    states = [state for state in leak.cell_states(ports) if "after reset" not in state.name]
+    found = dict(zip((state.name for state in states),
+                     leak.currents(tmp_path / "bench", header, netlist, name, ports, nets, states, 1.8)[leak.GMIN]))
+    device = one_device(tmp_path, header, "xn1 vdd 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15", "vdd")
+    for clock in (0, 1):
+        zero, one = found[f"S=0 CK={clock}"], found[f"S=1 CK={clock}"]
+        print(f"CK={clock}: S=0 {zero * 1e12:.4f} pA, S=1 {one * 1e12:.4f} pA, "
+              f"difference {(zero - one) * 1e12:.4f} pA, one off nfet {device * 1e12:.4f} pA")
+        assert abs((zero - one) - device) <= 0.10 * device

@@ -5,8 +5,10 @@ import re
 import subprocess
 import sys
 from dataclasses import replace
+from itertools import product
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from ovrail import char
@@ -260,3 +262,207 @@ def test_converter_decodes_every_vector_at_tt(conv_netlist, tmp_path):
     assert int(found["errors"]) == 0
     assert len(re.findall(r"^vector \d+ D=\d (held|moving after CK rise): .*, ok$", done.stdout, re.MULTILINE)) == 8
     assert re.search(r"^delay CK->Y_T rise: \d+\.\d ps", done.stdout, re.MULTILINE)
+
+
+# The flip-flop: hand-made waveforms, CK crossing 50% at 1.05 ns and CKD at 1.65 ns
+SHOWS_ONE = order.FlopVector(a=1, b=0, skew=0.0, expected=1, evaluate=1e-9, precharge=3e-9, end=4e-9,
+                             shown=order.CODES[1])
+SHOWS_BOTH = replace(SHOWS_ONE, expected=None, shown=order.INVALID)
+
+
+def judge_flop(case, vectors):
+    waves = order.read_data(CASES / case, rails=order.FLOP_RAILS)
+    report = order.judge(waves, list(vectors), VDD)
+    for decoded in report.decoded:
+        print(case, decoded.vector.label(), decoded.value, decoded.delays, decoded.gap, decoded.problems)
+    return report
+
+
+def later(vector):
+    return replace(vector, evaluate=5e-9, precharge=7e-9, end=8e-9)
+
+
+@pytest.mark.parametrize("case, problems", [
+    ("order_ddff_both.dat", []),
+    ("order_ddff_true_late.dat", ["Q_T crossed vdd/2 100.0 ps after CKD, not in evaluation"]),
+    ("order_ddff_false_late.dat", ["Q_F crossed vdd/2 100.0 ps after CKD, not in evaluation"]),
+    ("order_ddff_before_ckd.dat", []),
+    ("order_ddff_after_ckd.dat", ["Q_F crossed vdd/2 1.0 ps after CKD, not in evaluation"]),
+    ("order_ddff_before_ck.dat", ["Q_T crossed vdd/2 1.0 ps before CK"]),
+    ("order_ddff_no_rise.dat", ["Q_F did not cross vdd/2",
+                                "Q_F at 0.000 V at the end of post-charge, not above 0.900 V"]),
+])
+def test_invalid_code_needs_both_rails_in_evaluation(case, problems):
+    report = judge_flop(case, [SHOWS_BOTH])
+    (decoded,) = report.invalid
+    assert decoded.problems == problems
+    assert report.invalid_errors == (1 if problems else 0)
+    assert report.errors == 0
+    if case == "order_ddff_both.dat":
+        assert decoded.delays == pytest.approx({"Q_T": 150e-12, "Q_F": 150e-12}, abs=1e-15)
+        assert decoded.gap == pytest.approx(0.0, abs=1e-15)
+
+
+def test_flop_data_vector_decodes_from_q():
+    report = judge_flop("order_ddff_data.dat", [SHOWS_ONE])
+    (decoded,) = report.decoded
+    assert decoded.value == 1 and decoded.problems == []
+    assert decoded.gap == pytest.approx(550e-12, abs=1e-15)
+    assert report.delay == pytest.approx(150e-12, abs=1e-15)
+    assert report.invalid == []
+
+
+def test_flop_data_vector_with_the_wrong_value_is_an_error():
+    report = judge_flop("order_ddff_data.dat", [replace(SHOWS_ONE, expected=0, shown=order.CODES[0])])
+    assert report.decoded[0].problems == ["decoded 1, expected 0"]
+    assert report.errors == 1
+
+
+# Q = (1, 1) is counted apart and never gives the smallest gap, before or after a data vector
+@pytest.mark.parametrize("case, vectors", [
+    ("order_ddff_data_invalid.dat", (SHOWS_ONE, later(SHOWS_BOTH))),
+    ("order_ddff_invalid_data.dat", (SHOWS_BOTH, later(replace(SHOWS_ONE, expected=0, shown=order.CODES[0])))),
+])
+def test_invalid_code_is_no_data_value(case, vectors):
+    report = judge_flop(case, vectors)
+    assert report.errors == 0 and report.invalid_errors == 0
+    assert len(report.invalid) == 1 and report.invalid[0].gap == pytest.approx(0.0, abs=1e-15)
+    assert report.min_gap == pytest.approx(550e-12, abs=1e-15)
+
+
+def test_wrong_invalid_result_is_reported_not_counted():
+    report = judge_flop("order_ddff_data_wrong_invalid.dat", (SHOWS_ONE, later(SHOWS_BOTH)))
+    assert report.errors == 0
+    assert report.invalid_errors == 1
+    assert report.invalid[0].problems == ["Q_T crossed vdd/2 100.0 ps after CKD, not in evaluation"]
+
+
+def test_garbled_flop_data_fail():
+    with pytest.raises(order.OrderError, match="order_ddff_garbled.dat:6"):
+        order.read_data(CASES / "order_ddff_garbled.dat", rails=order.FLOP_RAILS)
+
+
+def test_flop_data_with_combinational_columns_fail():
+    with pytest.raises(order.OrderError, match="columns"):
+        order.read_data(CASES / "order_ddff_both.dat")
+
+
+# The flip-flop's vectors and stimulus
+def level_at(points, when):
+    times, levels = zip(*points)
+    return float(np.interp(when, times, levels))
+
+
+def test_flop_schedule_captures_every_value_and_checks_it_next():
+    vectors = order.flop_schedule()
+    assert len(vectors) == 21
+    assert vectors[0].shown == order.CODES[0]
+    previous = None
+    for vector in vectors:
+        if previous is not None:
+            wanted = order.CODES[0] if previous.reset is not None else (previous.a, previous.b)
+            assert vector.shown == wanted
+        assert vector.expected == {order.CODES[0]: 0, order.CODES[1]: 1}.get(vector.shown)
+        previous = vector
+
+    # Every value at every arrival, over a stored 0 and over a stored 1
+    captured = {((v.a, v.b), v.skew, v.shown) for v in vectors}
+    for value, arrival, stored in product((0, 1), order.ARRIVALS, (0, 1)):
+        assert (order.CODES[value], arrival * order.TEVAL, order.CODES[stored]) in captured
+    assert order.ARRIVALS == (0.0, 0.25, 0.5)
+
+    # RESET_B at both levels while a 1 is held, and the invalid code over 0 and over 1
+    resets = [v for v in vectors if v.reset is not None]
+    assert sorted(v.reset for v in resets) == [0, 1]
+    assert all(v.shown == (v.a, v.b) == order.CODES[1] for v in resets)
+    invalid = [v for v in vectors if (v.a, v.b) == order.INVALID]
+    assert sorted(v.shown for v in invalid) == [order.CODES[0], order.CODES[1]]
+    assert sum(v.invalid for v in vectors) == 2
+
+
+def test_flop_stimulus_holds_the_code_at_ckd_rise_and_resets_at_rest():
+    vectors = order.flop_schedule()
+    points = order.flop_stimulus(vectors, VDD)
+    assert list(points) == ["D_T", "D_F", "RESET_B", "CK", "CKD"]
+    for vector in vectors:
+        sample = vector.evaluate + order.TEVAL
+        assert (level_at(points["D_T"], sample), level_at(points["D_F"], sample)) == (vector.a, vector.b)
+        assert level_at(points["CKD"], sample) == 0.0
+        # The other rail rises as late after CKD as the first one after CK
+        for rail, level in zip(("D_T", "D_F"), (vector.a, vector.b)):
+            if not level:
+                assert level_at(points[rail], sample + vector.skew) == 0.0
+                assert level_at(points[rail], sample + vector.skew + order.RAMP) == VDD
+        # The pair is back in precharge before the next CK rise
+        assert level_at(points["D_T"], vector.end) == level_at(points["D_F"], vector.end) == 0.0
+
+    # RESET_B is low at power-up and then only at a stopped clock, with D at rest
+    reset = points["RESET_B"]
+    assert level_at(reset, 0.0) == 0.0 and level_at(reset, order.PRECHARGE) == 1.0
+    for vector in vectors:
+        if vector.reset is None:
+            continue
+        start = (vector.evaluate if vector.reset else vector.precharge) + 2 * order.TEVAL
+        for when in np.linspace(start + order.RAMP, start + order.PULSE, 5):
+            assert level_at(reset, when) == 0.0
+            levels = {rail: level_at(points[rail], when) for rail in ("CK", "CKD", "D_T", "D_F")}
+            assert set(levels.values()) == {float(vector.reset)}
+    lows = [time for time, level in reset if level == 0.0]
+    assert len(lows) == 2 + 2 * 2
+
+
+# The schematic of ovr_ddff_1 at tt; the sign-off runs the bench on the extracted netlist
+CDL = ROOT / "cells" / "ovr_ddff_1.cdl"
+
+
+@pytest.fixture(scope="module")
+def ddff_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("order_ddff")
+    header = folder / "header.spice"
+    header.write_text("* tt_025C_1v80\n" + char.header(char.corners()[0]))
+    env = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
+    env |= {"SIGNOFF_NETLIST": str(CDL), "SIGNOFF_HEADER": str(header), "SIGNOFF_DIR": str(folder),
+            "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt_025C_1v80"}
+    return run_bench(env=env)
+
+
+def test_ddff_decodes_every_vector_at_tt(ddff_run):
+    done = ddff_run
+    assert done.returncode == 0
+    found = figures(done.stdout)
+    assert list(found) == ["errors", "min_gap_ps", "invalid_errors"]
+    assert int(found["errors"]) == 0 and int(found["invalid_errors"]) == 0
+    assert float(found["min_gap_ps"]) > order.TEVAL * 1e12 / 2
+    assert len(re.findall(r"^vector \d+ D=.*, ok$", done.stdout, re.MULTILINE)) == 21
+    assert len(re.findall(r"^invalid code \(1,1\) at D in vector \d+, next evaluation: Q=\(1,1\)", done.stdout,
+                          re.MULTILINE)) == 2
+
+
+# Second simulation: the output stage of the true branch alone, S_T = 1 and CKD low, driven by CK
+STAGE = ("XMPK_t", "XMNK_t", "XMPYA_t", "XMPYB_t", "XMNYA_t", "XMNYB_t", "XMPQA_t", "XMPQB_t", "XMNQA_t", "XMNQB_t")
+
+
+def test_output_stage_alone_gives_the_bench_delays(ddff_run, tmp_path):
+    devices = [line for line in CDL.read_text().splitlines() if line.split()[:1] and line.split()[0] in STAGE]
+    assert len(devices) == len(STAGE)
+    ramp = order.RAMP * 1e12
+    deck = ["* ddff output stage", char.header(char.corners()[0]).rstrip(),
+            ".subckt stage CK CKD y_t Q_T VPWR VGND VPB VNB", *devices, ".ends",
+            "vpwr vpwr 0 1.8", "vck ck 0 pwl(0 0 1n 0 {:.3f}p 1.8)".format(1000 + ramp),
+            "xstage ck 0 vpwr q_t vpwr 0 vpwr 0 stage", f"cq q_t 0 {order.LOAD * 1e15:g}f",
+            ".control", "set num_threads=1", f"tran 1p 3n 0 {order.STEP * 1e12:g}p",
+            "meas tran delay trig v(ck) val=0.9 rise=1 targ v(q_t) val=0.9 rise=1",
+            'echo "STAGE $&delay"', ".endc", ".end"]
+    (tmp_path / "stage.sp").write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", "stage.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    values = [line.split()[1] for line in done.stdout.splitlines() if line.startswith("STAGE ")]
+    assert done.returncode == 0 and len(values) == 1, done.stdout[-2000:]
+    stage_ps = float(values[0]) * 1e12
+
+    # The valid 1 and both rails after the invalid code take this path from CK
+    bench_ps = float(re.search(r"^delay CK->Q_T rise: (\S+) ps", ddff_run.stdout, re.MULTILINE).group(1))
+    invalid = re.findall(r"Q_T and Q_F rise (\S+) ps and (\S+) ps after CK", ddff_run.stdout)
+    print(f"CK->Q_T: stage alone {stage_ps:.1f} ps, bench {bench_ps} ps, invalid code {invalid}")
+    assert len(invalid) == 2
+    for value in [bench_ps, *(float(number) for pair in invalid for number in pair)]:
+        assert abs(value - stage_ps) <= 0.05 * stage_ps

@@ -8,6 +8,8 @@ from ovrail import cdl, synth
 from ovrail.cdl import SchematicError
 from ovrail.symmetry import SymmetryError, check_branches, read_map, unmatched_nets
 
+from conftest import patched_tree
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -105,3 +107,24 @@ def test_converter_without_asymmetric_line_names_the_inverter(tmp_path):
     circuit = edited_converter(tmp_path, "*.ASYMMETRIC MPI MNI\n", "")
     with pytest.raises(SymmetryError, match="device MPI_f has gate D, the image of MPI_t has d_t"):
         check_branches(circuit, read_map(circuit))
+
+
+# The flip-flop's reset, whose devices differ between the branches only in their gates
+def test_flip_flop_reset_is_unmatched():
+    circuit = cdl.read(ROOT / "cells" / "ovr_ddff_1.cdl")
+    netmap = read_map(circuit)
+    pairs = check_branches(circuit, netmap)
+    assert netmap("RESET_B") == "RESET_B" and netmap("reset") == "reset_image"
+    assert unmatched_nets(circuit, netmap, pairs) == {"RESET_B", "reset", "reset_image"}
+
+
+def resized_flip_flop(folder):
+    """The flip-flop's schematic with the resized-branch fault applied."""
+    return cdl.read(patched_tree(folder, "ddff_branch_resized.patch") / "cells" / "ovr_ddff_1.cdl")
+
+
+def test_resized_flip_flop_is_refused_by_name(tmp_path):
+    print("reading the flip-flop with one false-branch pfet resized")
+    circuit = resized_flip_flop(tmp_path)
+    with pytest.raises(SymmetryError, match="device MPHI_f has W 0.42, its counterpart MPHI_t 0.79"):
+        synth.synthesise(circuit)

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from ovrail import build, cdl, place, synth
-from ovrail.symmetry import check_branches, read_map
+from ovrail import build, cdl, place, route, synth
+from ovrail.symmetry import check_branches, read_map, unmatched_nets
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -92,3 +92,80 @@ def test_rebuild_is_byte_identical(tmp_path, built_cells):
     assert build.main(["--out", str(tmp_path), "ovr_tap_2h", "ovr_dxor2_1"]) == 0
     for kind, name in (("gds", "ovr_dxor2_1.gds"), ("lef", "ovr_dxor2_1.lef"), ("gds", "ovr_tap_2h.gds")):
         assert (first / kind / name).read_bytes() == (tmp_path / kind / name).read_bytes(), name
+
+
+# Nets that are their own image, as CK and CKD of ovr_conv_1
+@pytest.fixture(scope="module")
+def converter_placement():
+    circuit = cdl.read(ROOT / "cells" / "ovr_conv_1.cdl")
+    netmap = read_map(circuit)
+    pairs = check_branches(circuit, netmap)
+    placed, narrowest, _, series = place.place(circuit, pairs, 96, synth.Settings())
+    return circuit, netmap, pairs, place.terminals(circuit, netmap, pairs, placed, series, narrowest)
+
+
+def test_own_image_nets_are_found():
+    circuit = cdl.read(ROOT / "cells" / "ovr_conv_1.cdl")
+    assert place.own_images(check_branches(circuit, read_map(circuit))) == {"CK", "CKD"}
+    gate = cdl.read(ROOT / "cells" / "ovr_dand2_1.cdl")
+    assert place.own_images(check_branches(gate, read_map(gate))) == set()
+
+
+def test_centre_column_is_clear_for_a_crossing(converter_placement):
+    print("placing ovr_conv_1, whose CK and CKD reach both halves")
+    _, _, _, layout = converter_placement
+    assert layout.width % 2 == 1
+    middle = (layout.width - 1) // 2
+    column = [(middle, j) for j in range(4, 12)]
+    assert not [point for point in column if point in layout.contacts or point in layout.stubs]
+    assert not [point for point in column if point in layout.blocked]
+
+
+def test_centre_is_kept_for_nets_that_are_their_own_image(converter_placement):
+    circuit, netmap, pairs, layout = converter_placement
+    router = route.Router(circuit, layout, netmap, synth.Settings(),
+                          unmatched_nets(circuit, netmap, pairs))
+    middle = ((layout.width - 1) // 2, place.CROSS_ROWS[0])
+    assert router._free("CK", "li1", middle)
+    assert not router._free("d_f", "li1", middle)
+    assert not router._free("s_f", "li1", middle)
+
+
+def test_placement_of_another_length_is_refused(tmp_path):
+    text = (ROOT / "cells" / "ovr_dand2_1.cdl").read_text()
+    path = tmp_path / "ovr_dand2_1.cdl"
+    path.write_text(text.replace("XMP1A_t n1_t A_T VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15",
+                                 "XMP1A_t n1_t A_T VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.18")
+                        .replace("XMP1A_f n1_f A_F VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15",
+                                 "XMP1A_f n1_f A_F VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.18"))
+    with pytest.raises(place.SynthesisError, match="MP1A_f is L 0.18 um, other pfets L 0.15 um"):
+        synth.synthesise(cdl.read(path))
+
+
+# Greedy routing orders
+def test_failing_net_is_moved_to_the_front(converter_placement, monkeypatch):
+    circuit, netmap, pairs, layout = converter_placement
+    router = route.Router(circuit, layout, netmap, synth.Settings(), unmatched_nets(circuit, netmap, pairs))
+    router.build()
+    orders = []
+
+    def greedy(order):
+        orders.append(list(order))
+        routed = {net: (set(), []) for net in order[:1]}
+        return (routed, None) if order[0] == "h_f" else (routed, "h_f")
+
+    monkeypatch.setattr(router, "_greedy", greedy)
+    assert router.hint().startswith("h_f ")
+    assert orders[-1][0] == "h_f" and orders[-2][0] != "h_f"
+
+
+def test_partial_route_hints_only_its_own_nets(converter_placement):
+    circuit, netmap, pairs, layout = converter_placement
+    router = route.Router(circuit, layout, netmap, synth.Settings(), unmatched_nets(circuit, netmap, pairs))
+    router.build()
+    trees, failed = router._greedy(["h_f"])
+    assert failed is None and set(trees) == {"h_f"}
+    router._apply(trees)
+    proto = router.model.proto
+    hinted = {proto.variables[index].name for index in proto.solution_hint.vars}
+    assert hinted and all("h_f" in name or "h_t" in name for name in hinted)

@@ -174,9 +174,9 @@ def test_odd_rows_with_kit_taps_pass_rail_and_tap_checks(lef):
     assert "Placed 3 sky130_fd_sc_hd__tapvpwrvgnd_1 taps in 1 unithd rows" in lines
     assert ("Rail check passed: 8 met1 followpins on 8 boundaries, "
             "VGND on y = 5.44k and VPWR on y = 2.72 + 5.44k um") in lines
-    assert "Rail check passed: 206 supply pin shapes of 98 cells sit on their own rails" in lines
-    assert "Tap check: worst n-well distance 11.27 um (FILLER_6_25), limit 14.00 um" in lines
-    assert "Tap check passed for 86 cells" in lines
+    assert "Rail check passed: 216 supply pin shapes of 103 cells sit on their own rails" in lines
+    assert "Tap check: worst n-well distance 13.80 um (FILLER_6_25), limit 14.00 um" in lines
+    assert "Tap check passed for 91 cells" in lines
 
 
 def test_odd_rows_without_kit_taps_fail_tap_check(lef):

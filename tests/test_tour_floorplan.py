@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "blocks" / "tour" / "flow.tcl"
-CELLS = ("ovr_tap_2h", "ovr_dxor2_1", "ovr_dand2_1", "ovr_conv_1")
+CELLS = ("ovr_tap_2h", "ovr_dxor2_1", "ovr_dand2_1", "ovr_conv_1", "ovr_ddff_1")
 OPENROAD = shutil.which("openroad")
 KIT_TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 
@@ -105,8 +105,8 @@ def test_narrow_floorplan_density_follows_utilisation(narrow):
     status, lines = narrow
     assert status == 0, "\n".join(lines[-20:])
     target, utilisation = density(lines)
-    assert utilisation == pytest.approx(0.580)
-    assert target == pytest.approx(0.67)
+    assert utilisation == pytest.approx(0.672)
+    assert target == pytest.approx(0.74)
 
 
 def test_narrow_floorplan_passes_rail_and_tap_checks(narrow):
@@ -125,7 +125,7 @@ def test_narrow_floorplan_routes_clean(narrow):
     status, lines = narrow
     assert status == 0, "\n".join(lines[-20:])
     assert "Detailed routing left 0 violations" in lines
-    assert "Signal nets: 37 routed, none on a kit cell" in lines
+    assert "Signal nets: 40 routed, none on a kit cell" in lines
 
 
 # The default floorplan is routed by the block's own make, so this run stops after placement
@@ -138,8 +138,8 @@ def test_default_floorplan_places(lef, tmp_path):
     assert ("Power grid: 3 VPWR and 3 VGND met4 straps of 1.60 um, "
             "pitch 19.92 um and offset 4.980 um in a core 59.80 um wide") in lines
     target, utilisation = density(lines)
-    assert utilisation == pytest.approx(0.513)
-    assert target == pytest.approx(0.62)
+    assert utilisation == pytest.approx(0.594)
+    assert target == pytest.approx(0.68)
     assert ("Rail check passed: 11 met1 followpins on 11 boundaries, "
             "VGND on y = 5.44k and VPWR on y = 2.72 + 5.44k um") in lines
     assert_tap_checks(lines, 1)
@@ -155,9 +155,10 @@ def test_unknown_stop_refused(lef, tmp_path):
     assert "STOP_AFTER is routes, not placement or routing" in starting(lines, "Error")[0]
 
 
-# Listed miss: the tap columns of a 76-site core leave gaps of 33 to 37 sites, narrower than
-# ovr_dxor2_1's 39, so no legal placement exists at any utilisation (tour:tap_columns in signoff/pending)
-@pytest.mark.xfail(strict=True, reason="tour:tap_columns: tap columns are spaced without regard to the widest cell")
+# Listed miss: with the tap columns as far apart as the limit allows, each row of a 76-site core
+# has gaps of 60 and 13 sites, the 13-site gaps hold no ovr cell, and at a utilisation of 0.788
+# detailed placement fails (tour:tap_columns in signoff/pending)
+@pytest.mark.xfail(strict=True, reason="tour:tap_columns: the last tap gap of a row is left too narrow for any ovr cell")
 def test_tap_gaps_hold_the_widest_cell(lef, tmp_path):
     status, lines = flow(lef, tmp_path / "tour", "0 0 44.16 46.24", "4.6 5.44 39.56 40.8", stop_after="placement")
     assert status == 0, "\n".join(lines[-20:])

@@ -2,7 +2,7 @@
 
 ROOT := ../..
 RUN := $(ROOT)/build/tour
-CELLS := ovr_tap_2h ovr_dxor2_1 ovr_dand2_1 ovr_conv_1
+CELLS := ovr_tap_2h ovr_dxor2_1 ovr_dand2_1 ovr_conv_1 ovr_ddff_1
 
 SITE_LEF ?= $(ROOT)/lef/ovr_dh.lef
 CELL_LEFS ?= $(CELLS:%=$(ROOT)/build/lef/%.lef)

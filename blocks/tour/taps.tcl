@@ -1,6 +1,6 @@
 # Row check and well taps
 
-# Place a row's tap columns evenly so that no gap between two taps exceeds twice the limit
+# Place a row's tap columns so that no gap between two taps exceeds twice the limit
 proc place_tap_columns {row master limit} {
   set block [ord::get_db_block]
   set width [$master getWidth]
@@ -8,16 +8,23 @@ proc place_tap_columns {row master limit} {
   set sites [$row getSiteCount]
   lassign [$row getOrigin] x0 y0
 
+  # Columns as far apart as the limit allows, so that the gaps hold the widest cells,
+  # and a last one at the row's end
   set reach [expr {($limit * 2 + $width) / $step}]
-  set columns [expr {int(ceil(double($sites - 1) / $reach)) + 1}]
-  for {set column 0} {$column < $columns} {incr column} {
-    set site [expr {round(double($column) * ($sites - 1) / ($columns - 1))}]
+  set places {}
+  for {set site 0} {$site < $sites - 1} {incr site $reach} {
+    lappend places $site
+  }
+  lappend places [expr {$sites - 1}]
+  set column 0
+  foreach site $places {
     set inst [odb::dbInst_create $block $master "tap_[$row getName]_$column"]
     $inst setOrient [$row getOrient]
     $inst setLocation [expr {$x0 + $site * $step}] $y0
     $inst setPlacementStatus FIRM
+    incr column
   }
-  return $columns
+  return $column
 }
 
 # Place tap columns in every row of the double-height site

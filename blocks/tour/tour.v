@@ -1,12 +1,12 @@
-// Converter and dual-rail gate chain
+// Converter, dual-rail gate chain and flip-flop
 
 module tour (
-  a, ck, ckd, b_t, b_f, c_t, c_f, d_t, d_f, e_t, e_f,
+  a, ck, ckd, reset_b, b_t, b_f, c_t, c_f, d_t, d_f, e_t, e_f,
   f_t, f_f, g_t, g_f, h_t, h_f, i_t, i_f,
   y_t, y_f
 );
 
-  input a, ck, ckd;
+  input a, ck, ckd, reset_b;
   input b_t, b_f;
   input c_t, c_f;
   input d_t, d_f;
@@ -18,7 +18,7 @@ module tour (
   output y_t, y_f;
 
   wire a_t, a_f;
-  wire s1_t, s1_f, s2_t, s2_f, s3_t, s3_f, s4_t, s4_f, s5_t, s5_f, s6_t, s6_f, s7_t, s7_f;
+  wire s1_t, s1_f, s2_t, s2_f, s3_t, s3_f, s4_t, s4_f, s5_t, s5_f, s6_t, s6_f, s7_t, s7_f, s8_t, s8_f;
 
   ovr_conv_1 entry (
     .D(a), .CK(ck), .CKD(ckd),
@@ -62,6 +62,11 @@ module tour (
 
   ovr_dxor2_1 stage8 (
     .A_T(s7_t), .A_F(s7_f), .B_T(i_t), .B_F(i_f),
-    .Y_T(y_t), .Y_F(y_f)
+    .Y_T(s8_t), .Y_F(s8_f)
+  );
+
+  ovr_ddff_1 state (
+    .D_T(s8_t), .D_F(s8_f), .CK(ck), .CKD(ckd), .RESET_B(reset_b),
+    .Q_T(y_t), .Q_F(y_f)
   );
 endmodule

@@ -29,7 +29,11 @@ KIT = {
     "ovr_dand2_1": "sky130_fd_sc_hd__and2_1",
     "ovr_dxor2_1": "sky130_fd_sc_hd__xor2_1",
     "ovr_conv_1": "sky130_fd_sc_hd__dlxtn_1",
+    "ovr_ddff_1": "sky130_fd_sc_hd__dfrtp_1",
 }
+
+# Settling limit of a stored node at the end of the transient, a fraction of vdd
+SETTLED = 0.1
 
 
 class LeakError(RuntimeError):
@@ -44,6 +48,7 @@ class State:
     clock: int                                    # stopped CK level, or None for a kit cell
     points: dict = field(default_factory=dict)    # input -> [(seconds, level)]
     current: float = None                         # into VPWR and VPB (A)
+    holds: dict = field(default_factory=dict)     # net -> level that the transient must leave on it
 
 
 def subcircuit(netlist):
@@ -57,7 +62,7 @@ def subcircuit(netlist):
     (name, (ports, nets)), = found.items()
     missing = [port for port in SUPPLIES if port not in ports]
     if missing:
-        raise LeakError(f"{path}: {name} has no {', '.join(missing)}")
+        raise LeakError(f"{netlist}: {name} has no {', '.join(missing)}")
     return name, ports, nets
 
 
@@ -130,11 +135,79 @@ def latch_states(ports, enable="GATE_N"):
     return states
 
 
+def flop_states(ports):
+    """ovr_ddff_1 holding 0 and 1 at each stopped clock level, and holding the 0 that RESET_B leaves over a 1.
+
+    Each value is captured in one TEL cycle with RESET_B high. The first rail of D
+    rises a quarter window after CK and the other rail a quarter window after CKD,
+    clear of setup and hold, and D then rests in precharge (0, 0) with CK low and
+    in post-charge (1, 1) with CK high, whatever the stored value. The slave
+    outputs y_t and y_f hold S_T and S_F.
+    """
+    missing = [port for port in ("D_T", "D_F", "CK", "CKD", "RESET_B") if port not in ports]
+    if missing:
+        raise LeakError(f"the flip-flop has no {', '.join(missing)}")
+    rise, fall, arrival, reset = TEVAL, PHASE + TEVAL, TEVAL / 4, 2 * PHASE
+    states = []
+    for clock in (0, 1):
+        for value, cleared in ((0, False), (1, False), (0, True)):
+            state = State(f"S={value}{' after reset' if cleared else ''} CK={clock}", clock)
+
+            # Run CK and CKD up, and down again for a stop at CK low
+            for rail, delay in (("CK", 0.0), ("CKD", TEVAL)):
+                state.points[rail] = [(0.0, 0), (rise + delay, 0), (rise + delay + RAMP, 1)]
+                if not clock:
+                    state.points[rail] += [(fall + delay, 1), (fall + delay + RAMP, 0)]
+
+            # Capture the value, or a 1 that RESET_B then clears
+            first, second = ("D_T", "D_F") if value or cleared else ("D_F", "D_T")
+            for rail, delay in ((first, 0.0), (second, TEVAL)):
+                state.points[rail] = [(0.0, 0), (rise + delay + arrival, 0), (rise + delay + arrival + RAMP, 1)]
+                if not clock:
+                    state.points[rail] += [(fall + TEVAL + arrival, 1), (fall + TEVAL + arrival + RAMP, 0)]
+            state.points["RESET_B"] = [(0.0, 1), (reset, 1)]
+            if cleared:
+                state.points["RESET_B"] += [(reset + RAMP, 0), (reset + TEVAL, 0), (reset + TEVAL + RAMP, 1)]
+            state.holds = {"y_t": value, "y_f": 1 - value}
+            states.append(state)
+    return states
+
+
+def register_states(ports, clock="CLK"):
+    """A kit flip-flop holding Q = 0 and 1 with its clock stopped low and high, with D at either level.
+
+    Neither clock level ties D to Q: with CLK low the master follows D while the
+    slave holds Q, and with CLK high D is shut out. Every (D, Q) is therefore a
+    stopped state, as for the kit latch while it is closed. Q is captured at a CLK
+    rise with D = Q and RESET_B high, and D moves last.
+    """
+    missing = [port for port in ("D", clock, "RESET_B", "Q") if port not in ports]
+    if missing:
+        raise LeakError(f"the kit flip-flop has no {', '.join(missing)}")
+    capture, fall, moved = PHASE, PHASE + PHASE / 2, 2 * PHASE + TEVAL
+    states = []
+    for level in (0, 1):
+        for stored, value in itertools.product((0, 1), repeat=2):
+            state = State(f"D={value} Q={stored} {clock}={level}", level)
+            state.points = {"D": [(0.0, stored), (moved, stored), (moved + RAMP, value)],
+                            clock: [(0.0, 0), (capture, 0), (capture + RAMP, 1)],
+                            "RESET_B": [(0.0, 1), (moved, 1)]}
+            if not level:
+                state.points[clock] += [(fall, 1), (fall + RAMP, 0)]
+            state.holds = {"Q": stored}
+            states.append(state)
+    return states
+
+
 def cell_states(ports):
+    if "RESET_B" in ports:
+        return flop_states(ports)
     return converter_states(ports) if "CKD" in ports else tel_states(ports)
 
 
 def reference_states(ports):
+    if "CLK" in ports:
+        return register_states(ports)
     return latch_states(ports) if "GATE_N" in ports else kit_states(ports)
 
 
@@ -246,9 +319,27 @@ def final_voltages(folder, header, netlist, name, ports, nets, states, vdd):
     return found
 
 
+def check_holds(states, ports, nets, voltages, vdd):
+    """Every stored level that a state names must be on its net at the end of the transient."""
+    ports, nets = {port.lower() for port in ports}, {net.lower() for net in nets}
+    for index, state in enumerate(states):
+        for net, wanted in state.holds.items():
+            if net.lower() in ports:
+                probe = f"s{index}_{net.lower()}"
+            elif net.lower() in nets:
+                probe = f"xs{index}.{net.lower()}"
+            else:
+                raise LeakError(f"the netlist has no net {net}, so state {state.name} cannot be checked")
+            volts = voltages[probe]
+            if abs(volts - wanted * vdd) > SETTLED * vdd:
+                raise LeakError(f"state {state.name} leaves {net} at {volts:.3f} V, not {wanted * vdd:g} V; "
+                                f"the transient did not set it")
+
+
 def currents(folder, header, netlist, name, ports, nets, states, vdd):
     """Supply current of every state at both conductances: {gmin: [amperes]}."""
     nodesets = final_voltages(folder, header, netlist, name, ports, nets, states, vdd)
+    check_holds(states, ports, nets, nodesets, vdd)
     output = _run(folder, "currents.sp", operating_deck(header, netlist, name, ports, states, vdd, nodesets))
     found = {GMIN: {}, GMIN_CHECK: {}}
     for line in output.splitlines():

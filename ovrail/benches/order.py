@@ -43,6 +43,18 @@ RAILS = ("A_T", "A_F", "B_T", "B_F", "Y_T", "Y_F")
 CONVERTERS = ("ovr_conv_1",)
 CONVERTER_RAILS = ("D", "CK", "CKD", "Y_T", "Y_F")
 CLOCK_TO_OUTPUT = 300e-12
+
+# Flip-flops capture D at CKD rise and give it on Q in the next evaluation. The
+# first rail of D arrives as late after CK rise as an input of a gate does, and
+# the other rail as late after CKD rise, with the post-charge wave.
+FLOPS = ("ovr_ddff_1",)
+FLOP_RAILS = ("D_T", "D_F", "CK", "CKD", "RESET_B", "Q_T", "Q_F")
+ARRIVALS = tuple(sorted({abs(skew) for skew in SKEWS}))   # in units of TEVAL
+CODES = {0: (0, 1), 1: (1, 0)}
+INVALID = (1, 1)
+PULSE = 2 * TEVAL         # RESET_B low
+STOPPED = 3 * TEVAL       # added to the clock level at which RESET_B pulses
+
 SUPPLY_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 DATA = "order.dat"
 DECK = "order.sp"
@@ -63,6 +75,13 @@ class Vector:
     end: float
     converter: bool = False
 
+    outputs = ("Y_T", "Y_F")
+    invalid = False
+
+    @property
+    def clocked(self):
+        return self.converter
+
     @property
     def arrivals(self):
         return {"A": self.evaluate + max(0.0, -self.skew), "B": self.evaluate + max(0.0, self.skew)}
@@ -71,6 +90,31 @@ class Vector:
         if self.converter:
             return f"D={self.a}" + (" moving after CK rise" if self.b else " held")
         return f"A={self.a} B={self.b} skew {self.skew * 1e12:+.0f} ps"
+
+
+@dataclass
+class FlopVector(Vector):
+    """One evaluation of a flip-flop: (a, b) is the code of D at CKD rise, and shown the code that Q must give."""
+
+    shown: tuple = None
+    reset: int = None       # clock level at which RESET_B pulses low after the capture
+
+    outputs = ("Q_T", "Q_F")
+
+    @property
+    def clocked(self):
+        return True
+
+    @property
+    def invalid(self):
+        return self.shown == INVALID
+
+    def label(self):
+        data = {CODES[0]: "D=0", CODES[1]: "D=1"}.get((self.a, self.b), f"D=({self.a},{self.b})")
+        text = f"{data} at {self.skew * 1e12:+.0f} ps"
+        if self.reset is not None:
+            text += f", RESET_B low at CK={self.reset}"
+        return text
 
 
 @dataclass
@@ -83,6 +127,7 @@ class Decoded:
     precharged: float = 0.0
     fallen: float = 0.0
     charged: float = None
+    delays: dict = field(default_factory=dict)      # from CK, for Q = (1, 1)
 
 
 @dataclass
@@ -91,6 +136,11 @@ class Report:
     errors: int
     min_gap: float = None
     delay: float = None
+    invalid: list = field(default_factory=list)
+
+    @property
+    def invalid_errors(self):
+        return sum(1 for decoded in self.invalid if decoded.problems)
 
 
 def schedule(function):
@@ -131,9 +181,19 @@ def converter_schedule():
     return vectors
 
 
+def clock_stimulus(vectors, vdd):
+    """CK high from evaluation to precharge, and CKD one TEVAL behind it."""
+    points = {"CK": [(0.0, 0.0)], "CKD": [(0.0, 0.0)]}
+    for vector in vectors:
+        for rail, delay in (("CK", 0.0), ("CKD", TEVAL)):
+            rise, fall = vector.evaluate + delay, vector.precharge + delay
+            points[rail] += [(rise, 0.0), (rise + RAMP, vdd), (fall, vdd), (fall + RAMP, 0.0)]
+    return points
+
+
 def converter_stimulus(vectors, vdd):
     """D set while CK is low, CK, and CKD one TEVAL behind CK."""
-    points = {"D": [(0.0, 0.0)], "CK": [(0.0, 0.0)], "CKD": [(0.0, 0.0)]}
+    points = {"D": [(0.0, 0.0)]}
     level = 0.0
     for vector in vectors:
         setup = vector.evaluate - PRECHARGE / 2
@@ -145,16 +205,59 @@ def converter_stimulus(vectors, vdd):
             move = vector.evaluate + CLOCK_TO_OUTPUT
             points["D"] += [(move, level), (move + RAMP, vdd - level)]
             level = vdd - level
-        for rail, rise in (("CK", vector.evaluate), ("CKD", vector.evaluate + TEVAL)):
-            fall = vector.precharge + (TEVAL if rail == "CKD" else 0.0)
+    return points | clock_stimulus(vectors, vdd)
+
+
+def flop_schedule():
+    """Every data value at every arrival of D, from and to both stored values, then RESET_B and the invalid code.
+
+    A power-up reset starts the run, so the first evaluation gives 0. RESET_B then
+    pulses at CK high and at CK low, each time while a 1 is held, and D = (1, 1)
+    is captured over a stored 0 and over a stored 1, each followed by a valid value.
+    """
+    late = ARRIVALS[-1]
+    steps = [(CODES[value], arrival, None) for arrival in ARRIVALS for value in (0, 1, 1, 0)]
+    steps += [(CODES[1], late, None), (CODES[1], late, 1), (CODES[1], late, None), (CODES[1], late, 0)]
+    steps += [(INVALID, late, None), (CODES[1], late, None), (INVALID, late, None), (CODES[0], late, None),
+              (CODES[0], late, None)]
+
+    # Time each vector, with a longer stop at the clock level where RESET_B pulses
+    vectors, start, stored = [], PRECHARGE, CODES[0]
+    for code, arrival, reset in steps:
+        precharge = start + HIGH + (STOPPED if reset == 1 else 0.0)
+        end = precharge + TEVAL + PRECHARGE + (STOPPED if reset == 0 else 0.0)
+        expected = {CODES[0]: 0, CODES[1]: 1}.get(stored)
+        vectors.append(FlopVector(*code, arrival * TEVAL, expected, start, precharge, end, shown=stored, reset=reset))
+        stored = CODES[0] if reset is not None else code
+        start = end
+    return vectors
+
+
+def flop_stimulus(vectors, vdd):
+    """D rails, RESET_B and both clocks.
+
+    The rails that are 1 in the code rise at the arrival and any other rail TEVAL
+    later, and both fall as long after CKD falls. RESET_B is low from the start until
+    halfway through the first precharge, and pulses TEVAL into a stopped clock level.
+    """
+    points = {"D_T": [(0.0, 0.0)], "D_F": [(0.0, 0.0)]}
+    reset = [(0.0, 0.0), (PRECHARGE / 2, 0.0), (PRECHARGE / 2 + RAMP, vdd)]
+    for vector in vectors:
+        arrival = vector.evaluate + vector.skew
+        fall = vector.precharge + TEVAL + vector.skew
+        for rail, level in (("D_T", vector.a), ("D_F", vector.b)):
+            rise = arrival if level else arrival + TEVAL
             points[rail] += [(rise, 0.0), (rise + RAMP, vdd), (fall, vdd), (fall + RAMP, 0.0)]
-    return points
+        if vector.reset is not None:
+            low = (vector.evaluate if vector.reset else vector.precharge) + 2 * TEVAL
+            reset += [(low, vdd), (low + RAMP, 0.0), (low + PULSE, 0.0), (low + PULSE + RAMP, vdd)]
+    return points | {"RESET_B": reset} | clock_stimulus(vectors, vdd)
 
 
 def subcircuit(netlist):
     """The name and ports of the one cell in the netlist that the bench knows."""
     path = Path(netlist)
-    known = (*FUNCTIONS, *CONVERTERS)
+    known = (*FUNCTIONS, *CONVERTERS, *FLOPS)
     try:
         found = {name: ports for name, (ports, _) in spice.subcircuits(path).items() if name in known}
     except spice.NetlistError as error:
@@ -173,7 +276,15 @@ def subcircuit(netlist):
 
 
 def columns(cell):
+    if cell in FLOPS:
+        return FLOP_RAILS
     return CONVERTER_RAILS if cell in CONVERTERS else RAILS
+
+
+def vectors_of(cell):
+    if cell in FLOPS:
+        return flop_schedule()
+    return converter_schedule() if cell in CONVERTERS else schedule(FUNCTIONS[cell])
 
 
 def deck(cell, ports, header, netlist, vectors, vdd, corner):
@@ -185,10 +296,9 @@ def deck(cell, ports, header, netlist, vectors, vdd, corner):
         "",
         f"Vpwr vpwr 0 {vdd}",
         f"Xdut {nodes} {cell}",
-        f"Cy_t y_t 0 {LOAD * 1e15:g}f",
-        f"Cy_f y_f 0 {LOAD * 1e15:g}f",
+        *(f"C{rail.lower()} {rail.lower()} 0 {LOAD * 1e15:g}f" for rail in columns(cell)[-2:]),
     ]
-    drive = converter_stimulus if cell in CONVERTERS else stimulus
+    drive = flop_stimulus if cell in FLOPS else converter_stimulus if cell in CONVERTERS else stimulus
     for rail, breakpoints in drive(vectors, vdd).items():
         pairs = " ".join(f"{t * 1e12:.3f}p {v:g}" for t, v in breakpoints)
         lines.append(f"V{rail.lower()} {rail.lower()} 0 PWL({pairs})")
@@ -277,56 +387,95 @@ def droop(waves, rail, start, stop, floor):
     return float(np.max(peaks[risen] - values[risen])) if risen.any() else 0.0
 
 
-def decode(waves, vector, vdd):
-    """The value that the output pair gives for one vector, and every rule that it breaks."""
-    decoded = Decoded(vector)
-    low, high, half = SETTLED * vdd, (1 - SETTLED) * vdd, vdd / 2
-    problems = decoded.problems
-
-    # Check precharge on both sides of the vector
+def precharged(decoded, waves, vdd):
+    """Check that both output rails are low at the start of evaluation and at the end of precharge."""
+    vector, low = decoded.vector, SETTLED * vdd
     for when, phase in ((vector.evaluate, "at the start of evaluation"), (vector.end, "at the end of precharge")):
-        for rail in ("Y_T", "Y_F"):
+        for rail in vector.outputs:
             volts = level(waves, rail, when)
             decoded.precharged = max(decoded.precharged, volts)
             if volts >= low:
-                problems.append(f"{rail} at {volts:.3f} V {phase}, not below {low:.3f} V")
+                decoded.problems.append(f"{rail} at {volts:.3f} V {phase}, not below {low:.3f} V")
+
+
+def held(decoded, waves, vdd):
+    """Check that both output rails rise and stay up until precharge."""
+    vector, low, high = decoded.vector, SETTLED * vdd, (1 - SETTLED) * vdd
+    for rail in vector.outputs:
+        fallen = droop(waves, rail, vector.evaluate, vector.precharge, low)
+        decoded.fallen = max(decoded.fallen, fallen)
+        if fallen > low:
+            decoded.problems.append(f"{rail} fell by {fallen:.3f} V during evaluation or post-charge")
+        volts = level(waves, rail, vector.precharge)
+        decoded.charged = volts if decoded.charged is None else min(decoded.charged, volts)
+        if volts <= high:
+            decoded.problems.append(f"{rail} at {volts:.3f} V at the end of post-charge, not above {high:.3f} V")
+
+
+def decode(waves, vector, vdd):
+    """The value that the output pair gives for one vector, and every rule that it breaks."""
+    decoded = Decoded(vector)
+    problems = decoded.problems
+    precharged(decoded, waves, vdd)
 
     # Find the first crossing of each output rail
-    for rail in ("Y_T", "Y_F"):
-        decoded.crossings[rail] = rise(waves, rail, half, vector.evaluate, vector.precharge)
-    true, false = decoded.crossings["Y_T"], decoded.crossings["Y_F"]
+    true_rail, false_rail = vector.outputs
+    for rail in vector.outputs:
+        decoded.crossings[rail] = rise(waves, rail, vdd / 2, vector.evaluate, vector.precharge)
+    true, false = decoded.crossings[true_rail], decoded.crossings[false_rail]
     if true is None and false is None:
-        problems.append("neither Y_T nor Y_F crossed vdd/2")
+        problems.append(f"neither {true_rail} nor {false_rail} crossed vdd/2")
     elif false is None or (true is not None and true < false):
         decoded.value = 1
     elif true is None or false < true:
         decoded.value = 0
     else:
-        problems.append("Y_T and Y_F crossed vdd/2 at the same time")
+        problems.append(f"{true_rail} and {false_rail} crossed vdd/2 at the same time")
     if true is not None and false is not None:
         decoded.gap = abs(true - false)
     if decoded.value is not None and decoded.value != vector.expected:
         problems.append(f"decoded {decoded.value}, expected {vector.expected}")
 
-    # Check that both rails rise and stay up until precharge
-    for rail in ("Y_T", "Y_F"):
-        fallen = droop(waves, rail, vector.evaluate, vector.precharge, low)
-        decoded.fallen = max(decoded.fallen, fallen)
-        if fallen > low:
-            problems.append(f"{rail} fell by {fallen:.3f} V during evaluation or post-charge")
-        volts = level(waves, rail, vector.precharge)
-        decoded.charged = volts if decoded.charged is None else min(decoded.charged, volts)
-        if volts <= high:
-            problems.append(f"{rail} at {volts:.3f} V at the end of post-charge, not above {high:.3f} V")
+    held(decoded, waves, vdd)
     return decoded
 
 
-def converter_delay(waves, decoded, vdd):
-    """CK rising to Y_T rising, 50% to 50%, on a clean vector that holds D = 1."""
+def decode_invalid(waves, vector, vdd):
+    """Q after D = (1, 1) was captured: both rails must cross vdd/2 in evaluation, after CK and before CKD."""
+    decoded = Decoded(vector)
+    problems = decoded.problems
+    precharged(decoded, waves, vdd)
+
+    # Time both rails against the clocks
+    half = vdd / 2
+    clock = rise(waves, "CK", half, vector.evaluate - RAMP, vector.precharge)
+    late = rise(waves, "CKD", half, vector.evaluate - RAMP, vector.precharge)
+    if clock is None or late is None:
+        raise OrderError(f"{vector.label()}: CK or CKD does not rise through vdd/2 in its vector")
+    for rail in vector.outputs:
+        crossing = decoded.crossings[rail] = rise(waves, rail, half, vector.evaluate, vector.precharge)
+        if crossing is None:
+            problems.append(f"{rail} did not cross vdd/2")
+            continue
+        decoded.delays[rail] = crossing - clock
+        if crossing <= clock:
+            problems.append(f"{rail} crossed vdd/2 {(clock - crossing) * 1e12:.1f} ps before CK")
+        elif crossing >= late:
+            problems.append(f"{rail} crossed vdd/2 {(crossing - late) * 1e12:.1f} ps after CKD, not in evaluation")
+    if len(decoded.delays) == 2:
+        decoded.gap = abs(decoded.crossings[vector.outputs[0]] - decoded.crossings[vector.outputs[1]])
+
+    held(decoded, waves, vdd)
+    return decoded
+
+
+def clock_delay(waves, decoded, vdd):
+    """CK rising to the true output rising, 50% to 50%, on the first clean vector that gives 1 with D held."""
     for chosen in decoded:
-        if chosen.vector.a == 1 and not chosen.vector.b and not chosen.problems:
-            start = rise(waves, "CK", vdd / 2, chosen.vector.evaluate - RAMP, chosen.vector.precharge)
-            stop = chosen.crossings["Y_T"]
+        vector = chosen.vector
+        if vector.expected == 1 and not (vector.converter and vector.b) and not chosen.problems:
+            start = rise(waves, "CK", vdd / 2, vector.evaluate - RAMP, vector.precharge)
+            stop = chosen.crossings[vector.outputs[0]]
             if start is not None and stop is not None:
                 return stop - start
     return None
@@ -346,11 +495,13 @@ def arc_delay(waves, decoded, vdd):
 
 
 def judge(waves, vectors, vdd):
-    decoded = [decode(waves, vector, vdd) for vector in vectors]
-    gaps = [d.gap for d in decoded if d.gap is not None]
-    delay = converter_delay if vectors and vectors[0].converter else arc_delay
-    return Report(decoded, sum(1 for d in decoded if d.problems), min(gaps) if gaps else None,
-                  delay(waves, decoded, vdd))
+    """Decode every vector. Q = (1, 1) after the invalid code is no data value, so it is judged on its own."""
+    decoded = [(decode_invalid if vector.invalid else decode)(waves, vector, vdd) for vector in vectors]
+    data = [d for d in decoded if not d.vector.invalid]
+    gaps = [d.gap for d in data if d.gap is not None]
+    delay = clock_delay if vectors and vectors[0].clocked else arc_delay
+    return Report(decoded, sum(1 for d in data if d.problems), min(gaps) if gaps else None,
+                  delay(waves, data, vdd), [d for d in decoded if d.vector.invalid])
 
 
 def environment(folder):
@@ -379,12 +530,23 @@ def simulate(folder, text, stop, rails=RAILS):
     return read_data(folder / DATA, stop, rails)
 
 
+def describe(decoded):
+    """What the output pair gave, for the vector's line."""
+    vector = decoded.vector
+    if vector.invalid:
+        found = ", ".join(f"{rail} +{delay * 1e12:.1f} ps" for rail, delay in decoded.delays.items())
+        return f"Q=(1,1) expected, {found or 'no rail rose'} from CK"
+    value = "none" if decoded.value is None else decoded.value
+    gap = "no gap" if decoded.gap is None else f"gap {decoded.gap * 1e12:.1f} ps"
+    return f"{vector.outputs[0][0]}={value} {gap}"
+
+
 def run(netlist, header, folder, vdd, corner):
     header, netlist, folder = Path(header), Path(netlist), Path(folder)
     if not header.is_file():
         raise OrderError(f"{header}: no such model header")
     cell, ports = subcircuit(netlist)
-    vectors = converter_schedule() if cell in CONVERTERS else schedule(FUNCTIONS[cell])
+    vectors = vectors_of(cell)
     folder.mkdir(parents=True, exist_ok=True)
     print(f"cell {cell} at {corner}: vdd {vdd:g} V, teval {TEVAL * 1e12:.0f} ps, slew {SLEW * 1e12:.0f} ps, "
           f"load {LOAD * 1e15:g} fF, {len(vectors)} vectors")
@@ -399,26 +561,39 @@ def run(netlist, header, folder, vdd, corner):
     # Decode and report each vector
     report = judge(waves, vectors, vdd)
     for number, decoded in enumerate(report.decoded, start=1):
-        value = "none" if decoded.value is None else decoded.value
-        gap = "no gap" if decoded.gap is None else f"gap {decoded.gap * 1e12:.1f} ps"
         verdict = "fails: " + "; ".join(decoded.problems) if decoded.problems else "ok"
-        print(f"vector {number} {decoded.vector.label()}: Y={value} {gap}, {verdict}")
+        print(f"vector {number} {decoded.vector.label()}: {describe(decoded)}, {verdict}")
     print(f"worst levels: {max(d.precharged for d in report.decoded):.3f} V precharged "
           f"(limit {SETTLED * vdd:.3f} V), {max(d.fallen for d in report.decoded):.3f} V fall "
           f"(limit {SETTLED * vdd:.3f} V), {min(d.charged for d in report.decoded):.3f} V post-charged "
           f"(limit {(1 - SETTLED) * vdd:.3f} V)")
-    arc = "CK->Y_T" if cell in CONVERTERS else "A_T->Y_T"
+    arc = "A_T->Y_T"
+    if cell in CONVERTERS or cell in FLOPS:
+        arc = f"CK->{vectors[0].outputs[0]}"
     if report.delay is None:
         print(f"delay {arc} rise: not measured, no clean vector for it")
     else:
         print(f"delay {arc} rise: {report.delay * 1e12:.1f} ps at slew {SLEW * 1e12:.0f} ps, "
               f"load {LOAD * 1e15:g} fF")
 
+    # State the result of the invalid code apart from the data values
+    for number, decoded in enumerate(report.decoded, start=1):
+        if not decoded.vector.invalid:
+            continue
+        if decoded.problems:
+            result = "not as the model: " + "; ".join(decoded.problems)
+        else:
+            result = (f"Q=(1,1), Q_T and Q_F rise {decoded.delays['Q_T'] * 1e12:.1f} ps and "
+                      f"{decoded.delays['Q_F'] * 1e12:.1f} ps after CK, before CKD, gap {decoded.gap * 1e12:.1f} ps")
+        print(f"invalid code (1,1) at D in vector {number - 1}, next evaluation: {result}")
+
     print(f"errors = {report.errors}")
     if report.min_gap is None:
         print("no vector had both output rails cross, so there is no smallest gap")
     else:
         print(f"min_gap_ps = {report.min_gap * 1e12:.2f}")
+    if cell in FLOPS:
+        print(f"invalid_errors = {report.invalid_errors}")
     return report
 
 
