@@ -29,10 +29,11 @@ module ovr_conv_1 (
 
   // Delays from lib/ovrail__tt_025C_1v80.lib at 0.12 ns and 0.0045 pF, written by ovrail.char
   specify
-    (CK => Y_T) = (0.1834, 0.1849);
-    (CKD => Y_T) = (0.1527, 0.1905);
-    (CK => Y_F) = (0.1846, 0.1859);
-    (CKD => Y_F) = (0.1526, 0.1905);
+    (CK => Y_T) = (0.1850, 0.1889);
+    (CKD => Y_T) = (0.1606, 0.2011);
+    (CK => Y_F) = (0.1861, 0.1898);
+    (CKD => Y_F) = (0.1620, 0.2032);
+    $setuphold(posedge CK, D, 0.3023, -0.2543);
   endspecify
 
 endmodule

@@ -55,11 +55,12 @@ cells.
      - high
      - Verilog and Liberty hold one state bit per branch, and the order bench
        tests the TEL behaviour.
-     - cells/ovr_ddff_1.v holds S_T and S_F, and the Liberty files give each
-       its own ff group. The logic check of ``signoff run`` drives ovr_ddff_1
-       through every input vector, (1, 1) at D included. order_ovr_ddff_1
-       captures (1, 1) twice and prints the next evaluation: Q = (1, 1) at tt
-       (both rails 119 ps after CK on the schematic).
+     - cells/ovr_ddff_1.v holds S_T and S_F. The logic check of ``signoff
+       run`` drove the extracted ovr_ddff_1 against that model for 225 steps
+       at each corner, and both outputs agreed. order_ovr_ddff_1 captures
+       (1, 1) twice and prints the next evaluation: Q = (1, 1) at tt. The
+       Liberty files do not hold ovr_ddff_1 yet (signoff/pending), so its
+       Liberty model is not checked.
    * - R4 (O3b, L5)
      - D to Y_F of ovr_conv_1 is negative unate, and D was transparent from CK
        rise to CKD rise. A D that moves during evaluation can make a downstream
