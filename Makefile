@@ -5,8 +5,6 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := ovr_tap_2h ovr_dxor2_1 ovr_dand2_1 ovr_conv_1 ovr_ddff_1
 LOGIC_CELLS := ovr_dxor2_1 ovr_dand2_1 ovr_conv_1 ovr_ddff_1
-# Cells in the Liberty files; the flip-flop's characterisation is not complete (see signoff/pending)
-CHAR_CELLS := ovr_tap_2h ovr_dxor2_1 ovr_dand2_1 ovr_conv_1
 # Cells whose Verilog models are rail functions, which the prover reads
 PROOF_CELLS := ovr_dxor2_1 ovr_dand2_1
 # Nearest kit cells, extracted for the leakage bench and the datasheet
@@ -21,7 +19,7 @@ STAGE = @echo "stage $(1): start"; start=$$(date +%s); trap 'echo "stage $(1): $
 all: venv proofs cells char pcells tour signoff
 
 # The unit tests synthesise the cells on their own, so they run beside the
-# characterisation
+# characterisation, which mostly waits on the flip-flop's two ngspice runs
 test: venv proofs cells
 	$(MAKE) --no-print-directory -j2 characterise unit
 	$(MAKE) --no-print-directory pcells route signoff
@@ -49,7 +47,7 @@ char: cells
 
 characterise:
 	$(call STAGE,characterise) signoff extract signoff/ovrail.toml $(LOGIC_CELLS) $(KIT_CELLS) && \
-		$(PY) -m ovrail.char --jobs $(JOBS) --lef build/lef --out build/lib $(CHAR_CELLS)
+		$(PY) -m ovrail.char --jobs $(JOBS) --lef build/lef --out build/lib $(CELLS)
 
 # Comparison with the nearest kit cells, written to doc/datasheet.md
 datasheet: char

@@ -9,6 +9,8 @@
 * the nfet chain and pulls it high, and the devices that reset does not use are tied on or
 * off, so either stored value leaves one off nfet and one off pfet on each storage node.
 *.ASYMMETRIC MPGS MPGP MNGS MNGP MPHS MPHP MNHS MNHP
+* The master's input nfets are widened and its feedback pfets narrowed, so that a first
+* rail arriving half an evaluation window after CK rise is still stored at ss.
 
 * True branch: master latch m_t, mb_t open while CKD is low, slave s_t, y_t open while CKD is high
 * Clock and reset inverters
@@ -19,16 +21,16 @@ XMNR_t reset RESET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 XMPMA_t pm_t D_T VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
 XMPMB_t m_t CKD pm_t VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
-XMNMB_t m_t ckdb_t nm_t VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNMA_t nm_t D_T VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNMB_t m_t ckdb_t nm_t VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XMNMA_t nm_t D_T VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XMPGS_t pg_t reset VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
 XMPGI_t mb_t m_t pg_t VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
 XMPGP_t mb_t VPWR VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
 XMNGI_t mb_t m_t ng_t VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNGS_t ng_t VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNGP_t mb_t reset VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPFA_t pf_t mb_t VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
-XMPFB_t m_t ckdb_t pf_t VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+XMPFA_t pf_t mb_t VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMPFB_t m_t ckdb_t pf_t VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMNFB_t m_t CKD nf_t VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNFA_t nf_t mb_t VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
@@ -65,16 +67,16 @@ XMNR_f reset_image RESET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 XMPMA_f pm_f D_F VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
 XMPMB_f m_f CKD pm_f VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
-XMNMB_f m_f ckdb_f nm_f VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNMA_f nm_f D_F VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNMB_f m_f ckdb_f nm_f VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XMNMA_f nm_f D_F VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XMPGS_f pg_f VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
 XMPGI_f mb_f m_f pg_f VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
 XMPGP_f mb_f RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
 XMNGI_f mb_f m_f ng_f VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNGS_f ng_f RESET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNGP_f mb_f VGND VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPFA_f pf_f mb_f VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
-XMPFB_f m_f ckdb_f pf_f VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+XMPFA_f pf_f mb_f VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMPFB_f m_f ckdb_f pf_f VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMNFB_f m_f CKD nf_f VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNFA_f nf_f mb_f VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 

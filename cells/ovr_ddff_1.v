@@ -36,4 +36,16 @@ module ovr_ddff_1 (
   assign Q_T = CKD | (CK & S_T);
   assign Q_F = CKD | (CK & S_F);
 
+  // Delays from lib/ovrail__tt_025C_1v80.lib at 0.12 ns and 0.0045 pF, written by ovrail.char
+  specify
+    (CK => Q_T) = (0.1929, 0.1923);
+    (CKD => Q_T) = (0.1832, 0.2404);
+    (RESET_B => Q_T) = (0.3776);
+    (CK => Q_F) = (0.1927, 0.1923);
+    (CKD => Q_F) = (0.1817, 0.2362);
+    (RESET_B => Q_F) = (0.3394);
+    $setuphold(posedge CKD, D_T, 0.3563, -0.1449);
+    $setuphold(posedge CKD, D_F, 0.3883, -0.1242);
+  endspecify
+
 endmodule

@@ -58,9 +58,10 @@ cells.
      - cells/ovr_ddff_1.v holds S_T and S_F. The logic check of ``signoff
        run`` drove the extracted ovr_ddff_1 against that model for 225 steps
        at each corner, and both outputs agreed. order_ovr_ddff_1 captures
-       (1, 1) twice and prints the next evaluation: Q = (1, 1) at tt. The
-       Liberty files do not hold ovr_ddff_1 yet (signoff/pending), so its
-       Liberty model is not checked.
+       (1, 1) twice and prints the next evaluation: Q = (1, 1) at both
+       corners. The Liberty files hold two ff groups, IQ_T cleared and IQ_F
+       preset while RESET_B is low, and the liberty and arcs checks of
+       ``signoff run`` passed on them at both corners (2026-12-20).
    * - R4 (O3b, L5)
      - D to Y_F of ovr_conv_1 is negative unate, and D was transparent from CK
        rise to CKD rise. A D that moves during evaluation can make a downstream
@@ -121,7 +122,8 @@ cells.
        caught by spec:pairs_ovr_dand2_1. The entries ddff_branch_resized_ck0
        and ddff_branch_resized_ck1 rebuild ovr_ddff_1 with MPHI_f drawn
        0.42 um wide, and are caught by spec:leak_ovr_ddff_1_spread_ck0
-       (4.03% at tt) and _ck1 (4.33% at tt) in ``signoff run`` on 2026-12-20.
+       (4.03% at tt) and _ck1 (4.33% at tt) in ``signoff run`` on 2026-12-20,
+       after the master's input nfets and feedback pfets were resized.
    * - R9 (L4)
      - The kit's Liberty leakage differs from its own netlist by factors of 3
        to 6, so it cannot serve as the second calculation of the leakage
@@ -172,10 +174,10 @@ cells.
      - test_resized_flip_flop_builds in tests/test_faults.py builds the
        patched cell and finds the one stepped diffusion. The hand calculation
        in tests/faults/ddff_branch_resized.patch, from one off pfet of 0.42 um
-       against 0.79 um simulated alone, expects spreads of about 4.3% (CK low)
-       and 4.7% (CK high) at tt, and the faults check of ``signoff run``
-       measured 4.03% and 4.33% there. At ss it measured 0.63% and 0.60%, below
-       the 1% bar, so the catch rests on tt.
+       against 0.79 um simulated alone, expects spreads of about 4.1% (CK low)
+       and 4.4% (CK high) at tt, and the faults check of ``signoff run``
+       measured 4.03% and 4.33% there (2026-12-20). At ss it measured 0.61%
+       and 0.60%, below the 1% bar, so the catch rests on tt.
    * - R12 (B5)
      - A floorplan of ovr_dh rows only leaves n-well gaps below 1.27 um
        between cells, and the flow's fill, CTS and port buffering need

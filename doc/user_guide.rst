@@ -341,6 +341,63 @@ against the rise of CK are found by bisection at the middle slew of 0.12 ns on
 both pins. A setup or hold time passes when the rail of the bit that must win
 rises and the other rail never moves by half its swing.
 
+ovr_ddff_1 is described as two flip-flops clocked on CKD: IQ_T takes D_T and is
+cleared while RESET_B is low, and IQ_F takes D_F and is preset while RESET_B is
+low, with Q_T = CKD + CK IQ_T and Q_F = CKD + CK IQ_F. Its arcs run from CK, CKD
+and RESET_B. Setup and hold of each data rail against CKD rise, recovery and
+removal of RESET_B, the least high and low widths of CKD and the least low width
+of RESET_B are found by bisection at 0.12 ns on both pins. Each search runs
+twice, with the other inputs high and with them low until the clock has fallen,
+and the Liberty file takes the larger time. A constraint passes when both
+outputs show the bits that the cell must hold once the clock has fallen again.
+Inner nodes of the off stacks settle through leakage alone, so each stored state
+is set by a transient that runs on for 10 ms and is read at its end.
+
+.. list-table:: ovr_ddff_1 constraints at 0.12 ns (ns), from the Liberty files written on 2026-12-20
+   :header-rows: 1
+
+   * - Constraint
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - setup of a rising D_T / D_F
+     - 0.145 / 0.125
+     - 0.279 / 0.241
+   * - hold of a rising D_T / D_F
+     - -0.145 / -0.124
+     - -0.279 / -0.241
+   * - setup of a falling D_T / D_F
+     - 0.356 / 0.388
+     - 0.524 / 0.579
+   * - recovery of RESET_B
+     - 0.013
+     - 0.103
+   * - removal of RESET_B
+     - -0.008
+     - -0.016
+   * - least CKD high / low width
+     - 0.264 / 0.341
+     - 0.449 / 0.512
+   * - least RESET_B low width
+     - 0.238
+     - 0.316
+
+The arcs check of ``signoff run`` does not simulate these constraints,
+because no input sequence that it allows shows them. ``python -m ovrail.char
+--confirm lib/ovrail__tt_025C_1v80.lib ovr_ddff_1`` (and the same with the
+slow file) simulates each of them again from the bits that RESET_B forces,
+with the middle load and the other inputs low, and requires the cell to work
+5% past each constraint and to fail 30% short of it. On 2026-12-20 it agreed
+on 10 of 13 constraints at tt_025C_1v80 and 11 of 13 at ss_100C_1v60. The hold
+of a rising D_T and the removal of RESET_B fail 5% past their Liberty values
+at both corners, and the recovery of RESET_B at tt still works 30% short of
+it. These are listed in signoff/pending.
+
+In TEL a data rail rises only in evaluation and falls in precharge, so the
+rising setup bounds the latest first rail, and the falling setup has no use in
+a TEL block. The master's input nfets are 0.5 um wide and its feedback pfets
+0.42 um, so that a first rail arriving 300 ps after CK rise, half the 600 ps
+window of the order bench, is stored at ss_100C_1v60.
+
 The specify block of each Verilog model in cells/ is written from the
 typical Liberty file by ``python -m ovrail.char --specify
 lib/ovrail__tt_025C_1v80.lib CELL ...``, with the middle entry of each delay

@@ -386,7 +386,15 @@ def switching(cell, related, side):
 def quiet_state(cell, related):
     """Side levels at which the related input switches no output, or None."""
     index = cell.inputs.index(related)
-    for levels in itertools.product((0, 1), repeat=len(cell.inputs) - 1):
+    others = [pin for pin in cell.inputs if pin != related]
+    candidates = list(itertools.product((0, 1), repeat=len(cell.inputs) - 1))
+    if flip_flop(cell):
+        # Quiet states of a flip-flop differ tenfold in energy with the bits they hold, so
+        # those with a control asserted come first: they hold the bits of power-up reset
+        controls = asynchronous_pins(cell)
+        candidates.sort(key=lambda levels: -sum(level == controls[pin][0] for pin, level in zip(others, levels)
+                                                if pin in controls))
+    for levels in candidates:
         low = levels[:index] + (0,) + levels[index:]
         high = levels[:index] + (1,) + levels[index:]
         if all(cell.tables[output][low] == cell.tables[output][high] for output in cell.outputs):
@@ -493,14 +501,17 @@ def _run_lines(cell, run, vdd):
     window = f"from={at['rise']:.6g}n to={ends['rise']}"
     back = f"from={at['fall']:.6g}n to={ends['fall']}"
     tail = 0.2
-    lines += [
-        f"meas tran er integ i(vvpwr) {window}", f"meas tran erb integ i(vvpb) {window}",
-        f"meas tran ef integ i(vvpwr) {back}", f"meas tran efb integ i(vvpb) {back}",
-        f"meas tran il avg i(vvpwr) from={stop - tail:.6g}n to={stop:.6g}n",
-        f"meas tran ilb avg i(vvpb) from={stop - tail:.6g}n to={stop:.6g}n",
-        f"meas tran qr integ i(v{related}) {window}",
-        f"meas tran qf integ i(v{related}) {back}",
-    ]
+    lines += [f"meas tran er integ i(vvpwr) {window}", f"meas tran erb integ i(vvpb) {window}",
+              f"meas tran ef integ i(vvpwr) {back}", f"meas tran efb integ i(vvpb) {back}"]
+    if flip_flop(cell):
+        # An average fails where the long steps of a slow edge leave one point in the tail
+        lines += [f"meas tran qil integ i(vvpwr) from={stop - tail:.6g}n to={stop:.6g}n",
+                  f"meas tran qilb integ i(vvpb) from={stop - tail:.6g}n to={stop:.6g}n",
+                  f"let il = qil / {tail * 1e-9:g}", f"let ilb = qilb / {tail * 1e-9:g}"]
+    else:
+        lines += [f"meas tran il avg i(vvpwr) from={stop - tail:.6g}n to={stop:.6g}n",
+                  f"meas tran ilb avg i(vvpb) from={stop - tail:.6g}n to={stop:.6g}n"]
+    lines += [f"meas tran qr integ i(v{related}) {window}", f"meas tran qf integ i(v{related}) {back}"]
     results += ["er", "erb", "ef", "efb", "il", "ilb", "qr", "qf"]
     lines.append(f'echo "RESULT {run.tag} ' + " ".join(f"{name}=$&{name}" for name in results) + '"')
     return lines
@@ -527,6 +538,7 @@ KINDS = ("setup", "hold", "recovery", "removal", "pulse")
 HIGH = 1.0                          # ns, how long a flip-flop's clock stays high after the edge under test
 EDGE = 2.0                          # ns, 50% point of a latch's clock edge under test
 FLIP_EDGE = 3.0                     # ns, the same for a flip-flop, after its loading pulse and new data
+RAISED = 5.3                        # ns, when a flip-flop's other inputs rise to show its bits, after its clock falls
 
 
 @dataclass
@@ -569,10 +581,10 @@ def constraints(cell):
     return found
 
 
-def _bisection(constraint, moving, stop, sample, checks, standing=(), since=0.0):
+def _bisection(constraint, key, moving, stop, sample, checks, standing=(), since=0.0):
     """A search that keeps the least time that passes: every check holds at the sample, and no standing output rises by half."""
     # Shell variables carry the bounds, because each tran starts a plot of its own vectors
-    lines = [f"* {constraint.label}",
+    lines = [f"* {constraint.label}, {key}",
              f"set lo = {constraint.span[0]}e-9", f"set hi = {constraint.span[1]}e-9",
              f"repeat {SEARCH_STEPS}", "let mid = ($lo + $hi) / 2", 'set middle = "$&mid"', *moving,
              f"tran 1p {stop:.6g}n 0 10p"]
@@ -586,7 +598,7 @@ def _bisection(constraint, moving, stop, sample, checks, standing=(), since=0.0)
         lines.append(f"meas tran {name} max v({output.lower()}) from={since:.6g}e-9 to={stop:.6g}e-9")
         tests.append(f"({name} < {threshold:g})")
     lines += ["if " + " & ".join(tests), 'set hi = "$middle"', "else", 'set lo = "$middle"', "end", "end",
-              f'echo "CONSTRAINT {constraint.key} $hi $lo"']
+              f'echo "CONSTRAINT {key} $hi $lo"']
     return lines
 
 
@@ -640,17 +652,18 @@ def _latch_search(cell, constraint, vdd):
     winner = new_bit if constraint.kind == "setup" else not new_bit
     rising, standing = cell.outputs if winner else cell.outputs[::-1]
     moving = _edge_lines(data, start, end, EDGE, "-" if constraint.kind == "setup" else "+", ramp, stop)
-    return lines + _bisection(constraint, moving, stop, stop - 0.2, [(rising, 1, vdd / 2)],
+    return lines + _bisection(constraint, constraint.key, moving, stop, stop - 0.2, [(rising, 1, vdd / 2)],
                               [(standing, vdd / 2)], EDGE - 0.5)
 
 
-def _flip_flop_search(cell, constraint, vdd):
+def _flip_flop_search(cell, constraint, vdd, others):
     """A constraint of a flip-flop, read from its outputs after the clock has fallen again.
 
-    The clock pulses first to load the old bits, and every input but the clock, data and
-    controls stays high. Data and control edges are placed by their 50% points against the
-    clock's. The search passes where every output ends past half its swing on the side of
-    the bits that the cell must hold.
+    The clock pulses first to load the old bits. Every input but the clock, data and
+    controls stays high, or with others at 0 stays low until RAISED and is then raised
+    to read the outputs. Data and control edges are placed by their 50% points against
+    the clock's. The search passes where every output ends past half its swing on the
+    side of the bits that the cell must hold.
     """
     clock = storing_edge(cell)[0]
     data, controls = data_pins(cell), asynchronous_pins(cell)
@@ -694,9 +707,11 @@ def _flip_flop_search(cell, constraint, vdd):
             moving = _edge_lines(pin, vdd * active, vdd * (1 - active), edge,
                                  "-" if kind == "recovery" else "+", ramp, stop)
     for name in cell.inputs:
-        if name not in waves and name != pin:
-            level = vdd * (1 - controls[name][0]) if name in controls else vdd
+        if name in controls and name not in waves and name != pin:
+            level = vdd * (1 - controls[name][0])
             waves[name] = [(0, level), (stop, level)]
+        elif name not in waves and name != pin:
+            waves[name] = [(0, vdd), (stop, vdd)] if others else [(0, 0), (RAISED - half, 0), (RAISED + half, vdd), (stop, vdd)]
 
     # Outputs with the clock low, the controls idle and every other input high
     held = {name: 1 for name in cell.inputs} | {clock: 0} | {name: 1 - active for name, (active, _) in controls.items()}
@@ -706,12 +721,17 @@ def _flip_flop_search(cell, constraint, vdd):
     lines = [f"alter cload_{output.lower()} {LOADS[0]:.6g}p" for output in cell.outputs]
     lines += [f"alter @v{name.lower()}[pwl] = [ {_pwl(points)} ]" for name, points in waves.items()]
     checks = [(output, shown[output], vdd / 2) for output in cell.outputs]
-    return lines + _bisection(constraint, moving, stop, stop - 0.2, checks)
+    return lines + _bisection(constraint, search_keys(cell, constraint)[1 - others], moving, stop, stop - 0.2, checks)
+
+
+def search_keys(cell, constraint):
+    """The searches of a constraint: a flip-flop's runs with its other inputs high and with them low at the edge."""
+    return [f"{constraint.key}:high", f"{constraint.key}:low"] if flip_flop(cell) else [constraint.key]
 
 
 def _search_lines(cell, constraint, vdd):
     if flip_flop(cell):
-        return _flip_flop_search(cell, constraint, vdd)
+        return _flip_flop_search(cell, constraint, vdd, 1) + _flip_flop_search(cell, constraint, vdd, 0)
     return _latch_search(cell, constraint, vdd)
 
 
@@ -896,11 +916,12 @@ def check_constraints(cell, corner, results):
     for constraint in constraints(cell):
         low, high = constraint.span
         step = (high - low) / 2 ** SEARCH_STEPS
-        found = results.get(f"constraint:{constraint.key}")
-        if found is None:
-            raise CharError(f"{cell.name} at {corner.name}: no result for the {constraint.label}")
-        if found["pass"] * 1e9 > high - step or found["fail"] * 1e9 < low + step:
-            raise CharError(f"{cell.name} at {corner.name}: the {constraint.label} lies outside {low} to {high} ns")
+        for key in search_keys(cell, constraint):
+            found = results.get(f"constraint:{key}")
+            if found is None:
+                raise CharError(f"{cell.name} at {corner.name}: no result for the {constraint.label} ({key})")
+            if found["pass"] * 1e9 > high - step or found["fail"] * 1e9 < low + step:
+                raise CharError(f"{cell.name} at {corner.name}: the {constraint.label} lies outside {low} to {high} ns")
 
 
 def simulate(cell, corner, netlist, work):
@@ -988,10 +1009,10 @@ def tables(cell, corner, chosen, results, leaks):
     for tag, value in leaks.items():
         leakage[tag] = -(value["ipwr"] + value["ipb"]) * vdd * 1e9
 
-    # Constraints in ns, the least time that passed
+    # Constraints in ns, the least time that passed every search of one
     for constraint in constraints(cell):
         related, values = timing.setdefault(("constraint", constraint.kind, constraint.pin), (constraint.related, {}))
-        values[constraint.direction] = results[f"constraint:{constraint.key}"]["pass"] * 1e9
+        values[constraint.direction] = max(results[f"constraint:{key}"]["pass"] for key in search_keys(cell, constraint)) * 1e9
     return timing, power, capacitance, leakage
 
 

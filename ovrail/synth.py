@@ -59,12 +59,40 @@ def _span(a, b, half):
     return (snap(min(x0, x1) - half), snap(min(y0, y1) - half), snap(max(x0, x1) + half), snap(max(y0, y1) + half))
 
 
+def check_contact_rows(cell, kind, widths):
+    """Refuse a contact width whose li1 leaves its rows."""
+    rows = PFET_ROWS if kind == "p" else NFET_ROWS
+    for width in sorted(widths):
+        licons = licon_stack(PFET_BOTTOM if kind == "p" else snap(NFET_TOP - width),
+                             (PFET_BOTTOM + width) if kind == "p" else NFET_TOP, 0.06)
+        bottom, top = licons[0] - 0.085 - 0.08, licons[-1] + 0.085 + 0.08
+        if bottom < row_y(rows[0]) - 0.085 - 1e-9 or top > row_y(rows[-1]) + 0.085 + 1e-9:
+            raise SynthesisError(f"{cell}: a {kind}fet of W {width} um does not fit its contact rows")
+
+
+def diffusion_bottom(kind, half, w):
+    y0 = PFET_BOTTOM if kind == "p" else snap(NFET_TOP - w)
+    return snap(CELL_HEIGHT - y0 - w) if half == "t" else y0
+
+
+def unjoined_contacts(kind, half, strip, widths):
+    """(track, net, rows) of each contact column whose licons leave a contact row unjoined."""
+    rows = sorted(row(j, half) for j in (PFET_ROWS if kind == "p" else NFET_ROWS))
+    found = []
+    for (track, role, net), width in zip(strip, widths):
+        if role != "contact":
+            continue
+        bottom = diffusion_bottom(kind, half, width)
+        licons = licon_stack(bottom, snap(bottom + width), 0.06)
+        low, high = licons[0] - 0.085 - 0.08, licons[-1] + 0.085 + 0.08
+        if any(row_y(j) + 0.085 < low - 1e-9 or row_y(j) - 0.085 > high + 1e-9 for j in rows):
+            found.append((track, net, rows))
+    return found
+
+
 def to_plan(circuit, layout, wires, points):
     """A plan for ovrail.draw from a placement and its routes."""
     plan = Plan(circuit.name, snap(layout.width * SITE_WIDTH))
-    def extent(kind, half, w):
-        y0 = PFET_BOTTOM if kind == "p" else snap(NFET_TOP - w)
-        return snap(CELL_HEIGHT - y0 - w) if half == "t" else y0
 
     # Diffusion strips, with the li1 over each contact column. A column between
     # gates of two widths takes the wider, so the diffusion steps beside the narrow gate.
@@ -80,14 +108,14 @@ def to_plan(circuit, layout, wires, points):
                    for track, role, name in strip]
         for column, width in zip(columns, widths):
             if abs(width - w) > 1e-9:
-                column.y0, column.w = extent(kind, half, width), width
-        plan.strips.append(Strip(kind, extent(kind, half, w), w, l, columns))
-        rows = PFET_ROWS if kind == "p" else NFET_ROWS
-        licons = licon_stack(PFET_BOTTOM if kind == "p" else snap(NFET_TOP - w),
-                             (PFET_BOTTOM + w) if kind == "p" else NFET_TOP, 0.06)
-        if licons[0] - 0.085 - 0.08 < row_y(rows[0]) - 0.085 - 1e-9 or \
-                licons[-1] + 0.085 + 0.08 > row_y(rows[-1]) + 0.085 + 1e-9:
-            raise SynthesisError(f"{circuit.name}: a {kind}fet of W {w} um does not fit its contact rows")
+                column.y0, column.w = diffusion_bottom(kind, half, width), width
+        plan.strips.append(Strip(kind, diffusion_bottom(kind, half, w), w, l, columns))
+        contacts = {width for (_, role, _), width in zip(strip, widths) if role == "contact"}
+        check_contact_rows(circuit.name, kind, contacts | {w})
+
+        # Join the rows of a narrow contact column, which its licons do not span
+        for track, net, rows in unjoined_contacts(kind, half, strip, widths):
+            plan.li1.append((_span((track, rows[0]), (track, rows[-1]), 0.085), net))
 
     for point, net in layout.contacts.items():
         plan.li1.append((_box(point, 0.085, 0.085), net))

@@ -109,7 +109,7 @@ def test_garbled_number_fails():
 
 
 # Committed views
-@pytest.mark.parametrize("name", ["ovr_dand2_1", "ovr_dxor2_1"])
+@pytest.mark.parametrize("name", ["ovr_dand2_1", "ovr_dxor2_1", "ovr_conv_1", "ovr_ddff_1"])
 def test_verilog_delays_come_from_the_liberty(name):
     text = (ROOT / "cells" / f"{name}.v").read_text()
     block = re.search(r"  // Delays from .*?endspecify\n", text, re.DOTALL)
@@ -143,7 +143,8 @@ def test_garbled_latch_function_fails(text, words):
 
 
 def constraint_results(cell, key, passed, failed):
-    results = {f"constraint:{constraint.key}": {"pass": 0.1e-9, "fail": 0.09e-9} for constraint in char.constraints(cell)}
+    results = {f"constraint:{search}": {"pass": 0.1e-9, "fail": 0.09e-9}
+               for constraint in char.constraints(cell) for search in char.search_keys(cell, constraint)}
     results[f"constraint:{key}"] = {"pass": passed, "fail": failed}
     return results
 
@@ -243,7 +244,7 @@ def test_flip_flop_constraints():
         "setup:rise:D", "setup:fall:D", "hold:rise:D", "hold:fall:D"]
 
 
-@pytest.mark.parametrize("key, span", [("removal:rise:RESET_B", char.SEARCH), ("pulse:rise:CKD", char.WIDTH_SEARCH)])
+@pytest.mark.parametrize("key, span", [("removal:rise:RESET_B:low", char.SEARCH), ("pulse:rise:CKD:high", char.WIDTH_SEARCH)])
 @pytest.mark.parametrize("where, inside", [("high_inside", True), ("high_end", False), ("low_end", False)])
 def test_flip_flop_search_must_end_inside_its_range(key, span, where, inside):
     ddff = flip_flop()
@@ -254,15 +255,15 @@ def test_flip_flop_search_must_end_inside_its_range(key, span, where, inside):
     if inside:
         char.check_constraints(ddff, char.corners()[0], results)
     else:
-        label = {"removal:rise:RESET_B": "removal of a rise of RESET_B", "pulse:rise:CKD": "high pulse width of CKD"}[key]
+        label = {"removal:rise:RESET_B:low": "removal of a rise of RESET_B", "pulse:rise:CKD:high": "high pulse width of CKD"}[key]
         with pytest.raises(char.CharError, match=f"{label} lies outside"):
             char.check_constraints(ddff, char.corners()[0], results)
 
 
 def test_missing_search_fails():
     ddff = flip_flop()
-    results = constraint_results(ddff, "pulse:fall:CKD", 0.2e-9, 0.19e-9)
-    del results["constraint:recovery:rise:RESET_B"]
+    results = constraint_results(ddff, "pulse:fall:CKD:low", 0.2e-9, 0.19e-9)
+    del results["constraint:recovery:rise:RESET_B:low"]
     with pytest.raises(char.CharError, match="no result for the recovery"):
         char.check_constraints(ddff, char.corners()[0], results)
 
@@ -303,7 +304,11 @@ def test_flip_flop_search_reads_the_stored_bits():
     ddff, vdd = flip_flop(), 1.8
     for constraint in char.constraints(ddff):
         lines = char._search_lines(ddff, constraint, vdd)
-        assert lines[-1] == f'echo "CONSTRAINT {constraint.key} $hi $lo"'
+        echoes = [line for line in lines if line.startswith('echo "CONSTRAINT')]
+        assert echoes == [f'echo "CONSTRAINT {key} $hi $lo"' for key in (f"{constraint.key}:high", f"{constraint.key}:low")]
+        # The other inputs stay high in the first search, and rise after the clock falls in the second
+        ck = [line for line in lines if line.startswith("alter @vck[pwl]")]
+        assert ck[0].endswith(" 0 1.8 7e-09 1.8 ]") and " 0 5.285e-09 0 5.315e-09 1.8 " in ck[1]
         test = next(line for line in lines if line.startswith("if "))
         # Setup of a rise of D_T stores 1 in the true branch; the false branch keeps its 0
         if constraint.key == "setup:rise:D_T":

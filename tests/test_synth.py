@@ -169,3 +169,29 @@ def test_partial_route_hints_only_its_own_nets(converter_placement):
     proto = router.model.proto
     hinted = {proto.variables[index].name for index in proto.solution_hint.vars}
     assert hinted and all("h_f" in name or "h_t" in name for name in hinted)
+
+
+# Contact rows of each diffusion width
+@pytest.mark.parametrize("kind, width", [("n", 0.42), ("n", 0.6), ("p", 0.42), ("p", 0.79), ("p", 0.9)])
+def test_contact_li1_stays_in_its_rows(kind, width):
+    synth.check_contact_rows("cell", kind, {width})
+
+
+@pytest.mark.parametrize("kind, widths, words", [
+    ("n", {0.42, 0.61}, "nfet of W 0.61 um does not fit"),
+    ("p", {0.91}, "pfet of W 0.91 um does not fit"),
+])
+def test_contact_width_out_of_its_rows_fails(kind, widths, words):
+    with pytest.raises(place.SynthesisError, match=words):
+        synth.check_contact_rows("cell", kind, widths)
+
+
+@pytest.mark.parametrize("half", ["t", "f"])
+def test_narrow_contacts_are_joined_to_every_row(half):
+    strip = [(0, "contact", "VGND"), (1, "gate", "MN1"), (2, "contact", "n1"), (3, "gate", "MN2"), (4, "contact", "y")]
+    assert synth.unjoined_contacts("n", half, strip, [0.42, 0.42, 0.42, 0.42, 0.42]) == []
+    found = synth.unjoined_contacts("n", half, strip, [0.6, 0.6, 0.6, 0.42, 0.42])
+    assert [(track, net) for track, net, _ in found] == [(0, "VGND"), (2, "n1")]
+    assert found[0][2] == sorted(place.row(j, half) for j in place.NFET_ROWS)
+    pfets = synth.unjoined_contacts("p", half, strip, [0.42, 0.42, 0.79, 0.79, 0.79])
+    assert [(track, net) for track, net, _ in pfets] == [(0, "VGND")]

@@ -71,20 +71,16 @@ Everything that the build writes goes to build/, which is not committed.
 
 CI runs `.ci/run`, which installs the system packages it needs, checks the tools and the PDK, and calls `make test` with a limit of 60 minutes for the whole run. It prints the time of each stage as it goes, the sign-off verdicts and signoff/pending.
 
-The figures below are from one run of `.ci/run` on a clean clone on an 8-core machine (2026-12-20, commit b96cbc3, with four cells).
+The figures below are from one run of `.ci/run` on a clean clone on an 8-core machine (2026-12-20, commit 538aafa, with five cells, the flip-flop not yet characterised). The characterisation runs beside the unit tests, so the two stages overlap.
 
 | stage | time |
 |---|---|
-| system packages | 5 s |
-| install (.venv) | 40 s |
-| rail function proofs | 1 s |
-| build cells (CP-SAT synthesis) | 53 s |
-| characterise (Liberty, two corners) | 181 s |
-| unit tests | 302 s |
-| build PCell grid | 0 s |
-| place and route (blocks/tour) | 32 s |
-| sign-off of the library | 100 s |
-| sign-off of the PCell grid | 8 s |
-| whole CI run | 722 s |
+| build cells (CP-SAT synthesis) | 361 s |
+| characterise (Liberty, two corners) | 254 s |
+| unit tests | 1,128 s |
+| place and route (blocks/tour) | 159 s |
+| sign-off of the library, faults included | 561 s |
+| sign-off of the PCell grid | 10 s |
+| whole CI run | 2,268 s |
 
-On 2 of the same machine's cores, `taskset -c 0,1 make char JOBS=2` took 102 s to build the four cells and 352 s to characterise them (an earlier `make cells` alone took 91 s). The whole CI run has not been measured on 2 cores.
+The characterisation of ovr_ddff_1 alone takes about 20 minutes, one ngspice process a corner (2026-12-20, `python -m ovrail.char --jobs 6` on the same machine). The whole CI run has not been measured on 2 cores.

@@ -14,6 +14,7 @@ The energy per cycle is the integral of vdd times the current from VPWR and VPB,
 | ovr_dand2_1 | sky130_fd_sc_hd__and2_1 | 72.57 | 11.60 | 291.8 (B_F rise to Y_F rise, A_T=1 A_F=0 B_T=0) | 199.5 (B fall to X fall, A=1) | 1.46 | 128.2 | 6.64 | 19.3 |
 | ovr_dxor2_1 | sky130_fd_sc_hd__xor2_1 | 97.59 | 11.14 | 319.7 (B_T fall to Y_F fall, A_T=1 A_F=0 B_F=1) | 204.1 (A fall to X rise, B=1) | 1.57 | 139.0 | 10.81 | 12.9 |
 | ovr_conv_1 | sky130_fd_sc_hd__dlxtn_1 | 77.57 | 5.17 | n/a | n/a | n/a | n/a | n/a | n/a |
+| ovr_ddff_1 | sky130_fd_sc_hd__dfrtp_1 | 127.62 | 5.10 | n/a | n/a | n/a | n/a | n/a | n/a |
 | ovr_tap_2h | sky130_fd_sc_hd__tapvpwrvgnd_1 | 2.50 | 2.00 | n/a | n/a | n/a | n/a | n/a | n/a |
 
 ## ss_100C_1v60
@@ -23,6 +24,7 @@ The energy per cycle is the integral of vdd times the current from VPWR and VPB,
 | ovr_dand2_1 | sky130_fd_sc_hd__and2_1 | 72.57 | 11.60 | 489.5 (B_F rise to Y_F rise, A_T=1 A_F=0 B_T=0) | 297.7 (B fall to X fall, A=1) | 1.64 | 105.9 | 5.36 | 19.8 |
 | ovr_dxor2_1 | sky130_fd_sc_hd__xor2_1 | 97.59 | 11.14 | 534.1 (B_T fall to Y_F fall, A_T=1 A_F=0 B_F=1) | 284.2 (A fall to X fall, B=0) | 1.88 | 114.9 | 8.78 | 13.1 |
 | ovr_conv_1 | sky130_fd_sc_hd__dlxtn_1 | 77.57 | 5.17 | n/a | n/a | n/a | n/a | n/a | n/a |
+| ovr_ddff_1 | sky130_fd_sc_hd__dfrtp_1 | 127.62 | 5.10 | n/a | n/a | n/a | n/a | n/a | n/a |
 | ovr_tap_2h | sky130_fd_sc_hd__tapvpwrvgnd_1 | 2.50 | 2.00 | n/a | n/a | n/a | n/a | n/a | n/a |
 
 ## Delay against Liberty
@@ -38,7 +40,7 @@ The slowest edge of each ovr cell is also read from the Liberty file of its corn
 
 ## Stopped-clock current
 
-With the clock stopped low, every input pair of a combinational ovr cell rests in precharge (0, 0), and stopped high in post-charge (1, 1), whatever the data of the last evaluation. Its supply current is therefore the same for every data value by construction, and the spread below only shows the resolution of the operating points. ovr_conv_1 holds its bit in two branches that store complementary values, and is set to D = 0 and 1 with CK low (latch open) and to every D and latched bit S with CK high. Its kit latch dlxtn_1 is set the same way with GATE_N for CK. Each state is set by a transient, and its current into VPWR and VPB is then solved as a DC operating point with gmin at 1e-18 S, as in the leakage bench (python -m ovrail.benches.leak). A combinational kit cell holds its inputs, so its states are its four input values at either clock level. The spread is the largest current less the smallest over the mean, and the ratio is the ovr spread over the kit spread.
+With the clock stopped low, every input pair of a combinational ovr cell rests in precharge (0, 0), and stopped high in post-charge (1, 1), whatever the data of the last evaluation. Its supply current is therefore the same for every data value by construction, and the spread below only shows the resolution of the operating points. ovr_conv_1 holds its bit in two branches that store complementary values, and is set to D = 0 and 1 with CK low (latch open) and to every D and latched bit S with CK high. Its kit latch dlxtn_1 is set the same way with GATE_N for CK. ovr_ddff_1 captures 0 or 1 in one TEL cycle with RESET_B high and then rests with its D pair in precharge (CK low) or post-charge (CK high), and a third state holds the 0 that a RESET_B pulse leaves over a stored 1. Its kit flip-flop dfrtp_1 captures Q = 0 or 1 at a rise of CLK with RESET_B high, and then rests with CLK low or high and D at either level, because neither clock level ties D to Q. The transient must leave each named value on the stored nets (y_t and y_f of ovr_ddff_1, Q of dfrtp_1), or the run fails. Each state is set by a transient, and its current into VPWR and VPB is then solved as a DC operating point with gmin at 1e-18 S, as in the leakage bench (python -m ovrail.benches.leak). A combinational kit cell holds its inputs, so its states are its four input values at either clock level. The spread is the largest current less the smallest over the mean, and the ratio is the ovr spread over the kit spread.
 
 ### tt_025C_1v80
 
@@ -48,8 +50,10 @@ With the clock stopped low, every input pair of a combinational ovr cell rests i
 | ovr_dand2_1 | 1 | A=0 B=0 17.632, A=0 B=1 17.632, A=1 B=0 17.632, A=1 B=1 17.631 | 0.0057 | sky130_fd_sc_hd__and2_1 | A=0 B=0 1.508, A=0 B=1 1.535, A=1 B=0 1.528, A=1 B=1 4.616 | 135.3 | 4.19e-05 |
 | ovr_dxor2_1 | 0 | A=0 B=0 11.728, A=0 B=1 11.729, A=1 B=0 11.729, A=1 B=1 11.729 | 0.0085 | sky130_fd_sc_hd__xor2_1 | A=0 B=0 1.731, A=0 B=1 1.705, A=1 B=0 0.297, A=1 B=1 1.622 | 107.1 | 7.96e-05 |
 | ovr_dxor2_1 | 1 | A=0 B=0 17.660, A=0 B=1 17.660, A=1 B=0 17.660, A=1 B=1 17.660 | 0.0023 | sky130_fd_sc_hd__xor2_1 | A=0 B=0 1.731, A=0 B=1 1.705, A=1 B=0 0.297, A=1 B=1 1.622 | 107.1 | 2.12e-05 |
-| ovr_conv_1 | 0 | D=0 13.384, D=1 13.385 | 0.0045 | sky130_fd_sc_hd__dlxtn_1 | D=0 5.424, D=1 4.545 | 17.6 | 2.54e-04 |
-| ovr_conv_1 | 1 | D=0 S=0 13.305, D=1 S=0 13.306, D=0 S=1 13.306, D=1 S=1 13.306 | 0.0045 | sky130_fd_sc_hd__dlxtn_1 | D=0 Q=0 5.446, D=1 Q=0 6.851, D=0 Q=1 3.178, D=1 Q=1 4.544 | 73.4 | 6.14e-05 |
+| ovr_conv_1 | 0 | D=0 13.384, D=1 13.384 | 0.0015 | sky130_fd_sc_hd__dlxtn_1 | D=0 5.424, D=1 4.545 | 17.6 | 8.47e-05 |
+| ovr_conv_1 | 1 | D=0 S=0 13.305, D=1 S=0 13.306, D=0 S=1 13.305, D=1 S=1 13.305 | 0.0030 | sky130_fd_sc_hd__dlxtn_1 | D=0 Q=0 5.446, D=1 Q=0 6.851, D=0 Q=1 3.178, D=1 Q=1 4.544 | 73.4 | 4.10e-05 |
+| ovr_ddff_1 | 0 | S=0 19.375, S=1 19.376, S=0 after reset 19.375 | 0.0067 | sky130_fd_sc_hd__dfrtp_1 | D=0 Q=0 9.086, D=1 Q=0 9.986, D=0 Q=1 9.903, D=1 Q=1 10.717 | 16.4 | 4.08e-04 |
+| ovr_ddff_1 | 1 | S=0 17.996, S=1 17.997, S=0 after reset 17.996 | 0.0056 | sky130_fd_sc_hd__dfrtp_1 | D=0 Q=0 6.777, D=1 Q=0 11.290, D=0 Q=1 8.659, D=1 Q=1 13.086 | 63.4 | 8.77e-05 |
 
 ### ss_100C_1v60
 
@@ -59,15 +63,28 @@ With the clock stopped low, every input pair of a combinational ovr cell rests i
 | ovr_dand2_1 | 1 | A=0 B=0 38.342, A=0 B=1 38.342, A=1 B=0 38.342, A=1 B=1 38.341 | 0.0021 | sky130_fd_sc_hd__and2_1 | A=0 B=0 3.946, A=0 B=1 3.960, A=1 B=0 4.631, A=1 B=1 6.083 | 45.9 | 4.54e-05 |
 | ovr_dxor2_1 | 0 | A=0 B=0 26.185, A=0 B=1 26.185, A=1 B=0 26.185, A=1 B=1 26.185 | 0.0027 | sky130_fd_sc_hd__xor2_1 | A=0 B=0 8.992, A=0 B=1 10.716, A=1 B=0 10.824, A=1 B=1 7.007 | 40.7 | 6.57e-05 |
 | ovr_dxor2_1 | 1 | A=0 B=0 53.536, A=0 B=1 53.536, A=1 B=0 53.536, A=1 B=1 53.535 | 0.0011 | sky130_fd_sc_hd__xor2_1 | A=0 B=0 8.992, A=0 B=1 10.716, A=1 B=0 10.824, A=1 B=1 7.007 | 40.7 | 2.76e-05 |
-| ovr_conv_1 | 0 | D=0 30.651, D=1 30.651 | 0.0010 | sky130_fd_sc_hd__dlxtn_1 | D=0 13.132, D=1 13.540 | 3.1 | 3.20e-04 |
-| ovr_conv_1 | 1 | D=0 S=0 37.761, D=1 S=0 37.762, D=0 S=1 37.761, D=1 S=1 37.761 | 0.0019 | sky130_fd_sc_hd__dlxtn_1 | D=0 Q=0 12.703, D=1 Q=0 13.691, D=0 Q=1 12.651, D=1 Q=1 13.540 | 7.9 | 2.34e-04 |
+| ovr_conv_1 | 0 | D=0 30.651, D=1 30.651 | 0.0000 | sky130_fd_sc_hd__dlxtn_1 | D=0 13.132, D=1 13.540 | 3.1 | 0.00e+00 |
+| ovr_conv_1 | 1 | D=0 S=0 37.761, D=1 S=0 37.761, D=0 S=1 37.761, D=1 S=1 37.761 | 0.0011 | sky130_fd_sc_hd__dlxtn_1 | D=0 Q=0 12.703, D=1 Q=0 13.691, D=0 Q=1 12.651, D=1 Q=1 13.540 | 7.9 | 1.34e-04 |
+| ovr_ddff_1 | 0 | S=0 54.755, S=1 54.755, S=0 after reset 54.754 | 0.0022 | sky130_fd_sc_hd__dfrtp_1 | D=0 Q=0 13.037, D=1 Q=0 15.642, D=0 Q=1 16.111, D=1 Q=1 17.940 | 31.3 | 7.01e-05 |
+| ovr_ddff_1 | 1 | S=0 56.089, S=1 56.088, S=0 after reset 56.087 | 0.0029 | sky130_fd_sc_hd__dfrtp_1 | D=0 Q=0 13.442, D=1 Q=0 14.786, D=0 Q=1 19.545, D=1 Q=1 20.111 | 39.3 | 7.26e-05 |
 
-The tap cells have no arcs, so only their areas are compared. The delay and energy decks drive rail pairs and two-input kit cells, so ovr_conv_1 and dlxtn_1 are compared in area and stopped-clock current only.
+## Invalid code at ovr_ddff_1
+
+D = (1, 1) is no data value. Each branch of ovr_ddff_1 stores its own rail, so when D = (1, 1) is present at the rise of CKD both branches store 1, and in the next evaluation both Q_T and Q_F rise with CK, as the Verilog model gives. The arrival-order bench (python -m ovrail.benches.order) captures D = (1, 1) over a stored 0 and over a stored 1 and states the result apart from its errors, which count data values only. Both rails must cross 50% after CK and before CKD does. The table gives each rail's delay from CK, the gap between them, CK to Q_T for a valid 1 in the same run and the errors of that run.
+
+| corner | stored before | Q in the next evaluation | Q_T from CK (ps) | Q_F from CK (ps) | gap (ps) | CK to Q_T for a 1 (ps) | errors |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0 | (1, 1), both rails rise in evaluation | 173.9 | 173.5 | 0.4 | 172.0 | 0 |
+| tt_025C_1v80 | 1 | (1, 1), both rails rise in evaluation | 173.9 | 173.5 | 0.4 | 172.0 | 0 |
+| ss_100C_1v60 | 0 | (1, 1), both rails rise in evaluation | 279.7 | 278.8 | 0.9 | 275.8 | 0 |
+| ss_100C_1v60 | 1 | (1, 1), both rails rise in evaluation | 279.7 | 278.7 | 1.0 | 275.8 | 0 |
+
+The tap cells have no arcs, so only their areas are compared. The delay and energy decks drive rail pairs and two-input kit cells, so ovr_conv_1 against dlxtn_1 and ovr_ddff_1 against dfrtp_1 are compared in area and stopped-clock current only.
 
 To make this page again, extract the netlists from the top of the repository and run the command:
 
 ```
-signoff extract signoff/ovrail.toml ovr_dand2_1 sky130_fd_sc_hd__and2_1 ovr_dxor2_1 sky130_fd_sc_hd__xor2_1 ovr_conv_1 sky130_fd_sc_hd__dlxtn_1
+signoff extract signoff/ovrail.toml ovr_dand2_1 sky130_fd_sc_hd__and2_1 ovr_dxor2_1 sky130_fd_sc_hd__xor2_1 ovr_conv_1 sky130_fd_sc_hd__dlxtn_1 ovr_ddff_1 sky130_fd_sc_hd__dfrtp_1
 .venv/bin/python -m ovrail.datasheet
 ```
 

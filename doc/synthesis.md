@@ -63,7 +63,9 @@ The figures below are from `make cells` on 2026-12-20 (ovrail.build with seed 1,
 | ovr_ddff_1 | 80 | 51 | routing | 29,252 | 39,177 | 2.00 | feasible |
 | ovr_tap_2h | 0 | 1 | none | 0 | 0 | 0 | no device to place |
 
-The figures of ovr_ddff_1 are from `python -m ovrail.build --out build ovr_ddff_1` on 2026-12-20, which took 6 min 13 s on one core. Its placement ran out of both limits, and the second solve shortened the nets from a spread of 278 to 274 tracks. Seeds 1 to 6 were tried with the clocks routed freely (see below), and seed 2 was the only one whose greedy route was complete at 51 sites, so the build uses seed 2 for this cell. The routed objective is 500.
+The figures of ovr_ddff_1 are from `python -m ovrail.build --out build ovr_ddff_1` on 2026-12-20, after the master's input nfets were widened to 0.5 um and its feedback pfets narrowed to 0.42 um. The build took 7 min 9 s on one core, with eight other builds sharing the machine. Its placement ran out of both limits, and the second solve shortened the nets from a spread of 278 to 274 tracks. Seeds 1 to 6 were tried with the clocks routed freely (see below), and seed 2 was the only one whose greedy route was complete at 51 sites, so the build uses seed 2 for this cell. Seeds 1, 3, 4, 5 and 6 were also tried with input nfets of 0.6 um, and each ran out of the routing limit at 51, 53 and 55 sites. The routed objective is 500.
+
+A contact column between two narrow gates takes their width, and its licons then do not span every contact row of its band (a pfet of 0.42 um reaches two of the three). The plan joins such a column's rows with li1, because the router treats every row of a contact column as one terminal.
 
 The greedy route gave a complete hint in every cell, so it was the solver's first solution. For ovr_dand2_1 (objective 151) and ovr_dxor2_1 (209) it was also the best within the limit, and ovr_conv_1 ended at 243. Every cell routed at its narrowest width. The figures of ovr_conv_1 are from `python -m ovrail.build` with the same settings on the same day. On 8 cores the stage took 46 s for the first two cells in parallel.
 
@@ -84,4 +86,4 @@ With the image constraints removed from the router (the fault tests/faults/symme
 
 ovr_conv_1 is not held to the image everywhere. The pairs bench measures its d_t/d_f pair at 0.728 fF against 2.519 fF (110.3%), because d_f also drives the gate of the second inverter and both route freely, and the nets beside those routes at 1.3 to 7.2% (s 7.2%, ckdb 5.5%, h 1.7%, ckb 1.3%), on the layout of 2026-12-20 whose centre column is kept clear. The row pairs_ovr_conv_1 is listed in signoff/pending with these figures. Its port D has one terminal, so the router puts an mcon and a met1 landing of the minimum met1 area over it, where the block's detailed router can reach it (without it OpenROAD found no access point for D), and keeps other met1 off the points beside it.
 
-ovr_ddff_1 routes its clocks CK and CKD without the image constraint. Both reach both halves and map to themselves, so with the constraint one of them would cross at the centre and the other would loop around it, and with it the router proved 51 and 53 sites infeasible for the placements of seeds 1 and 5, and ran out of 120 deterministic seconds at 51 sites for seeds 2, 3, 4 and 6. The pairs bench measures every port pair of the cell and its stored pairs within 2.9% (D 0.03%, Q 2.18%, mb 0.06%, s 0.99%, y 0.76%, m 2.85%, ckdb 2.70%, h 0.37%), and the series nodes of the reset gates, of 31 to 66 aF beside the columns that are tied in one branch and gated by a reset net in the other, from 7.8% to 9.2% (nh 9.20%, ng 8.42%, ph 8.19%, pg 7.80%). The row pairs_ovr_ddff_1 is listed in signoff/pending with these figures.
+ovr_ddff_1 routes its clocks CK and CKD without the image constraint. Both reach both halves and map to themselves, so with the constraint one of them would cross at the centre and the other would loop around it, and with it the router proved 51 and 53 sites infeasible for the placements of seeds 1 and 5, and ran out of 120 deterministic seconds at 51 sites for seeds 2, 3, 4 and 6. The pairs bench measures every port pair of the cell and its stored pairs within 2.9% (D 0.03%, Q 2.18%, mb 0.06%, s 0.99%, y 0.76%, m 2.87%, ckdb 2.71%, h 0.37%), and the series nodes of the reset gates, of 31 to 66 aF beside the columns that are tied in one branch and gated by a reset net in the other, from 7.8% to 9.2% (nh 9.20%, ng 8.42%, ph 8.19%, pg 7.80%). The row pairs_ovr_ddff_1 is listed in signoff/pending with these figures.
