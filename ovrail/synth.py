@@ -59,20 +59,25 @@ def _span(a, b, half):
     return (snap(min(x0, x1) - half), snap(min(y0, y1) - half), snap(max(x0, x1) + half), snap(max(y0, y1) + half))
 
 
+def diffusion_bottom(kind, half, w):
+    y0 = PFET_BOTTOM if kind == "p" else snap(NFET_TOP - w)
+    return snap(CELL_HEIGHT - y0 - w) if half == "t" else y0
+
+
+def contact_li1(kind, half, width):
+    """Lower and upper edge of the li1 over the licons of a contact column of that width."""
+    bottom = diffusion_bottom(kind, half, width)
+    licons = licon_stack(bottom, snap(bottom + width), 0.06)
+    return licons[0] - 0.085 - 0.08, licons[-1] + 0.085 + 0.08
+
+
 def check_contact_rows(cell, kind, widths):
     """Refuse a contact width whose li1 leaves its rows."""
     rows = PFET_ROWS if kind == "p" else NFET_ROWS
     for width in sorted(widths):
-        licons = licon_stack(PFET_BOTTOM if kind == "p" else snap(NFET_TOP - width),
-                             (PFET_BOTTOM + width) if kind == "p" else NFET_TOP, 0.06)
-        bottom, top = licons[0] - 0.085 - 0.08, licons[-1] + 0.085 + 0.08
+        bottom, top = contact_li1(kind, "f", width)
         if bottom < row_y(rows[0]) - 0.085 - 1e-9 or top > row_y(rows[-1]) + 0.085 + 1e-9:
             raise SynthesisError(f"{cell}: a {kind}fet of W {width} um does not fit its contact rows")
-
-
-def diffusion_bottom(kind, half, w):
-    y0 = PFET_BOTTOM if kind == "p" else snap(NFET_TOP - w)
-    return snap(CELL_HEIGHT - y0 - w) if half == "t" else y0
 
 
 def unjoined_contacts(kind, half, strip, widths):
@@ -82,9 +87,7 @@ def unjoined_contacts(kind, half, strip, widths):
     for (track, role, net), width in zip(strip, widths):
         if role != "contact":
             continue
-        bottom = diffusion_bottom(kind, half, width)
-        licons = licon_stack(bottom, snap(bottom + width), 0.06)
-        low, high = licons[0] - 0.085 - 0.08, licons[-1] + 0.085 + 0.08
+        low, high = contact_li1(kind, half, width)
         if any(row_y(j) + 0.085 < low - 1e-9 or row_y(j) - 0.085 > high + 1e-9 for j in rows):
             found.append((track, net, rows))
     return found
