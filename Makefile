@@ -11,6 +11,10 @@ PROOF_CELLS := ovr_dxor2_1 ovr_dand2_1
 KIT_CELLS := sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__dlxtn_1 sky130_fd_sc_hd__dfrtp_1
 JOBS ?= $(shell nproc)
 
+# Cell views keyed by the hash of their inputs, also for the sign-off's fault copies,
+# so that two fault entries with one patch build the patched cell once
+export OVRAIL_CACHE ?= $(CURDIR)/build/cache
+
 # Print a stage's wall time when its recipe line ends, also on failure
 STAGE = @echo "stage $(1): start"; start=$$(date +%s); trap 'echo "stage $(1): $$(( $$(date +%s) - start )) s"' EXIT;
 

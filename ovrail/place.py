@@ -1,8 +1,13 @@
 """Device placement at the point image"""
 
+import hashlib
 import itertools
+import json
+import os
 from collections import Counter
 from dataclasses import dataclass, field
+from importlib import metadata
+from pathlib import Path
 
 from ortools.sat.python import cp_model
 
@@ -30,12 +35,67 @@ class Unknown(SynthesisError):
     """The deterministic limit ran out before a solution was found."""
 
 
+class Solver:
+    """CP-SAT on one worker with a fixed seed and a deterministic limit.
+
+    With a cache folder set, a model that was solved before with the same
+    parameters and solver version takes the stored answer, which is the
+    answer the solver gives for it again. A fault build whose patch leaves a
+    model unchanged then skips that solve.
+    """
+
+    cache = None
+
+    def __init__(self, settings, limit):
+        self.engine = cp_model.CpSolver()
+        self.parameters = self.engine.parameters
+        self.parameters.num_workers = 1
+        self.parameters.random_seed = settings.seed
+        self.parameters.max_deterministic_time = limit
+        self.solution, self.objective_value, self.deterministic_time = [], 0.0, 0.0
+
+    def key(self, model):
+        digest = hashlib.sha256()
+        for part in (f"ortools {metadata.version('ortools')}", str(self.parameters), str(model.proto)):
+            digest.update(part.encode())
+            digest.update(b"\0")
+        return digest.hexdigest()
+
+    def solve(self, model):
+        path = Path(self.cache) / "solves" / f"{self.key(model)}.json" if self.cache else None
+        if path is not None and path.is_file():
+            try:
+                answer = json.loads(path.read_text())
+                answer = {key: answer[key] for key in ("status", "solution", "objective", "deterministic_s")}
+            except (ValueError, KeyError, TypeError) as error:
+                raise RuntimeError(f"unreadable solver answer {path}: {error}") from None
+        else:
+            self.engine.solve(model)
+            response = self.engine.response_proto
+            answer = {"status": int(response.status), "solution": list(response.solution),
+                      "objective": response.objective_value, "deterministic_s": response.deterministic_time}
+            if path is not None:
+                path.parent.mkdir(parents=True, exist_ok=True)
+                partial = path.with_name(f"{path.stem}.{os.getpid()}.partial")
+                partial.write_text(json.dumps(answer))
+                partial.replace(path)
+        self.solution = answer["solution"]
+        self.objective_value = answer["objective"]
+        self.deterministic_time = answer["deterministic_s"]
+        return cp_model.CpSolverStatus(answer["status"])
+
+    def value(self, variable):
+        """A variable's value, or a negated literal's."""
+        index = variable.index
+        return self.solution[index] if index >= 0 else 1 - self.solution[-index - 1]
+
+    @staticmethod
+    def status_name(status):
+        return cp_model.CpSolverStatus(status).name
+
+
 def solver(settings, limit):
-    engine = cp_model.CpSolver()
-    engine.parameters.num_workers = 1
-    engine.parameters.random_seed = settings.seed
-    engine.parameters.max_deterministic_time = limit
-    return engine
+    return Solver(settings, limit)
 
 
 def figures(model, engine, status):

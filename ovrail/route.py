@@ -67,14 +67,20 @@ class Router:
         self.centre = {(middle, j) for j in CROSS_ROWS} if layout.width % 2 and own else set()
         self.literals = {}
         self.flows = {}
+        self.keys = {}
+        self.partners = {}
 
     def canonical(self, net, layer, points):
         """The key of a variable, shared with its image under the net map."""
+        found = self.keys.get((net, layer, points))
+        if found is not None:
+            return found
         key = (net, layer, tuple(sorted(points)))
-        if net in self.unmatched:
-            return key
-        image = (self.netmap(net), layer, tuple(sorted(self.layout.image(p) for p in points)))
-        return min(key, image)
+        if net not in self.unmatched:
+            image = (self.netmap(net), layer, tuple(sorted(self.layout.image(p) for p in points)))
+            key = min(key, image)
+        self.keys[net, layer, points] = key
+        return key
 
     def flow_nets(self):
         """One net of each mapped pair, whose image follows, and every unmatched net."""
@@ -263,10 +269,12 @@ class Router:
 
     def _partner(self, net, layer, point):
         """The mapped net and image point that share this point's variable, or None."""
-        image = (self.netmap(net), layer, self.layout.image(point))
-        if self.canonical(*image[:2], (image[2],)) == self.canonical(net, layer, (point,)):
-            return image
-        return None
+        key = (net, layer, point)
+        if key not in self.partners:
+            image = (self.netmap(net), layer, self.layout.image(point))
+            shared = self.canonical(*image[:2], (image[2],)) == self.canonical(net, layer, (point,))
+            self.partners[key] = image if shared else None
+        return self.partners[key]
 
     def _greedy(self, order):
         taken = {}
@@ -390,7 +398,12 @@ class Router:
     def solve(self):
         self.build()
         self.hinted = self.hint()
+
+        # A complete greedy route is checked against the whole model and taken as it is.
+        # Within 2 deterministic seconds the search never shortened one, while its wall
+        # time was 10 to 15 times that.
         engine = solver(self.settings, self.settings.routing_limit)
+        engine.parameters.stop_after_first_solution = bool(self.hinted)
         status = solve(self.model, engine, self.circuit.name, self.layout.width, "routing")
         wires = {"li1": [], "met1": [], "via": []}
         points = set()

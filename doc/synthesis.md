@@ -42,7 +42,7 @@ A stage that is not a minterm of its branch's rail is disabled by a tie on its t
 
 The router has one Boolean for each net and grid point on li1 and met1, one for each segment between neighbouring points and one for each mcon. The variable of a net at a point is the variable of its mapped net at the image point, so only one net of each pair has variables, and its image follows. Contacts, pads, tie stubs and the VPWR drops are fixed, and a point carries at most one net on each layer. One net of each pair is connected by an integer flow from its first terminal to each of the others. The grid spacing keeps the li1 (0.17 um) and met1 (0.14 um) rules by construction, and mcons on vertically neighbouring points are forbidden, because they would be 0.17 um apart (ct.2 asks 0.19 um). Each net is confined to its own half, or to both where it crosses the VPWR rail on li1, and to two tracks beyond its terminals. The objective is total segments plus three for each mcon.
 
-CP-SAT alone finds a first solution of the symmetric model slowly. In trial runs on the 8-core build machine it found one for ovr_dand2_1 after about 16 s of wall time and none for ovr_dxor2_1 within 6 deterministic seconds. The router therefore routes the nets one by one on shortest paths that keep the image rules, and hands the result to the solver as a complete hint. The solver then starts from that solution and improves it within its limit. The greedy router first tries the nets crossing the rail, then those with the most terminals, and each rotation of that order. If none routes every net, the net that found no path is moved to the front, up to four times a net. If still no order routes, the nets of the fullest attempt are handed over as a partial hint, and the solver must find the rest. The centre column's crossing is kept for nets that are their own image. After solving, each net is cut back to a tree over its terminals, and its mapped net takes the image of that tree.
+CP-SAT alone finds a first solution of the symmetric model slowly. In trial runs on the 8-core build machine it found one for ovr_dand2_1 after about 16 s of wall time and none for ovr_dxor2_1 within 6 deterministic seconds. The router therefore routes the nets one by one on shortest paths that keep the image rules, and hands the result to the solver as a complete hint. The solver checks a complete hint against the whole model and stops at it as its first solution. Within a limit of 2 deterministic seconds the search never shortened a complete hint of any cell, while it cost 10 to 15 times that limit in wall time (see Build time). The greedy router first tries the nets crossing the rail, then those with the most terminals, and each rotation of that order. If none routes every net, the net that found no path is moved to the front, up to four times a net. If still no order routes, the nets of the fullest attempt are handed over as a partial hint, and the solver must find the rest within its limit of 2 deterministic seconds. The centre column's crossing is kept for nets that are their own image. After solving, each net is cut back to a tree over its terminals, and its mapped net takes the image of that tree.
 
 Routing starts at the narrowest width of the placement. A width whose routing is infeasible or runs out of its limit is logged with its status and skipped, and the next is tried, up to four sites past the narrowest. Widths go up in steps of two sites, so that the gate columns of both halves keep one parity and an input can cross the VPWR rail in a column that is a gate column in both pfet bands. At a width one site wider the gate columns of one half face the contact columns of the other, and the router proved ovr_dxor2_1 infeasible at 40 sites.
 
