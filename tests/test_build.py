@@ -7,40 +7,43 @@ import pytest
 from ovrail import build, cdl
 from ovrail.draw import PlanError, draw
 
+from conftest import CASES, LIBRARY, built_file
+
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("ovr_tap_2h", "ovr_dxor2_1")
-
-
-@pytest.fixture(scope="module")
-def built(built_cells):
-    return built_cells
+CELLS = sorted(LIBRARY)
 
 
 def edited_cells(folder, device, edit):
-    """A cells folder holding ovr_dxor2_1.cdl with one device line edited or dropped."""
+    """A cells folder holding synth_gate.cdl with one device line edited or dropped."""
     folder.mkdir()
     lines = []
-    for line in (ROOT / "cells" / "ovr_dxor2_1.cdl").read_text().splitlines(keepends=True):
+    for line in (CASES / "synth_gate.cdl").read_text().splitlines(keepends=True):
         if line.startswith(f"X{device} "):
             line = edit(line)
         lines.append(line)
-    (folder / "ovr_dxor2_1.cdl").write_text("".join(lines))
+    (folder / "synth_gate.cdl").write_text("".join(lines))
     return folder
 
 
-# Normal build
-def test_build_writes_views(built):
-    out, status = built
-    assert status == 0
-    for name in CELLS:
-        assert (out / "gds" / f"{name}.gds").stat().st_size > 0
-        assert (out / "lef" / f"{name}.lef").stat().st_size > 0
+# Views that make cells wrote
+@pytest.mark.parametrize("name", CELLS)
+def test_build_writes_views(name):
+    print(f"reading the views of {name} from build/")
+    assert built_file("gds", name).stat().st_size > 0
+    assert built_file("lef", name).stat().st_size > 0
+    assert built_file("reports", name).stat().st_size > 0
 
 
 @pytest.mark.parametrize("name", ["ovr_dh", *CELLS])
-def test_built_lef_matches_committed(built, name):
-    out, _ = built
-    assert (out / "lef" / f"{name}.lef").read_bytes() == (ROOT / "lef" / f"{name}.lef").read_bytes()
+def test_built_lef_matches_committed(name):
+    assert built_file("lef", name).read_bytes() == (ROOT / "lef" / f"{name}.lef").read_bytes()
+
+
+def test_missing_view_names_the_cell_and_make_cells():
+    with pytest.raises(pytest.fail.Exception) as caught:
+        built_file("gds", "ovr_absent_1")
+    message = str(caught.value)
+    assert "build/gds/ovr_absent_1.gds" in message and "make cells" in message
 
 
 # Failures reported by main
@@ -55,27 +58,27 @@ def test_missing_pdk_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_schematic_without_device_fails(tmp_path, capsys):
-    cells = edited_cells(tmp_path / "cells", "MN3B_f", lambda line: "")
-    status = build.main(["--out", str(tmp_path / "out"), "--cells-dir", str(cells), "ovr_dxor2_1"])
+    cells = edited_cells(tmp_path / "cells", "MNC_f", lambda line: "")
+    status = build.main(["--out", str(tmp_path / "out"), "--cells-dir", str(cells), "synth_gate"])
     assert status == 1
-    assert "MN3B_f" in capsys.readouterr().err
+    assert "MNC_f" in capsys.readouterr().err
 
 
 def test_schematic_with_other_width_fails(tmp_path, capsys):
-    cells = edited_cells(tmp_path / "cells", "MN1B_f", lambda line: line.replace("w=0.42", "w=0.70"))
-    status = build.main(["--out", str(tmp_path / "out"), "--cells-dir", str(cells), "ovr_dxor2_1"])
+    cells = edited_cells(tmp_path / "cells", "MNA_f", lambda line: line.replace("w=0.42", "w=0.70"))
+    status = build.main(["--out", str(tmp_path / "out"), "--cells-dir", str(cells), "synth_gate"])
     assert status == 1
     error = capsys.readouterr().err
-    assert "MN1B_f" in error
+    assert "MNA_f" in error
     assert "W 0.7" in error
 
 
 # Plan checked against the schematic
-def test_draw_rejects_device_missing_from_schematic(dxor2_plan):
-    circuit = cdl.read(ROOT / "cells" / "ovr_dxor2_1.cdl")
-    plan = dxor2_plan
-    del circuit.devices["MP2B_t"]
-    with pytest.raises(PlanError, match="MP2B_t"):
+def test_draw_rejects_device_missing_from_schematic(gate_plan):
+    circuit = cdl.read(CASES / "synth_gate.cdl")
+    plan, _ = gate_plan
+    del circuit.devices["MPY_t"]
+    with pytest.raises(PlanError, match="MPY_t"):
         draw(plan, circuit)
 
 

@@ -10,6 +10,8 @@ from ovrail import cdl
 from ovrail.symmetry import SUPPLIES, read_map
 from ovrail.tech import CELL_HEIGHT, LAYERS
 
+from conftest import built_file
+
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("ovr_dand2_1", "ovr_dxor2_1")
 NAMES = {number: name for name, number in LAYERS.items()}
@@ -50,39 +52,32 @@ def unmatched(cell, width, exceptions):
     return left
 
 
-@pytest.fixture(scope="module")
-def built(built_cells):
-    out, status = built_cells
-    assert status == 0
-    return out
-
-
-def load(out, name):
-    cell = gdstk.read_gds(str(out / "gds" / f"{name}.gds")).cells[0]
-    report = json.loads((out / "reports" / f"{name}.json").read_text())
+def load(name):
+    cell = gdstk.read_gds(str(built_file("gds", name))).cells[0]
+    report = json.loads(built_file("reports", name).read_text())
     width = report["width_sites"] * 0.46
     return cell, width, [(layer, tuple(box)) for layer, box in report["asymmetric"]]
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_every_shape_has_its_image(built, name):
-    cell, width, exceptions = load(built, name)
+def test_every_shape_has_its_image(name):
+    cell, width, exceptions = load(name)
     assert unmatched(cell, width, exceptions) == {}
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_only_differing_ties_are_exceptions(built, name):
+def test_only_differing_ties_are_exceptions(name):
     circuit = cdl.read(ROOT / "cells" / f"{name}.cdl")
     differing = {d.name for d in circuit.branch("t") if d.kind == "p"
                  and d.gate in SUPPLIES and circuit.devices[d.name[:-2] + "_f"].gate != d.gate}
-    _, _, exceptions = load(built, name)
+    _, _, exceptions = load(name)
     assert differing
     assert [layer for layer, _ in exceptions] == ["li1"] * 2 * len(differing)
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_pin_labels_are_images(built, name):
-    cell, width, _ = load(built, name)
+def test_pin_labels_are_images(name):
+    cell, width, _ = load(name)
     netmap = read_map(cdl.read(ROOT / "cells" / f"{name}.cdl"))
     places = {label.text: label.origin for label in cell.labels if label.text not in SUPPLIES}
     assert places
@@ -91,8 +86,8 @@ def test_pin_labels_are_images(built, name):
         assert image == pytest.approx((width - x, CELL_HEIGHT - y), abs=1e-6), text
 
 
-def test_moved_shape_is_found(built):
-    cell, width, exceptions = load(built, "ovr_dand2_1")
+def test_moved_shape_is_found():
+    cell, width, exceptions = load("ovr_dand2_1")
     moved = cell.copy("moved")
     metal = [p for p in moved.polygons if NAMES[(p.layer, p.datatype)] == "met1" and p.area() < 1][0]
     metal.translate(0.005, 0)

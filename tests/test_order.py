@@ -14,6 +14,8 @@ import pytest
 from ovrail import char
 from ovrail.benches import order
 
+from conftest import built_file
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)", re.MULTILINE)
@@ -183,6 +185,7 @@ def test_ngspice_error_fails(tmp_path):
 def dand2_netlist():
     path = ROOT / "build" / "extracted" / "ovr_dand2_1.spice"
     if not path.is_file():
+        built_file("gds", "ovr_dand2_1")
         done = subprocess.run(["signoff", "extract", "signoff/ovrail.toml", "ovr_dand2_1"],
                               cwd=ROOT, capture_output=True, text=True, timeout=600)
         print(done.stdout + done.stderr)
@@ -243,6 +246,7 @@ def test_converter_schedule_moves_d_only_after_ck_rise():
 def conv_netlist():
     path = ROOT / "build" / "extracted" / "ovr_conv_1.spice"
     if not path.is_file():
+        built_file("gds", "ovr_conv_1")
         done = subprocess.run(["signoff", "extract", "signoff/ovrail.toml", "ovr_conv_1"],
                               cwd=ROOT, capture_output=True, text=True, timeout=600)
         print(done.stdout + done.stderr)

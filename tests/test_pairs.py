@@ -132,22 +132,8 @@ def test_no_netlist_at_all_fails():
 
 
 # The extracted ovr_dxor2_1
-@pytest.fixture(scope="module")
-def dxor2_netlist():
-    """The netlist that signoff simulates, as signoff extract writes it now."""
-    done = subprocess.run(["signoff", "extract", "signoff/ovrail.toml", "ovr_dxor2_1"],
-                          cwd=ROOT, capture_output=True, text=True, timeout=600)
-    print(done.stdout + done.stderr)
-    assert done.returncode == 0, "signoff extract failed (make cells builds the GDS it reads)"
-    written = re.search(r"^wrote (\S+)", done.stdout, re.MULTILINE)
-    assert written, "signoff extract named no netlist"
-    path = ROOT / written.group(1)
-    assert path.is_file()
-    return path
-
-
-def test_dxor2_reports_every_pair(dxor2_netlist):
-    done = run_bench(dxor2_netlist)
+def test_dxor2_reports_every_pair(dxor2_extracted):
+    done = run_bench(dxor2_extracted)
     assert done.returncode == 0
     found = reported(done.stdout)
     expected = {("A_T", "A_F"), ("B_T", "B_F"), ("Y_T", "Y_F"), ("n1_t", "n1_f"), ("n2_t", "n2_f")}

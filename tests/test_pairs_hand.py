@@ -11,6 +11,8 @@ import gdstk
 import numpy as np
 import pytest
 
+from conftest import built_file
+
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "ovr_dxor2_1"
 NET = "Y_T"
@@ -205,17 +207,6 @@ def capacitance(grids, channel, count):
     return coupling, ground
 
 
-@pytest.fixture(scope="module")
-def extracted():
-    done = subprocess.run(["signoff", "extract", "signoff/ovrail.toml", CELL],
-                          cwd=ROOT, capture_output=True, text=True, timeout=600)
-    print(done.stdout + done.stderr)
-    assert done.returncode == 0, "signoff extract failed (make cells builds the GDS it reads)"
-    written = re.search(r"^wrote (\S+)", done.stdout, re.MULTILINE)
-    assert written, "signoff extract named no netlist"
-    return ROOT / written.group(1)
-
-
 def bench_farads(netlist, net):
     done = subprocess.run([sys.executable, "-m", "ovrail.benches.pairs", str(netlist)],
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
@@ -227,9 +218,8 @@ def bench_farads(netlist, net):
     raise AssertionError(f"the bench printed no pair with {net}")
 
 
-def test_bench_agrees_with_hand_calculation(extracted):
-    layout = ROOT / "build" / "gds" / f"{CELL}.gds"
-    assert layout.is_file(), f"{layout} is missing; make cells builds it"
+def test_bench_agrees_with_hand_calculation(dxor2_extracted):
+    layout = built_file("gds", CELL)
     grids, channel, labels, count = read_layout(layout)
     assert len(labels.get(NET, ())) == 1, f"{NET} should be one labelled node, found {labels.get(NET)}"
     node = labels[NET].pop()
@@ -241,7 +231,7 @@ def test_bench_agrees_with_hand_calculation(extracted):
     print(f"tracing {NET} in {layout.name}, {count - 1} nodes")
     coupling, ground = capacitance(grids, channel, count)
     hand = (coupling[node].sum() + coupling[:, node].sum() + ground[node]) * 1e-18
-    bench = bench_farads(extracted, NET)
+    bench = bench_farads(dxor2_extracted, NET)
     print(f"{NET}: hand {hand * 1e15:.4f} fF (substrate and wells {ground[node] * 1e-3:.4f} fF), "
           f"bench {bench * 1e15:.4f} fF, ratio {bench / hand:.3f}")
     assert abs(bench / hand - 1) <= TOLERANCE

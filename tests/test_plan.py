@@ -13,13 +13,13 @@ SCHEMATICS = sorted((ROOT / "cells").glob("*.cdl"))
 
 
 @pytest.fixture(scope="module")
-def circuit():
-    return cdl.read(ROOT / "cells" / "ovr_dxor2_1.cdl")
+def circuit(gate_circuit):
+    return gate_circuit
 
 
 @pytest.fixture(scope="module")
-def plan(dxor2_plan):
-    return dxor2_plan
+def plan(gate_plan):
+    return gate_plan[0]
 
 
 def on_pitch(value, origin, pitch):

@@ -124,7 +124,7 @@ def resized_flip_flop(folder):
 
 
 def test_resized_flip_flop_is_refused_by_name(tmp_path):
-    print("reading the flip-flop with one false-branch pfet resized")
+    print("checking the flip-flop with one false-branch pfet resized")
     circuit = resized_flip_flop(tmp_path)
     with pytest.raises(SymmetryError, match="device MPHI_f has W 0.42, its counterpart MPHI_t 0.79"):
-        synth.synthesise(circuit)
+        check_branches(circuit, read_map(circuit))

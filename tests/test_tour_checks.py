@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from conftest import BUILD, built_file
+
 HERE = Path(__file__).resolve().parent
 SCRIPT = HERE / "cases" / "tour_checks.tcl"
 CELLS = ("ovr_tap_2h", "ovr_dxor2_1")
@@ -14,10 +16,10 @@ OPENROAD = shutil.which("openroad")
 
 
 @pytest.fixture(scope="module")
-def lef(built_cells):
-    out, status = built_cells
-    assert status == 0
-    return out / "lef"
+def lef():
+    for name in ("ovr_dh", *CELLS):
+        built_file("lef", name)
+    return BUILD / "lef"
 
 
 def run(lef, scenario, limit=None, sites=None):

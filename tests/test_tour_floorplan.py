@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from conftest import BUILD, built_file
+
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "blocks" / "tour" / "flow.tcl"
 CELLS = ("ovr_tap_2h", "ovr_dxor2_1", "ovr_dand2_1", "ovr_conv_1", "ovr_ddff_1")
@@ -20,10 +22,10 @@ NARROW_CORE = "4.6 5.44 29.9 62.56"
 
 
 @pytest.fixture(scope="module")
-def lef(built_cells):
-    out, status = built_cells
-    assert status == 0
-    return out / "lef"
+def lef():
+    for name in ("ovr_dh", *CELLS):
+        built_file("lef", name)
+    return BUILD / "lef"
 
 
 def flow(lef, run_dir, die="", core="", stop_after=""):
