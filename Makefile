@@ -18,12 +18,12 @@ export OVRAIL_CACHE ?= $(CURDIR)/build/cache
 # Print a stage's wall time when its recipe line ends, also on failure
 STAGE = @echo "stage $(1): start"; start=$$(date +%s); trap 'echo "stage $(1): $$(( $$(date +%s) - start )) s"' EXIT;
 
-.PHONY: all test venv proofs cells char characterise datasheet pcells tour route unit signoff signoff-library signoff-pcells clean
+.PHONY: all test venv proofs cells char characterise extract datasheet pcells tour route unit signoff signoff-library signoff-pcells clean
 
 all: venv proofs cells char pcells tour signoff
 
-# The unit tests synthesise the cells on their own, so they run beside the
-# characterisation, which mostly waits on the flip-flop's two ngspice runs
+# The unit tests read the built cells and the extracted netlists, so they run
+# beside the characterisation once both are there
 test: venv proofs cells
 	$(MAKE) --no-print-directory -j2 characterise unit
 	$(MAKE) --no-print-directory pcells route signoff
@@ -49,9 +49,12 @@ cells: venv
 char: cells
 	$(MAKE) --no-print-directory characterise
 
-characterise:
-	$(call STAGE,characterise) signoff extract signoff/ovrail.toml $(LOGIC_CELLS) $(KIT_CELLS) && \
-		$(PY) -m ovrail.char --jobs $(JOBS) --lef build/lef --out build/lib $(CELLS)
+characterise: extract
+	$(call STAGE,characterise) $(PY) -m ovrail.char --jobs $(JOBS) --lef build/lef --out build/lib $(CELLS)
+
+# Netlists with parasitics of the logic cells and of their nearest kit cells
+extract:
+	$(call STAGE,extract) signoff extract signoff/ovrail.toml $(LOGIC_CELLS) $(KIT_CELLS)
 
 # Comparison with the nearest kit cells, written to doc/datasheet.md
 datasheet: char
@@ -68,7 +71,7 @@ tour: cells
 route:
 	$(call STAGE,place and route) $(MAKE) -C blocks/tour
 
-unit: venv
+unit: venv extract
 	$(call STAGE,unit tests) $(PY) -m pytest -q tests
 
 # Sign-off of every configuration, the library first

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from ovrail import cdl, synth
+from ovrail import cdl, place, synth
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -52,6 +52,13 @@ def library_build_command(args):
     words = [str(word) for word in words]
     text = " ".join(words).split()
     return "ovrail.build" in text and bool(LIBRARY & set(text))
+
+
+@pytest.fixture(autouse=True)
+def no_build_cache(monkeypatch):
+    """Build without the cache that make passes on in OVRAIL_CACHE, so that a rebuild runs the solver."""
+    monkeypatch.delenv("OVRAIL_CACHE", raising=False)
+    monkeypatch.setattr(place.Solver, "cache", None)
 
 
 @pytest.fixture(autouse=True)
