@@ -602,7 +602,21 @@ PATH, OpenROAD-flow-scripts in ``$FLOW_HOME`` and the PDK in
 
 This installs the Python packages into .venv, builds every cell, places and
 routes blocks/tour and runs ``signoff run`` on every configuration. Run
-``make test`` to run the unit tests before the same build and sign-off.
+``make test`` to run the unit tests beside the characterisation, before the
+same sign-off. The unit tests read the cells from build/, so run ``make
+cells`` first when you call pytest on its own. They synthesise small circuits
+of their own from tests/cases, and the only library cell that they build again
+is ovr_dand2_1, to show that a rebuild is byte-identical.
+
+The build keeps each cell's views in build/cache (``$OVRAIL_CACHE``) under the
+hash of its schematic, every source file of the package, its settings and the
+versions of Python, OR-Tools and gdstk, and every CP-SAT answer under the hash
+of the model, its parameters and the solver version. A build whose inputs did
+not change copies the views, and a build whose models did not change takes the
+stored answers, which the solver with one worker, a fixed seed and a
+deterministic limit gives again. The sign-off's fault entries share the folder,
+so the second entry with one patch copies the first one's views. Use
+``python -m ovrail.build --no-cache`` to synthesise regardless.
 
 .. list-table::
    :header-rows: 1
@@ -615,6 +629,8 @@ routes blocks/tour and runs ``signoff run`` on every configuration. Run
      - LEF abstracts of the cells and the ovr_dh site
    * - build/reports/CELL.json
      - width, solver figures and the tie closures that break the point image
+   * - build/cache/
+     - views and solver answers keyed by the hash of their inputs
    * - build/tour/
      - the placed and routed block and its flow logs
    * - build/signoff/NAME/

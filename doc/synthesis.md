@@ -48,19 +48,19 @@ Routing starts at the narrowest width of the placement. A width whose routing is
 
 ## Figures
 
-The figures below are from `make cells` on 2026-12-20 (ovrail.build with seed 1, a routing limit of 2 deterministic seconds and one process a cell), as the build prints them and writes them to build/reports.
+The figures below are from `make cells JOBS=2` on 2026-12-21 (commit 077695f, seed 1 except for ovr_ddff_1, one process a cell), as the build prints them and writes them to build/reports. The routing rows give the deterministic time of the solver's check of the complete greedy route. Every GDS and LEF is byte-identical to the build of 2026-12-20, whose routing ran for its whole limit of 2 deterministic seconds without shortening any route.
 
 | cell | devices | width (sites) | stage | variables | constraints | deterministic s | status |
 |---|---|---|---|---|---|---|---|
 | ovr_dand2_1 | 48 | 29 | placement | 897 | 2,539 | 0.126 | optimal |
-| ovr_dand2_1 | 48 | 29 | routing | 8,029 | 11,190 | 2.03 | feasible |
+| ovr_dand2_1 | 48 | 29 | routing | 8,029 | 11,190 | 0.152 | feasible |
 | ovr_dxor2_1 | 64 | 39 | placement | 1,577 | 4,590 | 0.745 | optimal |
-| ovr_dxor2_1 | 64 | 39 | routing | 11,358 | 15,759 | 2.03 | feasible |
+| ovr_dxor2_1 | 64 | 39 | routing | 11,358 | 15,759 | 0.224 | feasible |
 | ovr_conv_1 | 44 | 31 | placement | 758 | 2,145 | 10.442 | optimal |
-| ovr_conv_1 | 44 | 31 | routing | 14,065 | 19,001 | 2.00 | feasible |
+| ovr_conv_1 | 44 | 31 | routing | 14,065 | 19,001 | 0.714 | feasible |
 | ovr_ddff_1 | 80 | 51 | placement | 2,454 | 7,438 | 20.0 | feasible |
 | ovr_ddff_1 | 80 | 51 | placement, second solve | 2,454 | 7,439 | 20.0 | feasible |
-| ovr_ddff_1 | 80 | 51 | routing | 29,252 | 39,177 | 2.00 | feasible |
+| ovr_ddff_1 | 80 | 51 | routing | 29,252 | 39,177 | 1.57 | feasible |
 | ovr_tap_2h | 0 | 1 | none | 0 | 0 | 0 | no device to place |
 
 The figures of ovr_ddff_1 are from `python -m ovrail.build --out build ovr_ddff_1` on 2026-12-20, after the master's input nfets were widened to 0.5 um and its feedback pfets narrowed to 0.42 um. The build took 7 min 9 s on one core, with eight other builds sharing the machine. Its placement ran out of both limits, and the second solve shortened the nets from a spread of 278 to 274 tracks. Seeds 1 to 6 were tried with the clocks routed freely (see below), and seed 2 was the only one whose greedy route was complete at 51 sites, so the build uses seed 2 for this cell. Seeds 1, 3, 4, 5 and 6 were also tried with input nfets of 0.6 um, and each ran out of the routing limit at 51, 53 and 55 sites. The routed objective is 500.
@@ -87,3 +87,28 @@ With the image constraints removed from the router (the fault tests/faults/symme
 ovr_conv_1 is not held to the image everywhere. The pairs bench measures its d_t/d_f pair at 0.728 fF against 2.519 fF (110.3%), because d_f also drives the gate of the second inverter and both route freely, and the nets beside those routes at 1.3 to 7.2% (s 7.2%, ckdb 5.5%, h 1.7%, ckb 1.3%), on the layout of 2026-12-20 whose centre column is kept clear. The row pairs_ovr_conv_1 is listed in signoff/pending with these figures. Its port D has one terminal, so the router puts an mcon and a met1 landing of the minimum met1 area over it, where the block's detailed router can reach it (without it OpenROAD found no access point for D), and keeps other met1 off the points beside it.
 
 ovr_ddff_1 routes its clocks CK and CKD without the image constraint. Both reach both halves and map to themselves, so with the constraint one of them would cross at the centre and the other would loop around it, and with it the router proved 51 and 53 sites infeasible for the placements of seeds 1 and 5, and ran out of 120 deterministic seconds at 51 sites for seeds 2, 3, 4 and 6. The pairs bench measures every port pair of the cell and its stored pairs within 2.9% (D 0.03%, Q 2.18%, mb 0.06%, s 0.99%, y 0.76%, m 2.87%, ckdb 2.71%, h 0.37%), and the series nodes of the reset gates, of 31 to 66 aF beside the columns that are tied in one branch and gated by a reset net in the other, from 7.8% to 9.2% (nh 9.20%, ng 8.42%, ph 8.19%, pg 7.80%). The row pairs_ovr_ddff_1 is listed in signoff/pending with these figures.
+
+## Build time
+
+A cell's build time is almost all CP-SAT, and CP-SAT's deterministic clock runs 10 to 15 times slower than wall time on these models. The profile below is from `python -m cProfile -m ovrail.build` on commit d1cf5ad (2026-12-21), the five cells built at once on the 8-core machine with nothing else running, one process a cell.
+
+| cell | wall (s) | in CP-SAT (s) | deterministic s, placement + routing | greedy route (s) | the rest (s) |
+|---|---|---|---|---|---|
+| ovr_dand2_1 | 45.6 | 42.5 | 0.13 + 2.03 | 0.3 | 2.8 |
+| ovr_dxor2_1 | 45.0 | 40.7 | 0.74 + 2.03 | 0.8 | 3.5 |
+| ovr_conv_1 | 108.3 | 104.5 | 10.44 + 2.00 | 0.7 | 3.1 |
+| ovr_ddff_1 | 311.0 | 293.4 | 40.0 + 2.00 | 13.2 | 4.4 |
+
+The routing solves spent their whole limit searching past the complete hint and never shortened it, so the solver now stops at its first solution, the checked hint. The greedy router keeps the variable keys and image partners that it has looked up, which cut its time on ovr_ddff_1 from 13.2 to 8.4 s under the profiler. The same profile on commit 077695f, each cell pinned to a core of its own while other jobs ran on the machine, gave 6.5 s for ovr_dand2_1 (3.2 s in CP-SAT), 15.6 s for ovr_dxor2_1 (11.4 s), 95.7 s for ovr_conv_1 (91.7 s) and 384.8 s for ovr_ddff_1 (371.8 s), with every GDS and LEF byte-identical.
+
+The placements still take 10 to 15 wall seconds a deterministic second. perf on the placement of ovr_ddff_1 shows the time in the propagation of the enforced linear constraints that keep two devices apart or share their diffusion, and in the disjunctive propagators that CP-SAT builds from them. Three changes were tried on 2026-12-21 and not kept:
+
+| change | cell | result |
+|---|---|---|
+| linearization_level 0 | ovr_conv_1 | optimal after 6.74 deterministic s in 79 s, but no width from 31 to 35 sites routed |
+| a redundant no-overlap constraint for each row | ovr_ddff_1, limits of 5 + 5 s | 51 sites and a spread of 266 tracks, in 131 s |
+| a second placement solve of 2 or 5 deterministic s | ovr_ddff_1 | no complete greedy route at 51 and 53 sites |
+
+ovr_conv_1 and ovr_ddff_1 therefore keep their placement limits and build in more than their deterministic limits plus one minute, which is listed in signoff/pending.
+
+The build keeps each cell's views in build/cache under the hash of the schematic, every source file of the package, the settings, the width and the versions of Python, OR-Tools and gdstk, and each CP-SAT answer under the hash of the model, its parameters and the solver version. The fault ddff_branch_resized changes one device's W, which enters neither the placement nor the routing model, so its build takes the clean cell's answers and finished in 7.8 s on one core (2026-12-21, a patched copy of commit 077695f), and its second entry copies the first one's views. Two builds of one key take turns on a lock file, because the sign-off plants its faults side by side.
