@@ -23,7 +23,7 @@ make
 make test
 ```
 
-`make` installs the Python packages into `.venv`, proves the rail functions of every logic cell with z3, synthesises every cell with CP-SAT (one process a cell, as many at once as the machine has cores), characterises every cell into Liberty at both corners of the specification (lib/, rebuilt into build/lib), draws the PCell grid, places and routes the routed block (blocks/tour) and runs `signoff run` on signoff/ovrail.toml and then on signoff/pcells.toml. `make test` does the same with the unit tests, which run beside the characterisation once the cells are built. The rail-pair bench (`python -m ovrail.benches.pairs`) and the arrival-order bench (`python -m ovrail.benches.order`) run inside the library's sign-off.
+`make` installs the Python packages into `.venv`, proves the rail functions of every logic cell with z3, synthesises every cell with CP-SAT (one process a cell, as many at once as the machine has cores), characterises every cell into Liberty at both corners of the specification (lib/, rebuilt into build/lib), draws the PCell grid, places and routes the routed block (blocks/tour) and runs `signoff run` on signoff/ovrail.toml and then on signoff/pcells.toml. `make test` does the same with the unit tests, which run beside the characterisation once the cells are built and extracted. The unit tests read the cells from build/ and synthesise only small circuits of their own, and ovr_dand2_1 once to show that a rebuild is byte-identical. The build keeps cell views and CP-SAT answers in build/cache (`$OVRAIL_CACHE`), keyed by the hash of their inputs, and the sign-off's fault entries share it. The rail-pair bench (`python -m ovrail.benches.pairs`) and the arrival-order bench (`python -m ovrail.benches.order`) run inside the library's sign-off.
 
 `make datasheet` compares the cells with the nearest sky130_fd_sc_hd cells and writes doc/datasheet.md. It is not part of `make test`.
 
