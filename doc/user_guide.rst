@@ -71,11 +71,21 @@ with congruent surroundings.
    * - marker
      - areaid.standardc over the whole cell
    * - pins
-     - li1, on the hd li1 tracks (x = 0.23 + 0.46 k, y = 0.17 + 0.34 j)
+     - labels on li1, on the hd li1 tracks (x = 0.23 + 0.46 k, y = 0.17 +
+       0.34 j); in the LEF, the met1 over one mcon of the net, or all of its
+       li1 where the net has no met1
 
 Devices stay at 0.42 um or more because Magic extracts a narrower nfet inside
 areaid.standardc as sky130_fd_pr__special_nfet_01v8, for which the nfet_01v8
 model has no bin.
+
+A LEF pin of a net that has met1 holds only the met1 over the mcon nearest the
+pin label, which sits on a crossing of the hd met1 and met2 tracks with room for
+a via1, and the rest of the net is OBS. With every shape of the net in the pin,
+OpenROAD's pin access took 2 min 31 s of the tour block's routing on 2 cores,
+and with the compact pin it takes 8 s (2026-12-21). A net without met1, such as
+Y_T and Y_F, keeps all of its li1 in the pin. The supply pins keep all of their
+metal.
 
 Cells
 -----
