@@ -33,7 +33,7 @@ module ovr_conv_1 (
     (CKD => Y_T) = (0.1606, 0.2011);
     (CK => Y_F) = (0.1861, 0.1898);
     (CKD => Y_F) = (0.1620, 0.2032);
-    $setuphold(posedge CK, D, 0.3023, -0.2543);
+    $setuphold(posedge CK, D, 0.3027, -0.2543);
   endspecify
 
 endmodule

@@ -2,12 +2,14 @@
 
 import argparse
 import itertools
+import math
 import os
 import re
 import subprocess
 import sys
+import time
 import tomllib
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -44,9 +46,18 @@ STORAGE = {
 PRESET = 0.02                       # ns, when a latch's side clock level of 1 is raised
 LOAD_PULSE = (0.3, 1.3)             # ns, 50% points of the flip-flop clock pulse that loads the data
 QUICK = 0.03                        # ns, ramp of the edges that only set a state up
+LOAD_STEP = 1.0                     # ns/pF, how the least of the largest time steps of a run grows with its load
+# The table runs and searches take a charge tolerance ten times the preamble's, which cuts
+# their time steps by a quarter and moves no delay or slew by more than 0.4%
+CHARGE = 1e-16                      # C
 SEARCH = (-0.8, 0.8)                # ns, range of the setup, hold, recovery and removal searches
-WIDTH_SEARCH = (0.0, 1.0)           # ns, range of the pulse width searches
-SEARCH_STEPS = 12
+WIDTH_SEARCH = (0.0, 0.8)           # ns, range of the pulse width searches
+SEARCH_STEPS = 12                   # bisection steps over SEARCH, a bracket of 0.39 ps
+WIDTH_STEPS = 11                    # the same over WIDTH_SEARCH
+SEARCH_STEP = 0.05                  # ns, largest time step of a search transient
+# A flip-flop's second search of a constraint starts from the bracket of its first: it tests
+# both ends of a window of 2**steps brackets around it, then bisects that many steps
+WINDOW_STEPS = {"setup": 2, "hold": 2, "recovery": 2, "removal": 2, "pulse": 6}
 
 
 class CharError(RuntimeError):
@@ -420,6 +431,13 @@ class Run:
     load: float
     outputs: list
     first: str = "rise"
+    whole: bool = True    # False ends the run with the window of its first edge
+
+    @property
+    def edges(self):
+        """The related pin's edges whose windows the run measures."""
+        second = {"rise": "fall", "fall": "rise"}[self.first]
+        return (self.first, second) if self.whole else (self.first,)
 
 
 def lead(cell, load):
@@ -451,8 +469,14 @@ def _arc(cell, output, related):
     return next(arc for arc in cell.arcs if (arc.output, arc.related) == (output, related))
 
 
+def largest_step(run):
+    """Largest time step of a run (ns): a tenth of its input ramp, or more on a load that slows its outputs down."""
+    return max(0.01 + LOAD_STEP * run.load, run.slew / 0.6 / 10)
+
+
 def _run_lines(cell, run, vdd):
     ramp, start, fall, stop = _timing(run.slew, run.load, lead(cell, run.load))
+    end = stop if run.whole else fall
     clock = storing_edge(cell)[0] if cell.storage else None
     lines = [f"* {run.tag}"]
     for pin in cell.inputs:
@@ -472,7 +496,7 @@ def _run_lines(cell, run, vdd):
     for output in cell.outputs:
         lines.append(f"alter cload_{output.lower()} {run.load:.6g}p")
     # A flip-flop's run goes on past the window of its standing current, whose end it can miss by rounding
-    lines.append(f"tran 1p {stop + QUICK * flip_flop(cell):.6g}n 0 {max(0.01, ramp / 10):.6g}n")
+    lines.append(f"tran 1p {end + QUICK * flip_flop(cell):.6g}n 0 {largest_step(run):.6g}n")
 
     # Each measure starts at the window of its related edge, after any loading pulse
     half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
@@ -487,6 +511,8 @@ def _run_lines(cell, run, vdd):
     for output in run.outputs:
         out = output.lower()
         for edge, related_edge in _arc(cell, output, run.related).edges:
+            if related_edge not in run.edges:
+                continue
             letter, late = edge[0], after(related_edge)
             first, last = (low, high) if edge == "rise" else (high, low)
             lines += [
@@ -498,23 +524,29 @@ def _run_lines(cell, run, vdd):
             results += [f"d{letter}_{out}", f"s{letter}_{out}"]
 
     # Energy from the supplies and charge into the related pin, in the window of each related edge
-    window = f"from={at['rise']:.6g}n to={ends['rise']}"
-    back = f"from={at['fall']:.6g}n to={ends['fall']}"
+    windows = {edge: f"from={at[edge]:.6g}n to={ends[edge]}" for edge in ("rise", "fall") if edge in run.edges}
+    for edge, window in windows.items():
+        lines += [f"meas tran e{edge[0]} integ i(vvpwr) {window}", f"meas tran e{edge[0]}b integ i(vvpb) {window}"]
+        results += [f"e{edge[0]}", f"e{edge[0]}b"]
+    # Standing current at the end of a whole run. A short one ends before its state has settled,
+    # so it takes the current of the whole run of its state at the middle of the table.
     tail = 0.2
-    lines += [f"meas tran er integ i(vvpwr) {window}", f"meas tran erb integ i(vvpb) {window}",
-              f"meas tran ef integ i(vvpwr) {back}", f"meas tran efb integ i(vvpb) {back}"]
-    if flip_flop(cell):
+    if run.whole and flip_flop(cell):
         # An average fails where the long steps of a slow edge leave one point in the tail
         lines += [f"meas tran qil integ i(vvpwr) from={stop - tail:.6g}n to={stop:.6g}n",
                   f"meas tran qilb integ i(vvpb) from={stop - tail:.6g}n to={stop:.6g}n",
                   f"let il = qil / {tail * 1e-9:g}", f"let ilb = qilb / {tail * 1e-9:g}"]
-    else:
+        results += ["il", "ilb"]
+    elif run.whole:
         lines += [f"meas tran il avg i(vvpwr) from={stop - tail:.6g}n to={stop:.6g}n",
                   f"meas tran ilb avg i(vvpb) from={stop - tail:.6g}n to={stop:.6g}n"]
-    lines += [f"meas tran qr integ i(v{related}) {window}", f"meas tran qf integ i(v{related}) {back}"]
-    results += ["er", "erb", "ef", "efb", "il", "ilb", "qr", "qf"]
+        results += ["il", "ilb"]
+    lines += [f"meas tran q{edge[0]} integ i(v{related}) {window}" for edge, window in windows.items()]
+    results += [f"q{edge[0]}" for edge in windows]
     lines.append(f'echo "RESULT {run.tag} ' + " ".join(f"{name}=$&{name}" for name in results) + '"')
-    return lines
+
+    # Each tran keeps its plot, and hundreds of them slow the later runs down
+    return lines + ["destroy all"]
 
 
 def preamble(cell, corner, netlist, title, load=0.001):
@@ -550,6 +582,7 @@ class Constraint:
     pin: str
     related: str
     span: tuple           # ns, range of the search
+    steps: int = SEARCH_STEPS
 
     @property
     def key(self):
@@ -574,31 +607,99 @@ def constraints(cell):
     for pin, (active, _) in asynchronous_pins(cell).items():
         release = "fall" if active else "rise"
         found += [Constraint("recovery", release, pin, clock, SEARCH), Constraint("removal", release, pin, clock, SEARCH),
-                  Constraint("pulse", "rise" if active else "fall", pin, pin, WIDTH_SEARCH)]
+                  Constraint("pulse", "rise" if active else "fall", pin, pin, WIDTH_SEARCH, WIDTH_STEPS)]
     if clock_edge != "rise":
         raise CharError(f"{cell.name}: a flip-flop that stores at the fall of {clock} is not characterised")
-    found += [Constraint("pulse", direction, clock, clock, WIDTH_SEARCH) for direction in ("rise", "fall")]
+    found += [Constraint("pulse", direction, clock, clock, WIDTH_SEARCH, WIDTH_STEPS) for direction in ("rise", "fall")]
     return found
 
 
-def _bisection(constraint, key, moving, stop, sample, checks, standing=(), since=0.0):
-    """A search that keeps the least time that passes: every check holds at the sample, and no standing output rises by half."""
+@dataclass
+class Bench:
+    """The transient of a search: held sources, the lines that place its moving edge at mid, and its pass test."""
+
+    lines: list           # sources and loads that the search holds
+    moving: list          # control lines that place the moving edge at the vector mid (s)
+    stop: float           # ns
+    measures: list        # meas lines
+    tests: list           # (measure, ">" or "<", threshold) that all hold where the cell passes
+
+    def condition(self, spelled=False):
+        """The pass test as an if line takes it, or spelled out with words as let takes it."""
+        if spelled:
+            return " and ".join(f"({name} {'gt' if sign == '>' else 'lt'} {value:g})" for name, sign, value in self.tests)
+        return " & ".join(f"({name} {sign} {value:g})" for name, sign, value in self.tests)
+
+
+@dataclass
+class Search:
+    """One bisection of a constraint on its bench, over the whole range or around the last search's bracket."""
+
+    key: str
+    constraint: Constraint
+    bench: Bench
+    window: int = None    # None for the whole range, else WINDOW_STEPS of a second search
+    mirror: tuple = None  # (key, bench) of the constraint that the same transients decide the other way
+
+    @property
+    def steps(self):
+        return self.constraint.steps if self.window is None else self.window + 2
+
+
+def _trial(bench, mirror):
+    """Control lines of one transient at mid, which leave the mirrored test in kept."""
+    lines = [*bench.moving, f"tran 1p {bench.stop:.6g}n 0 {SEARCH_STEP:g}n", *bench.measures]
+    if mirror:
+        lines += [f"let other = {mirror[1].condition(spelled=True)}", 'set kept = "$&other"']
+    return lines
+
+
+def _bisection(search):
+    """A search that keeps the least time that passes, its bracket echoed as CONSTRAINT key pass fail.
+
+    A second search also echoes BRACKET key 1 where the ends of its window pass and fail as
+    they must, and a mirrored one echoes MIRROR key test-at-fail test-at-pass.
+    """
+    bench, mirror = search.bench, search.mirror
+    steps = search.constraint.steps if search.window is None else search.window
+    label = f"* {search.constraint.label}, {search.key}"
+    if search.window is not None:
+        label += ", from the last bracket"
+    lines = [label, *bench.lines]
+
     # Shell variables carry the bounds, because each tran starts a plot of its own vectors
-    lines = [f"* {constraint.label}, {key}",
-             f"set lo = {constraint.span[0]}e-9", f"set hi = {constraint.span[1]}e-9",
-             f"repeat {SEARCH_STEPS}", "let mid = ($lo + $hi) / 2", 'set middle = "$&mid"', *moving,
-             f"tran 1p {stop:.6g}n 0 10p"]
-    tests = []
-    for index, (output, level, threshold) in enumerate(checks):
-        name = "level" if len(checks) == 1 else f"level{index}"
-        lines.append(f"meas tran {name} find v({output.lower()}) at={sample:.6g}e-9")
-        tests.append(f"({name} {'>' if level else '<'} {threshold:g})")
-    for index, (output, threshold) in enumerate(standing):
-        name = "peak" if len(standing) == 1 else f"peak{index}"
-        lines.append(f"meas tran {name} max v({output.lower()}) from={since:.6g}e-9 to={stop:.6g}e-9")
-        tests.append(f"({name} < {threshold:g})")
-    lines += ["if " + " & ".join(tests), 'set hi = "$middle"', "else", 'set lo = "$middle"', "end", "end",
-              f'echo "CONSTRAINT {key} $hi $lo"']
+    if search.window is None:
+        low, high = search.constraint.span
+        lines += [f"set lo = {low}e-9", f"set hi = {high}e-9"]
+    else:
+        below, above = (2 ** (search.window - 1) - 1, 2 ** (search.window - 1)) if search.window else (0, 0)
+        lines += ["let width = $hi - $lo", f"let below = $lo - {below} * width", f"let above = $hi + {above} * width",
+                  'set lo = "$&below"', 'set hi = "$&above"']
+    if mirror:
+        lines += ["set keptlo = -1", "set kepthi = -1"]
+
+    # Ends of a window, which must pass above and fail below
+    if search.window is not None:
+        lines += ["set ends = 0", "let mid = $hi", *_trial(bench, mirror)]
+        lines += ['set kepthi = "$kept"'] if mirror else []
+        lines += [f"if {bench.condition()}", "set ends = 1", "end", "destroy all", "let mid = $lo", *_trial(bench, mirror)]
+        lines += ['set keptlo = "$kept"'] if mirror else []
+        lines += [f"if {bench.condition()}", "set ends = 0", "end", "destroy all", "if $ends"]
+
+    lines += [f"repeat {steps}", "let mid = ($lo + $hi) / 2", 'set middle = "$&mid"', *_trial(bench, mirror),
+              f"if {bench.condition()}", 'set hi = "$middle"']
+    lines += ['set kepthi = "$kept"'] if mirror else []
+    lines += ["else", 'set lo = "$middle"']
+    lines += ['set keptlo = "$kept"'] if mirror else []
+    lines += ["end", "destroy all", "end"]
+    if search.window is not None:
+        lines.append("end")
+
+    lines.append(f'echo "CONSTRAINT {search.key} $hi $lo"')
+    if search.window is not None:
+        lines.append(f'echo "BRACKET {search.key} $ends"')
+    if mirror:
+        lines.append(f'echo "MIRROR {mirror[0]} $keptlo $kepthi"')
     return lines
 
 
@@ -652,8 +753,9 @@ def _latch_search(cell, constraint, vdd):
     winner = new_bit if constraint.kind == "setup" else not new_bit
     rising, standing = cell.outputs if winner else cell.outputs[::-1]
     moving = _edge_lines(data, start, end, EDGE, "-" if constraint.kind == "setup" else "+", ramp, stop)
-    return lines + _bisection(constraint, constraint.key, moving, stop, stop - 0.2, [(rising, 1, vdd / 2)],
-                              [(standing, vdd / 2)], EDGE - 0.5)
+    measures = [f"meas tran level find v({rising.lower()}) at={stop - 0.2:.6g}e-9",
+                f"meas tran peak max v({standing.lower()}) from={EDGE - 0.5:.6g}e-9 to={stop:.6g}e-9"]
+    return Bench(lines, moving, stop, measures, [("level", ">", vdd / 2), ("peak", "<", vdd / 2)])
 
 
 def _flip_flop_search(cell, constraint, vdd, others):
@@ -720,8 +822,10 @@ def _flip_flop_search(cell, constraint, vdd, others):
         raise CharError(f"{cell.name}: the outputs do not show whether the {kind} of {pin} held")
     lines = [f"alter cload_{output.lower()} {LOADS[0]:.6g}p" for output in cell.outputs]
     lines += [f"alter @v{name.lower()}[pwl] = [ {_pwl(points)} ]" for name, points in waves.items()]
-    checks = [(output, shown[output], vdd / 2) for output in cell.outputs]
-    return lines + _bisection(constraint, search_keys(cell, constraint)[1 - others], moving, stop, stop - 0.2, checks)
+    names = ["level"] if len(cell.outputs) == 1 else [f"level{index}" for index in range(len(cell.outputs))]
+    measures = [f"meas tran {name} find v({output.lower()}) at={stop - 0.2:.6g}e-9" for name, output in zip(names, cell.outputs)]
+    tests = [(name, ">" if shown[output] else "<", vdd / 2) for name, output in zip(names, cell.outputs)]
+    return Bench(lines, moving, stop, measures, tests)
 
 
 def search_keys(cell, constraint):
@@ -729,21 +833,49 @@ def search_keys(cell, constraint):
     return [f"{constraint.key}:high", f"{constraint.key}:low"] if flip_flop(cell) else [constraint.key]
 
 
+def _mirror(cell, constraint):
+    """The constraint that a flip-flop's search of this one decides the other way on the same transients, or None.
+
+    A setup places the data edge at EDGE - t and a hold at EDGE + t, with the same old
+    and new bits, so their transients are the same with t of opposite sign. The setup
+    passes where the new bit is stored and the hold where the old one is kept.
+    """
+    if not flip_flop(cell) or constraint.kind != "setup":
+        return None
+    return next(other for other in constraints(cell)
+                if (other.kind, other.direction, other.pin) == ("hold", constraint.direction, constraint.pin))
+
+
+def searches(cell, constraint, vdd, mirrored=False):
+    """The bisections of a constraint: a flip-flop's second one starts from the bracket of its first."""
+    if not flip_flop(cell):
+        return [Search(constraint.key, constraint, _latch_search(cell, constraint, vdd))]
+    other = _mirror(cell, constraint) if mirrored else None
+    found = []
+    for index, (key, others) in enumerate(zip(search_keys(cell, constraint), (1, 0))):
+        mirror = (search_keys(cell, other)[index], _flip_flop_search(cell, other, vdd, others)) if other else None
+        found.append(Search(key, constraint, _flip_flop_search(cell, constraint, vdd, others),
+                            WINDOW_STEPS[constraint.kind] if index else None, mirror))
+    return found
+
+
 def _search_lines(cell, constraint, vdd):
-    if flip_flop(cell):
-        return _flip_flop_search(cell, constraint, vdd, 1) + _flip_flop_search(cell, constraint, vdd, 0)
-    return _latch_search(cell, constraint, vdd)
+    return [line for search in searches(cell, constraint, vdd) for line in _bisection(search)]
 
 
 # Leakage states
 
 LEAK_STOP = 3.0                     # ns, when a flip-flop's leakage state is set up
 # Inner nodes of the off stacks settle through leakage alone, over milliseconds, and the
-# operating point of a flip-flop cannot be steered to one stored state. Each state is
-# therefore set up by a transient that runs on to SETTLE and is read at its end. Its
-# largest step stays a thousandth of SETTLE, because ngspice's least step scales with it
-# and a larger one ends the run at the edges that set the state up.
+# operating point of a flip-flop cannot be steered to one stored state: nodesets come only
+# from the netlist, and one operating point of all 80 states side by side, as the leakage
+# bench takes them, ran for minutes. Each state is therefore set up by a transient that
+# runs on to SETTLE and is read at its end. Its largest step stays a fiftieth of SETTLE,
+# because ngspice's least step scales with it and a step of SETTLE / 10 ends the run at the
+# edges that set the state up.
 SETTLE = 10e-3                      # s
+SETTLE_STEP = 200e-6                # s
+SETTLE_CHARGE = 1e-14               # C, charge tolerance of the transient that sets a leakage state up
 
 
 def leak_states(cell):
@@ -774,7 +906,9 @@ def _settling_lines(cell, states, vdd):
     clock = storing_edge(cell)[0]
     data, controls = data_pins(cell), asynchronous_pins(cell)
     half, moved, last = QUICK / 2, 1.6, 2.0
-    lines = []
+
+    # Only the state that the edges leave matters, so they run at ngspice's own charge tolerance
+    lines = [f"option chgtol={SETTLE_CHARGE:g}"]
     for levels, stored in states:
         held, bits = dict(zip(cell.inputs, levels)), dict(zip(cell.stored, stored))
         tag = leak_tag(levels, stored)
@@ -793,10 +927,10 @@ def _settling_lines(cell, states, vdd):
                 points = [(0, begin), (when - half, begin), (when + half, target), (LEAK_STOP, target)]
             lines.append(f"alter @v{pin.lower()}[pwl] = [ {_pwl(points)} ]")
         names = ["ipwr", "ipb"] + [output.lower() for output in cell.outputs]
-        lines += [f"tran 1p {SETTLE:.6g} 0 {SETTLE / 1000:.6g}",
+        lines += [f"tran 1p {SETTLE:.6g} 0 {SETTLE_STEP:.6g}",
                   f"meas tran ipwr find i(vvpwr) at={SETTLE:.6g}", f"meas tran ipb find i(vvpb) at={SETTLE:.6g}"]
         lines += [f"meas tran {output.lower()} find v({output.lower()}) at={SETTLE:.6g}" for output in cell.outputs]
-        lines.append(f'echo "LEAK {tag} ' + " ".join(f"{name}=$&{name}" for name in names) + '"')
+        lines += [f'echo "LEAK {tag} ' + " ".join(f"{name}=$&{name}" for name in names) + '"', "destroy all"]
     return lines
 
 
@@ -816,26 +950,277 @@ def check_leak_states(cell, corner, states, leaks):
                                 f"which must show {level}: the state was lost as it settled")
 
 
-def deck(cell, corner, netlist, runs, leak_states, searches=True):
-    vdd = corner.vdd
-    lines = preamble(cell, corner, netlist, "characterisation")
-    for run in runs:
-        lines += _run_lines(cell, run, vdd)
-    if searches:
-        for constraint in constraints(cell):
-            lines += _search_lines(cell, constraint, vdd)
+def _operating_lines(cell, states, vdd):
+    """A DC operating point for each input state of a cell that stores no bit across it."""
+    lines = []
+    for levels, _ in states:
+        for pin, level in zip(cell.inputs, levels):
+            lines.append(f"alter @v{pin.lower()}[pwl] = [ 0 {vdd * level:g} 1 {vdd * level:g} ]")
+        lines += ["op", "let ipwr = vvpwr#branch", "let ipb = vvpb#branch"]
+        lines.append(f'echo "LEAK {leak_tag(levels)} ipwr=$&ipwr ipb=$&ipb"')
+    return lines
 
-    # Leakage of each input state, as a DC operating point, or of each flip-flop state once settled
-    if flip_flop(cell):
-        lines += _settling_lines(cell, leak_states, vdd)
-    else:
-        for levels, _ in leak_states:
-            for pin, level in zip(cell.inputs, levels):
-                lines.append(f"alter @v{pin.lower()}[pwl] = [ 0 {vdd * level:g} 1 {vdd * level:g} ]")
-            lines += ["op", "let ipwr = vvpwr#branch", "let ipb = vvpb#branch"]
-            lines.append(f'echo "LEAK {leak_tag(levels)} ipwr=$&ipwr ipb=$&ipb"')
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+
+# Decks of a cell at a corner
+
+# ngspice loads the kit's models in about 1.5 s, so the work of a cell and corner is split
+# into decks of about DECK_WORK device-nanoseconds of transient, under a minute on one core
+DECK_WORK = 40000
+# A flip-flop's leakage state, 3 ns of edges and then 10 ms in large steps, costs about as
+# much as a transient of this length (ns)
+SETTLE_WORK = 3.0
+
+
+@dataclass
+class Deck:
+    """One ngspice process of a cell at a corner."""
+
+    name: str             # file stem in the folder of the cell and corner
+    kind: str             # select, tables, search or leakage
+    lines: list           # control lines after the preamble
+    work: float           # device-nanoseconds, to start the largest first
+    runs: list = field(default_factory=list)
+    searches: list = field(default_factory=list)
+
+
+def _devices(netlist):
+    """Devices of an extracted netlist, by which the work of its decks is weighed."""
+    found = sum(1 for line in Path(netlist).read_text().splitlines() if line[:1] in "XxMm")
+    if not found:
+        raise CharError(f"{netlist}: no devices")
+    return found
+
+
+def _split(items, work, limit):
+    """Consecutive groups of items of about equal work, as few as keep each near limit; an item is never split."""
+    total = sum(work(item) for item in items)
+    if total <= 0:
+        return [list(items)] if items else []
+    count = max(1, min(len(items), math.ceil(total / limit)))
+    groups, done = [[] for _ in range(count)], 0.0
+    for item in items:
+        groups[min(count - 1, int((done + work(item) / 2) * count / total))].append(item)
+        done += work(item)
+    return [group for group in groups if group]
+
+
+def _run_work(cell, run, devices):
+    _, _, fall, stop = _timing(run.slew, run.load, lead(cell, run.load))
+    return devices * (stop if run.whole else fall)
+
+
+def choose(cell, results):
+    """The side state of each arc with the longest delay of each output edge at the middle of the table.
+
+    Returns {(output, related): {output edge: state}}.
+    """
+    slew, load = SLEWS[MIDDLE], LOADS[MIDDLE]
+    chosen = {}
+    for arc in cell.arcs:
+        out = arc.output.lower()
+        found = [(results[run_tag(arc.related, side, slew, load)], side) for side in arc.states]
+        chosen[arc.output, arc.related] = {edge: max(found, key=lambda item: item[0][f"d{edge[0]}_{out}"])[1]
+                                           for edge, _ in arc.edges}
+    return chosen
+
+
+def table_runs(cell, chosen):
+    """Every run of the tables and the quiet pins, a run that measures only its first edge where no arc needs the other.
+
+    The runs at the middle of the table are whole, because the pin capacitance is read
+    from both of their edges.
+    """
+    needed = {}
+    for arc in cell.arcs:
+        for edge, related_edge in arc.edges:
+            side = chosen[arc.output, arc.related][edge]
+            needed.setdefault(run_tag(arc.related, side, 0, 0), set()).add(related_edge)
+    runs = {}
+    for arc in cell.arcs:
+        for side in chosen[arc.output, arc.related].values():
+            for slew, load in itertools.product(SLEWS, LOADS):
+                tag = run_tag(arc.related, side, slew, load)
+                middle = (slew, load) == (SLEWS[MIDDLE], LOADS[MIDDLE])
+                whole = middle or needed[run_tag(arc.related, side, 0, 0)] != {arc.first}
+                run = runs.setdefault(tag, Run(tag, arc.related, side, slew, load, [], arc.first, whole))
+                if arc.output not in run.outputs:
+                    run.outputs.append(arc.output)
+    for related in cell.inputs:
+        side = quiet_state(cell, related)
+        if side is not None:
+            tag = run_tag(related, side, SLEWS[MIDDLE], LOADS[MIDDLE], quiet=True)
+            runs[tag] = Run(tag, related, side, SLEWS[MIDDLE], LOADS[MIDDLE], [])
+    return list(runs.values())
+
+
+def selection_runs(cell):
+    """Every side state of every arc at the middle of the table, and the quiet runs, which need no selection."""
+    slew, load = SLEWS[MIDDLE], LOADS[MIDDLE]
+    runs = {}
+    for arc in cell.arcs:
+        for side in arc.states:
+            tag = run_tag(arc.related, side, slew, load)
+            runs.setdefault(tag, Run(tag, arc.related, side, slew, load, [], arc.first)).outputs.append(arc.output)
+    for related in cell.inputs:
+        side = quiet_state(cell, related)
+        if side is not None:
+            tag = run_tag(related, side, slew, load, quiet=True)
+            runs[tag] = Run(tag, related, side, slew, load, [])
+    return list(runs.values())
+
+
+def search_groups(cell):
+    """The constraints whose searches share a deck: a flip-flop's setup decides its hold on the same transients."""
+    mirrored = {other.key for constraint in constraints(cell) if (other := _mirror(cell, constraint))}
+    return [constraint for constraint in constraints(cell) if constraint.key not in mirrored]
+
+
+class Characterisation:
+    """The ngspice decks of one cell at one corner, and the checks on what they return.
+
+    The selection deck runs every side state at the middle of the table, and the decks
+    of the tables follow it. The searches and the leakage states need no selection, so
+    their decks can run at once.
+    """
+
+    def __init__(self, cell, corner, netlist, work):
+        if not Path(netlist).is_file():
+            raise CharError(f"missing extracted netlist {netlist} (run signoff extract)")
+        self.cell, self.corner, self.netlist = cell, corner, Path(netlist).resolve()
+        self.folder = Path(work) / cell.name / corner.name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.devices = _devices(netlist)
+        self.states = leak_states(cell)
+        self.chosen, self.runs, self.results, self.leaks = None, [], {}, {}
+        self.where = f"{cell.name} at {corner.name}"
+
+    def text(self, deck):
+        lines = preamble(self.cell, self.corner, self.netlist, deck.name)
+        # The selection keeps the preamble's tolerance, because side states whose delays lie
+        # within a picosecond of each other would otherwise trade places
+        if deck.kind in ("tables", "search"):
+            lines.append(f"option chgtol={CHARGE:g}")
+        lines += deck.lines
+        return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+    def first(self):
+        cell, vdd = self.cell, self.corner.vdd
+        runs = selection_runs(cell)
+        lines = [line for run in runs for line in _run_lines(cell, run, vdd)]
+        if not flip_flop(cell):
+            lines += _operating_lines(cell, self.states, vdd)
+        decks = [Deck("select", "select", lines, sum(_run_work(cell, run, self.devices) for run in runs), runs)]
+
+        # Searches, a setup of a flip-flop with its hold, in decks of about equal work
+        found = [searches(cell, constraint, vdd, mirrored=True) for constraint in search_groups(cell)]
+        groups = _split(found, self._search_work, DECK_WORK)
+        for index, group in enumerate(groups, 1):
+            members = [search for constraint_searches in group for search in constraint_searches]
+            decks.append(Deck(f"searches{index}", "search", [line for search in members for line in _bisection(search)],
+                              self._search_work(members), searches=members))
+
+        # A flip-flop's leakage states, set up and settled
+        if flip_flop(cell):
+            groups = _split(self.states, lambda state: self.devices * SETTLE_WORK, DECK_WORK)
+            for index, group in enumerate(groups, 1):
+                decks.append(Deck(f"leakage{index}", "leakage", _settling_lines(cell, group, vdd),
+                                  self.devices * SETTLE_WORK * len(group)))
+        return decks
+
+    def _search_work(self, found):
+        return self.devices * sum(search.bench.stop * search.steps for search in found)
+
+    def take(self, deck, output, log):
+        """Store what a deck returned, and return the decks that it makes ready."""
+        results, leaks = _parse(output, self.cell, self.corner)
+        self.leaks.update(leaks)
+        if deck.kind in ("select", "tables"):
+            _missing(self.cell, self.corner, deck.runs, results, log)
+        if deck.kind == "select":
+            return self._tables(results)
+        if deck.kind == "tables":
+            for run in deck.runs:
+                middle = self.results.get(run_tag(run.related, run.side, SLEWS[MIDDLE], LOADS[MIDDLE]), {})
+                if not run.whole and not {"il", "ilb"} <= middle.keys():
+                    raise CharError(f"{self.where}: no standing current of {run.tag} from the middle of the table")
+                if not run.whole:
+                    results[run.tag] |= {"il": middle["il"], "ilb": middle["ilb"]}
+            self.results.update(results)
+        if deck.kind == "search":
+            return self._brackets(deck, results, output, log)
+        return []
+
+    def _tables(self, selected):
+        cell, vdd = self.cell, self.corner.vdd
+        self.chosen = choose(cell, selected)
+        self.runs = table_runs(cell, self.chosen)
+
+        # The selection ran the middle of the table already, with the same lines
+        again = [run for run in self.runs if run.tag not in selected]
+        self.results.update({run.tag: selected[run.tag] for run in self.runs if run.tag in selected})
+        groups = _split(again, lambda run: _run_work(cell, run, self.devices), DECK_WORK)
+        return [Deck(f"tables{index}", "tables", [line for run in group for line in _run_lines(cell, run, vdd)],
+                     sum(_run_work(cell, run, self.devices) for run in group), group)
+                for index, group in enumerate(groups, 1)]
+
+    def _brackets(self, deck, results, output, log):
+        """Keep each search whose window and mirror held, and return a whole search for every other."""
+        flags = _flags(output, self.cell, self.corner)
+        again = []
+        for search in deck.searches:
+            key = f"constraint:{search.key}"
+            if key not in results:
+                raise CharError(f"{self.where}: no result for the {search.constraint.label} ({search.key}), see {log}")
+            for name in ["BRACKET"] * (search.window is not None) + ["MIRROR"] * bool(search.mirror):
+                if (name, search.key if name == "BRACKET" else search.mirror[0]) not in flags:
+                    raise CharError(f"{self.where}: no {name} line for {search.key}, see {log}")
+            if search.window is not None and flags["BRACKET", search.key] != (1,):
+                again.append(Search(search.key, search.constraint, search.bench, None, search.mirror))
+                continue
+            self.results[key] = results[key]
+            _report(self, search.key, search.constraint, results[key], search.steps)
+            if search.mirror:
+                other = _mirror(self.cell, search.constraint)
+                mirrored = _mirrored(results[key], flags["MIRROR", search.mirror[0]])
+                if mirrored is None:
+                    again.append(Search(search.mirror[0], other, search.mirror[1]))
+                else:
+                    self.results[f"constraint:{search.mirror[0]}"] = mirrored
+                    _report(self, search.mirror[0], other, mirrored, 0)
+        if not again:
+            return []
+        print(f"{self.where}: searching {', '.join(search.key for search in again)} again over the whole range")
+        lines = [line for search in again for line in _bisection(search)]
+        return [Deck(f"{deck.name}-again", "search", lines, self._search_work(again), searches=again)]
+
+    def outcome(self):
+        """(chosen side states, results, leakage) once every deck has returned, after the checks."""
+        _missing(self.cell, self.corner, self.runs, self.results, self.folder)
+        check_constraints(self.cell, self.corner, self.results)
+        absent = [leak_tag(*state) for state in self.states if leak_tag(*state) not in self.leaks]
+        if absent:
+            raise CharError(f"{self.where}: no result for leak {absent[:4]}, see {self.folder}")
+        if flip_flop(self.cell):
+            check_leak_states(self.cell, self.corner, self.states, self.leaks)
+        return self.chosen, self.results, self.leaks
+
+
+def _report(job, key, constraint, found, steps):
+    """Print a search's result and its bracket, whose width is its resolution."""
+    how = f"after {steps} steps" if steps else "from the same transients"
+    print(f"{job.where}: {constraint.label} ({key}) {found['pass'] * 1e9:.4f} ns, bracket "
+          f"{found['fail'] * 1e9:.4f} to {found['pass'] * 1e9:.4f} ns "
+          f"({(found['pass'] - found['fail']) * 1e12:.2f} ps) {how}")
+
+
+def _mirrored(found, kept):
+    """The bracket of a mirrored constraint, from the other one's bracket and its own test at both ends, or None.
+
+    It must pass at the other's failing end and fail at its passing end.
+    """
+    if kept != (1, 0):
+        return None
+    return {"pass": -found["fail"], "fail": -found["pass"]}
 
 
 # Running
@@ -847,11 +1232,12 @@ def _number(text, where):
         raise CharError(f"{where}: {text!r} is not a number") from None
 
 
-def _ngspice(folder, name, text, cell, corner):
-    """Run one deck in its folder and return its RESULT and LEAK lines."""
-    path = folder / name
+def _run_deck(folder, name, text):
+    """Run one deck in its folder: (output, seconds). The log goes beside the deck."""
+    path = Path(folder) / f"{name}.sp"
     path.write_text(text)
     env = dict(os.environ, OMP_NUM_THREADS="1")
+    started = time.monotonic()
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True,
                               text=True, timeout=3600)
@@ -860,10 +1246,14 @@ def _ngspice(folder, name, text, cell, corner):
     log = path.with_suffix(".log")
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        raise CharError(f"{cell.name} at {corner.name}: ngspice exited {done.returncode}, see {log}")
+        raise CharError(f"ngspice exited {done.returncode}, see {log}")
+    return done.stdout, time.monotonic() - started
 
+
+def _parse(output, cell, corner):
+    """The RESULT, CONSTRAINT and LEAK lines of a deck's output."""
     results, leaks = {}, {}
-    for line in done.stdout.splitlines():
+    for line in output.splitlines():
         words = line.split()
         if words[:1] == ["RESULT"]:
             values = {}
@@ -878,7 +1268,31 @@ def _ngspice(folder, name, text, cell, corner):
             values = dict(word.split("=", 1) for word in words[2:])
             leaks[words[1]] = {key: _number(value, f"{cell.name} {corner.name} leak {words[1]}")
                                for key, value in values.items()}
-    return results, leaks, log
+    return results, leaks
+
+
+def _flags(output, cell, corner):
+    """{(BRACKET or MIRROR, key): whole numbers} of a search deck's output; a test never run reads -1."""
+    found = {}
+    for line in output.splitlines():
+        words = line.split()
+        if words[:1] in (["BRACKET"], ["MIRROR"]) and len(words) >= 3:
+            where = f"{cell.name} {corner.name} {words[0].lower()} of {words[1]}"
+            values = [_number(word, where) for word in words[2:]]
+            if any(value not in (-1, 0, 1) for value in values):
+                raise CharError(f"{where}: {' '.join(words[2:])} are not test results")
+            found[words[0], words[1]] = tuple(int(value) for value in values)
+    return found
+
+
+def _ngspice(folder, name, text, cell, corner):
+    """Run one deck in its folder and return its RESULT and LEAK lines."""
+    try:
+        output, _ = _run_deck(folder, Path(name).stem, text)
+    except CharError as error:
+        raise CharError(f"{cell.name} at {corner.name}: {error}") from None
+    results, leaks = _parse(output, cell, corner)
+    return results, leaks, Path(folder) / Path(name).with_suffix(".log")
 
 
 def _missing(cell, corner, runs, results, log):
@@ -888,34 +1302,11 @@ def _missing(cell, corner, runs, results, log):
                         f"({len(missing)} in all), see {log}")
 
 
-def slowest(cell, corner, netlist, folder):
-    """The side state of each arc with the longest delay of each output edge at the middle of the table.
-
-    Returns {(output, related): {output edge: state}}.
-    """
-    slew, load = SLEWS[MIDDLE], LOADS[MIDDLE]
-    runs = {}
-    for arc in cell.arcs:
-        for side in arc.states:
-            tag = run_tag(arc.related, side, slew, load)
-            runs.setdefault(tag, Run(tag, arc.related, side, slew, load, [], arc.first)).outputs.append(arc.output)
-    runs = list(runs.values())
-    results, _, log = _ngspice(folder, "select.sp", deck(cell, corner, netlist, runs, [], searches=False), cell, corner)
-    _missing(cell, corner, runs, results, log)
-    chosen = {}
-    for arc in cell.arcs:
-        out = arc.output.lower()
-        found = [(results[run_tag(arc.related, side, slew, load)], side) for side in arc.states]
-        chosen[arc.output, arc.related] = {edge: max(found, key=lambda item: item[0][f"d{edge[0]}_{out}"])[1]
-                                           for edge, _ in arc.edges}
-    return chosen
-
-
 def check_constraints(cell, corner, results):
     """A search that ends at an end of its range found no boundary inside it."""
     for constraint in constraints(cell):
         low, high = constraint.span
-        step = (high - low) / 2 ** SEARCH_STEPS
+        step = (high - low) / 2 ** constraint.steps
         for key in search_keys(cell, constraint):
             found = results.get(f"constraint:{key}")
             if found is None:
@@ -925,37 +1316,17 @@ def check_constraints(cell, corner, results):
 
 
 def simulate(cell, corner, netlist, work):
-    """Two ngspice processes for a cell at a corner: the slowest side states, then the tables."""
-    if not Path(netlist).is_file():
-        raise CharError(f"missing extracted netlist {netlist} (run signoff extract)")
-    folder = Path(work) / cell.name / corner.name
-    folder.mkdir(parents=True, exist_ok=True)
-    chosen = slowest(cell, corner, netlist, folder)
-
-    runs = {}
-    for arc in cell.arcs:
-        for side in chosen[arc.output, arc.related].values():
-            for slew, load in itertools.product(SLEWS, LOADS):
-                tag = run_tag(arc.related, side, slew, load)
-                run = runs.setdefault(tag, Run(tag, arc.related, side, slew, load, [], arc.first))
-                if arc.output not in run.outputs:
-                    run.outputs.append(arc.output)
-    for related in cell.inputs:
-        side = quiet_state(cell, related)
-        if side is not None:
-            tag = run_tag(related, side, SLEWS[MIDDLE], LOADS[MIDDLE], quiet=True)
-            runs[tag] = Run(tag, related, side, SLEWS[MIDDLE], LOADS[MIDDLE], [])
-    runs = list(runs.values())
-    states = leak_states(cell)
-    results, leaks, log = _ngspice(folder, "char.sp", deck(cell, corner, netlist, runs, states), cell, corner)
-    _missing(cell, corner, runs, results, log)
-    check_constraints(cell, corner, results)
-    if flip_flop(cell):
-        check_leak_states(cell, corner, states, leaks)
-    absent = [leak_tag(*state) for state in states if leak_tag(*state) not in leaks]
-    if absent:
-        raise CharError(f"{cell.name} at {corner.name}: no result for leak {absent[:4]}, see {log}")
-    return chosen, results, leaks
+    """Every deck of a cell at a corner, one after another."""
+    job = Characterisation(cell, corner, netlist, work)
+    ready = job.first()
+    while ready:
+        deck = ready.pop(0)
+        try:
+            output, _ = _run_deck(job.folder, deck.name, job.text(deck))
+        except CharError as error:
+            raise CharError(f"{job.where}: {error}") from None
+        ready += job.take(deck, output, job.folder / f"{deck.name}.log")
+    return job.outcome()
 
 
 # Tables
@@ -1478,13 +1849,37 @@ def corner_of(text):
 
 # Command line
 
-def _job(job):
-    name, corner, netlist, lef, verilog, work = job
-    cell = read_cell(name, netlist, lef, verilog)
-    if not cell.arcs:
-        return name, corner.name, None
-    chosen, results, leaks = simulate(cell, corner, netlist, work)
-    return name, corner.name, tables(cell, corner, chosen, results, leaks)
+def characterise(jobs, workers):
+    """Run the decks of every cell and corner in a pool of workers, the largest ready deck first.
+
+    Returns {(cell, corner): (chosen, results, leakage)}.
+    """
+    ready, running, started = [], {}, time.monotonic()
+
+    def add(job, decks):
+        ready.extend((job, deck) for deck in decks)
+        # Selections first, because the tables wait on them
+        ready.sort(key=lambda item: (item[1].kind != "select", -item[1].work))
+
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        for job in jobs:
+            add(job, job.first())
+        while ready or running:
+            while ready and len(running) < workers:
+                job, deck = ready.pop(0)
+                running[pool.submit(_run_deck, job.folder, deck.name, job.text(deck))] = job, deck
+            finished, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in finished:
+                job, deck = running.pop(future)
+                try:
+                    output, seconds = future.result()
+                except CharError as error:
+                    for other in running:
+                        other.cancel()
+                    raise CharError(f"{job.where}: {error}") from None
+                print(f"{job.where}: {deck.name} in {seconds:.0f} s ({time.monotonic() - started:.0f} s)", flush=True)
+                add(job, job.take(deck, output, job.folder / f"{deck.name}.log"))
+    return {(job.cell.name, job.corner.name): job.outcome() for job in jobs}
 
 
 def main(argv=None):
@@ -1495,7 +1890,7 @@ def main(argv=None):
     parser.add_argument("--cells-dir", default=str(ROOT / "cells"))
     parser.add_argument("--out", default="build/lib")
     parser.add_argument("--work", default="build/char")
-    parser.add_argument("--jobs", type=int, default=1, help="ngspice processes at once, one a cell and corner")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice processes at once")
     parser.add_argument("--specify", metavar="LIB",
                         help="only rewrite each model's specify block from this Liberty file")
     parser.add_argument("--confirm", metavar="LIB",
@@ -1531,12 +1926,13 @@ def main(argv=None):
             return 1 if failed else 0
 
         found = corners()
-        jobs = [(name, corner, *views[name], args.work) for corner in found for name in args.cells]
-        print(f"characterising {len(args.cells)} cells at {len(found)} corners in {len(jobs)} ngspice runs")
-        workers = max(1, min(args.jobs, len(jobs)))
-        with ProcessPoolExecutor(max_workers=workers) as pool:
-            done = list(pool.map(_job, jobs))
-        figures = {(name, corner): result for name, corner, result in done}
+        jobs = [Characterisation(cells[name], corner, views[name][0], args.work)
+                for corner in found for name in args.cells if cells[name].arcs]
+        print(f"characterising {len(args.cells)} cells at {len(found)} corners with {max(1, args.jobs)} ngspice processes at once")
+        done = characterise(jobs, max(1, args.jobs))
+        figures = {(name, corner.name): None for corner in found for name in args.cells}
+        for job in jobs:
+            figures[job.cell.name, job.corner.name] = tables(job.cell, job.corner, *done[job.cell.name, job.corner.name])
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
         for corner in found:

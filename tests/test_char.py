@@ -1,5 +1,6 @@
 """Liberty characterisation"""
 
+import itertools
 import re
 import subprocess
 from pathlib import Path
@@ -508,3 +509,262 @@ def test_flip_flop_pulse_search_sets_data_well_before_the_clock():
         start = float(next(line for line in lines if line.startswith("let a = ")).split()[-1].removesuffix("e-9"))
         # A whole nanosecond, against setups of 0.2 to 0.6 ns
         assert start - moved > 1.0
+
+
+# Runs of one edge, cut at the end of its window
+def result_names(lines):
+    echo = next(line for line in lines if line.startswith('echo "RESULT'))
+    return set(re.findall(r"(\w+)=\$&", echo))
+
+
+def test_short_run_measures_its_first_edge_alone():
+    dand2 = cell("ovr_dand2_1")
+    side = next(arc for arc in dand2.arcs if (arc.output, arc.related) == ("Y_T", "A_T")).states[0]
+    whole = char.Run("t", "A_T", side, 0.35, 0.04, ["Y_T"])
+    short = char.Run("t", "A_T", side, 0.35, 0.04, ["Y_T"], whole=False)
+    _, _, fall, stop = char._timing(0.35, 0.04)
+    lines = {run.whole: char._run_lines(dand2, run, 1.8) for run in (whole, short)}
+    assert result_names(lines[True]) == {"dr_y_t", "sr_y_t", "df_y_t", "sf_y_t", "er", "erb", "ef", "efb", "il", "ilb", "qr", "qf"}
+    assert result_names(lines[False]) == {"dr_y_t", "sr_y_t", "er", "erb", "qr"}
+    stops = {key: next(line for line in value if line.startswith("tran ")).split()[2] for key, value in lines.items()}
+    assert stops == {True: f"{stop:.6g}n", False: f"{fall:.6g}n"}
+    assert all(value[-1] == "destroy all" for value in lines.values())
+
+
+def test_reset_run_measures_its_fall_alone():
+    ddff = flip_flop()
+    arc = next(arc for arc in ddff.arcs if (arc.output, arc.related) == ("Q_T", "RESET_B"))
+    run = char.Run("t", "RESET_B", arc.states[0], 0.12, 0.0045, ["Q_T"], arc.first, whole=False)
+    assert run.edges == ("fall",)
+    assert result_names(char._run_lines(ddff, run, 1.8)) == {"df_q_t", "sf_q_t", "ef", "efb", "qf"}
+
+
+def first_states(model):
+    """Every arc's first side state for both of its edges."""
+    return {(arc.output, arc.related): {edge: arc.states[0] for edge, _ in arc.edges} for arc in model.arcs}
+
+
+def split_states(model):
+    """Every arc's first side state, but Y_F from A_T, whose two states serve a rise and a fall."""
+    chosen = first_states(model)
+    rising, falling = next(arc for arc in model.arcs if (arc.output, arc.related) == ("Y_F", "A_T")).states
+    chosen["Y_F", "A_T"] = {"rise": rising, "fall": falling}
+    return chosen, rising, falling
+
+
+def test_state_of_a_first_edge_alone_runs_short_but_at_the_middle():
+    dand2 = cell("ovr_dand2_1")
+    chosen, rising, falling = split_states(dand2)
+    runs = {run.tag: run for run in char.table_runs(dand2, chosen)}
+    for slew, load in itertools.product(char.SLEWS, char.LOADS):
+        middle = (slew, load) == (char.SLEWS[char.MIDDLE], char.LOADS[char.MIDDLE])
+        assert runs[char.run_tag("A_T", rising, slew, load)].whole is middle
+        assert runs[char.run_tag("A_T", falling, slew, load)].whole
+
+
+def test_flip_flop_reset_runs_short():
+    ddff = flip_flop()
+    runs = char.table_runs(ddff, first_states(ddff))
+    assert {run.related for run in runs if not run.whole} == {"RESET_B"}
+    assert all(run.whole for run in runs if (run.slew, run.load) == (char.SLEWS[char.MIDDLE], char.LOADS[char.MIDDLE]))
+
+
+@pytest.mark.parametrize("slew, load, step", [(0.01, 0.0005, 0.0105), (0.01, 0.04, 0.05), (1.0, 0.0005, 1.0 / 6),
+                                              (0.12, 0.0095, 0.02), (0.12, 0.0105, 0.0205)])
+def test_largest_step_follows_ramp_and_load(slew, load, step):
+    assert char.largest_step(char.Run("t", "A", {}, slew, load, [])) == pytest.approx(step)
+
+
+# Decks of a cell at a corner
+def ddff_job(tmp_path):
+    return char.Characterisation(flip_flop(), char.corners()[0], ROOT / "cells" / "ovr_ddff_1.cdl", tmp_path)
+
+
+def answer(deck, drop=(), **flags):
+    """An ngspice output for a search deck in which every search ends in a bracket and every test holds."""
+    lines = []
+    for search in deck.searches:
+        if search.key not in drop:
+            lines.append(f"CONSTRAINT {search.key} 1.45313E-10 1.44923E-10")
+        if search.window is not None:
+            lines.append(f"BRACKET {search.key} {flags.get(search.key, '1')}")
+        if search.mirror:
+            lines.append(f"MIRROR {search.mirror[0]} {flags.get(search.mirror[0], '1 0')}")
+    return "\n".join(lines) + "\n"
+
+
+def setup_deck(job):
+    return next(deck for deck in job.first() if any(search.key == "setup:rise:D_T:low" for search in deck.searches))
+
+
+def test_flip_flop_decks_pair_each_setup_with_its_hold(tmp_path):
+    decks = ddff_job(tmp_path).first()
+    keys = [search.key for deck in decks for search in deck.searches]
+    assert not any(key.startswith("hold:") for key in keys)
+    assert sorted(keys) == sorted(key for constraint in char.constraints(flip_flop()) if constraint.kind != "hold"
+                                  for key in char.search_keys(flip_flop(), constraint))
+    assert [deck.kind for deck in decks].count("select") == 1 and "leakage1" in [deck.name for deck in decks]
+
+
+def test_held_window_and_mirror_are_kept(tmp_path, capsys):
+    job = ddff_job(tmp_path)
+    deck = setup_deck(job)
+    assert job.take(deck, answer(deck), tmp_path / "log") == []
+    assert job.results["constraint:hold:rise:D_T:low"] == {"pass": -1.44923e-10, "fail": -1.45313e-10}
+    assert job.results["constraint:setup:rise:D_T:low"] == {"pass": 1.45313e-10, "fail": 1.44923e-10}
+    printed = capsys.readouterr().out
+    assert "(setup:rise:D_T:high) 0.1453 ns, bracket 0.1449 to 0.1453 ns (0.39 ps) after 12 steps" in printed
+    assert "(setup:rise:D_T:low) 0.1453 ns, bracket 0.1449 to 0.1453 ns (0.39 ps) after 4 steps" in printed
+    assert "(hold:rise:D_T:low) -0.1449 ns, bracket -0.1453 to -0.1449 ns (0.39 ps) from the same transients" in printed
+
+
+def test_missed_window_is_searched_again_over_the_range(tmp_path):
+    job = ddff_job(tmp_path)
+    deck = setup_deck(job)
+    again, = job.take(deck, answer(deck, **{"setup:rise:D_T:low": "0"}), tmp_path / "log")
+    assert [(search.key, search.window) for search in again.searches] == [("setup:rise:D_T:low", None)]
+    assert again.searches[0].mirror[0] == "hold:rise:D_T:low"
+    assert "constraint:setup:rise:D_T:low" not in job.results and "constraint:hold:rise:D_T:low" not in job.results
+    assert "repeat 12" in again.lines and "set lo = -0.8e-9" in again.lines
+
+
+@pytest.mark.parametrize("kept, held", [("1 0", True), ("1 1", False), ("0 0", False), ("0 1", False), ("-1 0", False)])
+def test_mirror_must_pass_at_the_fail_end_and_fail_at_the_pass_end(tmp_path, kept, held):
+    job = ddff_job(tmp_path)
+    deck = setup_deck(job)
+    again = job.take(deck, answer(deck, **{"hold:rise:D_T:high": kept}), tmp_path / "log")
+    assert ("constraint:hold:rise:D_T:high" in job.results) is held
+    assert [search.key for deck in again for search in deck.searches] == ([] if held else ["hold:rise:D_T:high"])
+    if not held:
+        assert again[0].searches[0].mirror is None and again[0].searches[0].window is None
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"setup:rise:D_T:low": "2"}, "are not test results"),
+    ({"hold:rise:D_T:high": "1 x"}, "'x' is not a number"),
+])
+def test_garbled_search_flags_fail(tmp_path, change, words):
+    job = ddff_job(tmp_path)
+    deck = setup_deck(job)
+    with pytest.raises(char.CharError, match=words):
+        job.take(deck, answer(deck, **change), tmp_path / "log")
+
+
+@pytest.mark.parametrize("text, words", [
+    ("BRACKET setup:rise:D_T:low", "no BRACKET line for setup:rise:D_T:low"),
+    ("MIRROR hold:rise:D_F:high", "no MIRROR line for setup:rise:D_F:high"),
+])
+def test_missing_search_flag_fails(tmp_path, text, words):
+    job = ddff_job(tmp_path)
+    deck = setup_deck(job)
+    output = "".join(line + "\n" for line in answer(deck).splitlines() if not line.startswith(text))
+    with pytest.raises(char.CharError, match=words):
+        job.take(deck, output, tmp_path / "log")
+
+
+def test_missing_search_result_fails(tmp_path):
+    job = ddff_job(tmp_path)
+    deck = setup_deck(job)
+    with pytest.raises(char.CharError, match=r"no result for the setup of a fall of D_T \(setup:fall:D_T:high\)"):
+        job.take(deck, answer(deck, drop=("setup:fall:D_T:high",)), tmp_path / "log")
+
+
+@pytest.mark.parametrize("window, below, above, repeat", [(0, 0, 0, 0), (2, 1, 2, 2), (6, 31, 32, 6)])
+def test_second_search_tests_the_ends_of_its_window(window, below, above, repeat):
+    ddff = flip_flop()
+    constraint = next(constraint for constraint in char.constraints(ddff) if constraint.key == "pulse:rise:CKD")
+    bench = char._flip_flop_search(ddff, constraint, 1.8, 0)
+    lines = char._bisection(char.Search("pulse:rise:CKD:low", constraint, bench, window))
+    assert f"let below = $lo - {below} * width" in lines and f"let above = $hi + {above} * width" in lines
+    # The upper end first, which must pass, then the lower, which must fail, before any bisection
+    ends = [index for index, line in enumerate(lines) if line.startswith("let mid = $")]
+    assert [lines[index] for index in ends] == ["let mid = $hi", "let mid = $lo"]
+    assert lines.index("if $ends") > ends[1] and lines[lines.index("if $ends") + 1] == f"repeat {repeat}"
+    assert char.Search("k", constraint, bench, window).steps == window + 2
+
+
+def test_pulse_search_brackets_as_finely_as_the_others():
+    ddff = flip_flop()
+    spans = {(constraint.span[1] - constraint.span[0]) / 2 ** constraint.steps for constraint in char.constraints(ddff)}
+    assert spans == {0.8 / 2 ** 11}
+
+
+@pytest.mark.parametrize("where, inside", [("high_inside", True), ("high_end", False), ("low_end", False)])
+def test_pulse_search_must_end_inside_its_range(where, inside):
+    ddff = flip_flop()
+    span, step = char.WIDTH_SEARCH, (char.WIDTH_SEARCH[1] - char.WIDTH_SEARCH[0]) / 2 ** char.WIDTH_STEPS
+    passed, failed = {"high_inside": (span[1] - step, span[1] - 2 * step), "high_end": (span[1] - step / 2, span[1] - 1.5 * step),
+                      "low_end": (span[0] + step, span[0] + step / 2)}[where]
+    results = constraint_results(ddff, "pulse:fall:CKD:low", passed * 1e-9, failed * 1e-9)
+    if inside:
+        char.check_constraints(ddff, char.corners()[0], results)
+    else:
+        with pytest.raises(char.CharError, match="low pulse width of CKD lies outside"):
+            char.check_constraints(ddff, char.corners()[0], results)
+
+
+def table_job(tmp_path):
+    """A job of ovr_dand2_1 whose selection chose the states of split_states."""
+    dand2 = cell("ovr_dand2_1")
+    job = char.Characterisation(dand2, char.corners()[0], ROOT / "cells" / "ovr_dand2_1.cdl", tmp_path)
+    job.chosen = split_states(dand2)[0]
+    job.runs = char.table_runs(dand2, job.chosen)
+    return job
+
+
+def run_output(runs, values):
+    return "".join(f"RESULT {run.tag} " + " ".join(f"{key}={value}" for key, value in values.items()) + "\n" for run in runs)
+
+
+def test_short_run_takes_the_standing_current_of_its_middle(tmp_path):
+    job = table_job(tmp_path)
+    short = [run for run in job.runs if not run.whole]
+    assert len(short) == len(char.SLEWS) * len(char.LOADS) - 1
+    middles = {char.run_tag(run.related, run.side, char.SLEWS[char.MIDDLE], char.LOADS[char.MIDDLE]) for run in short}
+    job.results = {tag: {"il": -2e-13, "ilb": -3e-11} for tag in middles}
+    job.take(char.Deck("tables1", "tables", [], 0, short), run_output(short, {"er": -1e-15}), tmp_path / "log")
+    assert all(job.results[run.tag] == {"er": -1e-15, "il": -2e-13, "ilb": -3e-11} for run in short)
+
+
+def test_short_run_without_its_middle_fails(tmp_path):
+    job = table_job(tmp_path)
+    short = [run for run in job.runs if not run.whole][:1]
+    with pytest.raises(char.CharError, match=f"no standing current of {re.escape(short[0].tag)}"):
+        job.take(char.Deck("tables1", "tables", [], 0, short), run_output(short, {"er": -1e-15}), tmp_path / "log")
+
+
+def test_missing_run_of_a_table_deck_fails(tmp_path):
+    job = table_job(tmp_path)
+    runs = [run for run in job.runs if run.whole][:3]
+    with pytest.raises(char.CharError, match="no result for"):
+        job.take(char.Deck("tables1", "tables", [], 0, runs), run_output(runs[:2], {"il": 0, "ilb": 0}), tmp_path / "log")
+
+
+@pytest.mark.parametrize("works, groups", [([10, 10], [[10, 10]]), ([10, 11], [[10], [11]]), ([25], [[25]]),
+                                           ([5, 5, 5, 5, 5, 5], [[5, 5, 5], [5, 5, 5]])])
+def test_decks_split_by_work(works, groups):
+    assert char._split(works, lambda work: work, 20) == groups
+
+
+def test_netlist_without_devices_fails(tmp_path):
+    netlist = tmp_path / "empty.spice"
+    netlist.write_text("* nothing\n.subckt empty A Y VPWR VGND\n.ends\n")
+    with pytest.raises(char.CharError, match="no devices"):
+        char._devices(netlist)
+
+
+def test_leakage_states_settle_in_large_steps_at_the_default_charge_tolerance():
+    ddff = flip_flop()
+    lines = char._settling_lines(ddff, char.leak_states(ddff)[:2], 1.8)
+    assert lines[0] == "option chgtol=1e-14"
+    assert [line for line in lines if line.startswith("tran ")] == ["tran 1p 0.01 0 0.0002"] * 2
+    assert lines.count("destroy all") == 2
+
+
+def test_tables_and_searches_take_their_own_charge_tolerance(tmp_path):
+    job = ddff_job(tmp_path)
+    for deck in job.first() + [char.Deck("tables1", "tables", [], 0)]:
+        found = [line for line in job.text(deck).splitlines() if line.startswith("option chgtol=")]
+        expected = {"select": [], "search": ["option chgtol=1e-16"], "tables": ["option chgtol=1e-16"],
+                    "leakage": ["option chgtol=1e-14"]}[deck.kind]
+        assert found == expected, deck.name
