@@ -45,7 +45,7 @@ proofs: venv
 cells: venv
 	$(call STAGE,build cells) $(PY) -m ovrail.build --out build --jobs $(JOBS) $(CELLS)
 
-# Liberty from the extracted netlists, one ngspice process a cell and corner at a time
+# Liberty from the extracted netlists, in ngspice decks of about equal work shared by JOBS processes
 char: cells
 	$(MAKE) --no-print-directory characterise
 
