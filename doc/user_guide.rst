@@ -336,9 +336,20 @@ and the falling edge apart. Each arc also carries the energy of each edge, taken
 from VPWR and VPB, less leakage and the charge of every output load that rises
 with it. The input pins have their capacitance (charge over swing) and the
 energy drawn when they switch no output. Leakage is given for each of the 16
-input states, from a DC operating point with gmin at 1e-18 S. Each cell and
-corner runs in two ngspice processes, one that finds the slowest side states
-and one for the tables, and ``--jobs`` of them run at once.
+input states, from a DC operating point with gmin at 1e-18 S.
+
+Each cell and corner runs in several ngspice processes: a selection deck that
+finds the slowest side states (with the middle of each table, the quiet runs
+and the leakage of a combinational cell), table decks of about equal work that
+start once the selection is done, and the search and leakage decks of a
+flip-flop. ``--jobs`` processes share them, the largest ready deck first. A
+run whose side state is chosen for one edge only stops after that edge's window
+and takes its standing current from the full run of the same state at the
+middle of the table. The table runs and the searches use a charge tolerance of
+1e-16 C and a largest time step of 10 ps plus 1 ps a femtofarad of load, and
+the selection keeps 1e-17 C, because near-tied side states changed places at
+1e-16 C. The whole stage took 481 s for the five cells on two cores
+(``taskset -c 2,3 make characterise``, 2026-12-21).
 
 doc/datasheet.md compares area, delay and energy per cycle with the nearest
 sky130_fd_sc_hd cells, simulated with the same decks on their extracted
@@ -360,10 +371,18 @@ of RESET_B are found by bisection at 0.12 ns on both pins. Each search runs
 twice, with the other inputs high and with them low until the clock has fallen,
 and the Liberty file takes the larger time. A constraint passes when both
 outputs show the bits that the cell must hold once the clock has fallen again.
+A search takes 12 steps over -0.8 to 0.8 ns, or 11 over 0 to 0.8 ns for a
+pulse width, a resolution of 0.39 ps, and prints its final bracket. Setup and
+hold of one data edge are decided by the same transients, so one bisection
+gives both, and a hold is kept only where its own test passes and fails at the
+two ends of the bracket. The second search of a constraint tests the ends of a
+window of 4 brackets (64 for a pulse width) around the first one's result and
+bisects inside it, and searches the whole range again where an end test fails.
 Inner nodes of the off stacks settle through leakage alone, so each stored state
-is set by a transient that runs on for 10 ms and is read at its end.
+is set by a transient that runs on for 10 ms in steps of at most 200 us and is
+read at its end. All 80 states agreed with steps of 10 us within 0.044%.
 
-.. list-table:: ovr_ddff_1 constraints at 0.12 ns (ns), from the Liberty files written on 2026-12-20
+.. list-table:: ovr_ddff_1 constraints at 0.12 ns (ns), from the Liberty files written on 2026-12-21
    :header-rows: 1
 
    * - Constraint
@@ -371,13 +390,13 @@ is set by a transient that runs on for 10 ms and is read at its end.
      - ss_100C_1v60
    * - setup of a rising D_T / D_F
      - 0.145 / 0.125
-     - 0.279 / 0.241
+     - 0.279 / 0.242
    * - hold of a rising D_T / D_F
      - -0.145 / -0.124
      - -0.279 / -0.241
    * - setup of a falling D_T / D_F
      - 0.356 / 0.388
-     - 0.524 / 0.579
+     - 0.523 / 0.579
    * - recovery of RESET_B
      - 0.013
      - 0.103
@@ -397,7 +416,8 @@ because no input sequence that it allows shows them. ``python -m ovrail.char
 slow file) simulates each of them again from the bits that RESET_B forces,
 with the middle load and the other inputs low, and requires the cell to work
 5% past each constraint and to fail 30% short of it. On 2026-12-20 it agreed
-on 10 of 13 constraints at tt_025C_1v80 and 11 of 13 at ss_100C_1v60. The hold
+on 10 of 13 constraints at tt_025C_1v80 and 11 of 13 at ss_100C_1v60, and on
+the same ones with the Liberty files of 2026-12-21. The hold
 of a rising D_T and the removal of RESET_B fail 5% past their Liberty values
 at both corners, and the recovery of RESET_B at tt still works 30% short of
 it. These are listed in signoff/pending.
