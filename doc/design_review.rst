@@ -307,6 +307,32 @@ cells.
      - order_ovr_dand2_1 and order_ovr_dxor2_1 in ``signoff run``, with
        teval of 600 ps at the input (min_gap_ps 260.7 and 248.1 at tt, 236.6
        and 208.6 at ss). The TEL slice's order check is not built yet.
+   * - R30 (review)
+     - The 2-core budget does not close by splitting work. The flip-flop's
+       characterisation took 40 CPU-minutes against 20 for the whole stage on
+       2 cores, the unit tests built the library and the patched flip-flop
+       again, and each of the flip-flop's two fault entries rebuilt it. A
+       clean clone of d1cf5ad pinned to 2 cores was stopped by CI's limit
+       after 3,534 s.
+     - high
+     - The unit tests read build/ and synthesise small circuits of their
+       own, and ovr_dand2_1 once to show a byte-identical rebuild. The build
+       keeps views and CP-SAT answers in build/cache under the hash of their
+       inputs, so the second resized-branch entry copies the first one's
+       views and the first takes the clean flip-flop's answers. A complete
+       greedy route is checked by the solver and taken as it is. The
+       characterisation runs each cell and corner as decks of about equal
+       work, reads setup and hold from one bisection, stops each search after
+       12 steps (0.39 ps) and ends a one-edge run after its window. A LEF
+       pin of a net with met1 is the met1 over one mcon, which cut OpenROAD's
+       pin access in the tour block from 2 min 31 s to 8 s.
+     - ``.ci/run`` on a clean clone of 8006355 pinned to 2 cores passed in
+       1,282 s: build cells 293 s, characterisation 559 s beside the unit
+       tests (173 s), place and route 19 s, library sign-off with its five
+       faults 349 s, PCell sign-off 14 s. test_library_synthesis_is_refused
+       in tests/test_synth.py and tests/test_build_cache.py. ovr_ddff_1 and
+       ovr_conv_1 still build in more than their deterministic limits plus
+       one minute, listed in signoff/pending as ci:build_cells.
 
 R13 and R14 came from probes and were given no severity.
 
