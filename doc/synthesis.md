@@ -48,7 +48,7 @@ Routing starts at the narrowest width of the placement. A width whose routing is
 
 ## Figures
 
-The figures below are from `make cells JOBS=2` on 2026-12-21 (commit 077695f, seed 1 except for ovr_ddff_1, one process a cell), as the build prints them and writes them to build/reports. The routing rows give the deterministic time of the solver's check of the complete greedy route. Every GDS and LEF is byte-identical to the build of 2026-12-20, whose routing ran for its whole limit of 2 deterministic seconds without shortening any route.
+The figures below are from `make cells JOBS=2` on 2026-12-21 (commit 077695f, seed 1 except for ovr_ddff_1, one process a cell), as the build prints them and writes them to build/reports. The routing rows give the deterministic time of the solver's check of the complete greedy route. Every GDS and LEF is byte-identical to the build of 2026-12-20, whose routing ran for its whole limit of 2 deterministic seconds without shortening any route. Later on 2026-12-21 the LEF abstracts of every cell changed in their pin rule only (user guide, Cell template), and the layouts did not.
 
 | cell | devices | width (sites) | stage | variables | constraints | deterministic s | status |
 |---|---|---|---|---|---|---|---|
