@@ -1609,8 +1609,51 @@ def delays(text, cell):
             for arc, tables in timing_tables(text, cell).items()}
 
 
-def limits(text, cell):
-    """{(kind, pin, related): (clock edge, {edge: ns})} of a cell's setup, hold, recovery, removal and pulse width groups.
+@dataclass
+class Table:
+    """A constraint table: rows by related pin slew (index_1), columns by constrained pin slew (index_2), in ns."""
+
+    related: tuple
+    constrained: tuple
+    rows: list
+
+    def at(self, related, constrained):
+        """The constraint at two slews, by bilinear interpolation inside the indices; a 1x1 table holds at every slew."""
+        return _bilinear(self.related, self.constrained, self.rows, related, constrained)
+
+
+def _bilinear(first, second, rows, x, y):
+    def place(index, value, name):
+        if len(index) == 1:
+            return 0, 0.0
+        if not index[0] <= value <= index[-1]:
+            raise CharError(f"{name} {value} ns lies outside {index[0]} to {index[-1]} ns")
+        k = min(max(k for k in range(len(index)) if index[k] <= value), len(index) - 2)
+        return k, (value - index[k]) / (index[k + 1] - index[k])
+
+    i, u = place(first, x, "slew")
+    j, v = place(second, y, "slew")
+    at = lambda a, b: rows[min(a, len(first) - 1)][min(b, len(second) - 1)]
+    return ((1 - u) * (1 - v) * at(i, j) + u * (1 - v) * at(i + 1, j)
+            + (1 - u) * v * at(i, j + 1) + u * v * at(i + 1, j + 1))
+
+
+def _constraint_table(group, where):
+    """A Table from the text of a rise_constraint or fall_constraint group."""
+    numbers = lambda text: [_number(value.strip(), where) for value in text.split(",")]
+    indices = [re.search(rf'index_{n}\("([^"]*)"\)', group) for n in (1, 2)]
+    values = re.search(r"values\((.*?)\);", group, re.DOTALL)
+    if not values or not all(indices):
+        raise CharError(f"{where} lacks an index or its values")
+    related, constrained = (tuple(numbers(index.group(1))) for index in indices)
+    rows = [numbers(row) for row in re.findall(r'"([^"]*)"', values.group(1))]
+    if len(rows) != len(related) or any(len(row) != len(constrained) for row in rows):
+        raise CharError(f"{where} is not {len(related)} by {len(constrained)}")
+    return Table(related, constrained, rows)
+
+
+def constraint_tables(text, cell):
+    """{(kind, pin, related): (clock edge, {edge: Table})} of a cell's setup, hold, recovery, removal and pulse width groups.
 
     The clock edge is rising or falling, or None for a pulse width.
     """
@@ -1622,15 +1665,22 @@ def limits(text, cell):
         if not related:
             raise CharError(f"{cell}: a {kind} group of {pin} has no related_pin")
         name = match.group(2) or "pulse"
-        values = {}
+        tables = {}
         for edge in ("rise", "fall"):
-            table = re.search(rf'{edge}_constraint \("\w+"\) \{{.*?values\("([^"]*)"\);', arc, re.DOTALL)
-            if table:
-                values[edge] = _number(table.group(1).strip(), f"{cell} {name} {edge}_constraint of {pin}")
-        if not values:
+            group = re.search(rf'{edge}_constraint \("\w+"\) \{{(.*?)\}}', arc, re.DOTALL)
+            if group:
+                tables[edge] = _constraint_table(group.group(1), f"{cell} {name} {edge}_constraint of {pin}")
+        if not tables:
             raise CharError(f"{cell}: the {kind} group of {pin} has no constraint")
-        found[name, pin, related] = (match.group(3), values)
+        found[name, pin, related] = (match.group(3), tables)
     return found
+
+
+def limits(text, cell):
+    """{(kind, pin, related): (clock edge, {edge: ns})} of a cell's constraint groups at the middle slew on both pins."""
+    middle = SLEWS[MIDDLE]
+    return {key: (edge, {name: table.at(middle, middle) for name, table in tables.items()})
+            for key, (edge, tables) in constraint_tables(text, cell).items()}
 
 
 def lookup(rows, slew, load):

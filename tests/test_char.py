@@ -420,6 +420,20 @@ def test_limits_of_a_flip_flop():
     assert found["pulse", "CKD", "CKD"] == (None, {"rise": 0.13, "fall": 0.18})
 
 
+def test_constraint_table_interpolates_by_both_slews():
+    tables = char.constraint_tables((CASES / "constraints_ddff.lib").read_text(), "ovr_ddff_1")
+    edge, found = tables["setup", "D_T", "CKD"]
+    table = found["rise"]
+    assert edge == "rising" and table.related == table.constrained == (0.01, 0.12, 1.0)
+    # Rows by the clock's slew, columns by the data's
+    assert table.at(0.12, 0.01) == pytest.approx(0.3) and table.at(0.01, 0.12) == pytest.approx(0.21)
+    assert table.at(0.56, 0.065) == pytest.approx(0.35 + 0.005)
+    with pytest.raises(char.CharError, match="slew 1.5 ns lies outside"):
+        table.at(1.5, 0.12)
+    # A 1x1 table holds at every slew
+    assert tables["pulse", "CKD", "CKD"][1]["rise"].at(1.0, 0.01) == pytest.approx(0.5)
+
+
 @pytest.mark.parametrize("old, new, words", [
     ('values("0.150000")', 'values("0.15x")', "'0.15x' is not a number"),
     ('related_pin : "RESET_B";\n        timing_type : min_pulse_width', 'timing_type : min_pulse_width', "no related_pin"),
