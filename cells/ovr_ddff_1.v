@@ -44,8 +44,8 @@ module ovr_ddff_1 (
     (CK => Q_F) = (0.1927, 0.1923);
     (CKD => Q_F) = (0.1817, 0.2362);
     (RESET_B => Q_F) = (0.3394);
-    $setuphold(posedge CKD, D_T, 0.3559, -0.1449);
-    $setuphold(posedge CKD, D_F, 0.3883, -0.1242);
+    $setuphold(posedge CKD, D_T, 0.3739, -0.1205);
+    $setuphold(posedge CKD, D_F, 0.4052, -0.1024);
   endspecify
 
 endmodule

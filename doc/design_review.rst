@@ -322,8 +322,8 @@ cells.
        views and the first takes the clean flip-flop's answers. A complete
        greedy route is checked by the solver and taken as it is. The
        characterisation runs each cell and corner as decks of about equal
-       work, reads setup and hold from one bisection, stops each search after
-       12 steps (0.39 ps) and ends a one-edge run after its window. A LEF
+       work, stops each search after 12 steps and ends a one-edge run after
+       its window. A LEF
        pin of a net with met1 is the met1 over one mcon, which cut OpenROAD's
        pin access in the tour block from 2 min 31 s to 8 s.
      - ``.ci/run`` on a clean clone of 8006355 pinned to 2 cores passed in
@@ -333,6 +333,13 @@ cells.
        in tests/test_synth.py and tests/test_build_cache.py. ovr_ddff_1 and
        ovr_conv_1 still build in more than their deterministic limits plus
        one minute, listed in signoff/pending as ci:build_cells.
+   * - R34 (measurement)
+     - ovr_ddff_1's setup and hold held only for CKD high 1 ns, 0.12 ns edges
+       and one stored bit.
+     - high
+     - Least CKD high width stated per slew, setup and hold tables of 3 by 3
+       under worst conditions.
+     - constraints_ovr_ddff_1 in ``signoff run``.
 
 R13 and R14 came from probes and were given no severity.
 

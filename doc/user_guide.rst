@@ -342,7 +342,8 @@ Each cell and corner runs in several ngspice processes: a selection deck that
 finds the slowest side states (with the middle of each table, the quiet runs
 and the leakage of a combinational cell), table decks of about equal work that
 start once the selection is done, and the search and leakage decks of a
-flip-flop. ``--jobs`` processes share them, the largest ready deck first. A
+flip-flop, whose setup and hold decks start once the least high widths of its
+clock are found. ``--jobs`` processes share them, the largest ready deck first. A
 run whose side state is chosen for one edge only stops after that edge's window
 and takes its standing current from the full run of the same state at the
 middle of the table. The table runs and the searches use a charge tolerance of
@@ -365,73 +366,141 @@ rises and the other rail never moves by half its swing.
 ovr_ddff_1 is described as two flip-flops clocked on CKD: IQ_T takes D_T and is
 cleared while RESET_B is low, and IQ_F takes D_F and is preset while RESET_B is
 low, with Q_T = CKD + CK IQ_T and Q_F = CKD + CK IQ_F. Its arcs run from CK, CKD
-and RESET_B. Setup and hold of each data rail against CKD rise, recovery and
-removal of RESET_B, the least high and low widths of CKD and the least low width
-of RESET_B are found by bisection at 0.12 ns on both pins. Each search runs
-twice, with the other inputs high and with them low until the clock has fallen,
-and the Liberty file takes the larger time. A constraint passes when both
-outputs show the bits that the cell must hold once the clock has fallen again.
-A search takes 12 steps over -0.8 to 0.8 ns, or 11 over 0 to 0.8 ns for a
-pulse width, a resolution of 0.39 ps, and prints its final bracket. Setup and
-hold of one data edge are decided by the same transients, so one bisection
-gives both, and a hold is kept only where its own test passes and fails at the
-two ends of the bracket. The second search of a constraint tests the ends of a
+and RESET_B.
+
+The master's feedback devices are weak, so a data edge close to the CKD rise
+leaves the master slow to resolve, and the slave takes the new bit only if CKD
+stays high long enough. Setup and hold therefore depend on the CKD high time,
+on both slews and on the bit already stored. The least high width of CKD is
+found by bisection at each slew of CKD, with the data well ahead of the edge,
+and the Liberty file states 1.3 times that width (min_pulse_width, a table over
+the slew of CKD). The sign-off requires a cell to fail 30% short of a pulse
+width, so the factor must stay below 1/0.7. Setup and hold of each data rail
+are tables of 3 by 3 over the slew of CKD (index_1) and of the data rail
+(index_2), at 0.01, 0.12 and 1 ns, as in the kit's flip-flops. Each entry is
+found by bisection under the condition that the characterisation found worst on
+the extracted cell.
+
+.. list-table:: Conditions of the setup and hold searches of ovr_ddff_1
+   :header-rows: 1
+
+   * - Search
+     - CKD high
+     - Stored bit
+     - CK
+   * - setup
+     - the stated least width at the slew of CKD
+     - the one that the capture overturns
+     - high
+   * - hold of a rising rail
+     - 4 ns
+     - the one that the late edge brings
+     - low until CKD has fallen
+   * - hold of a falling rail
+     - the stated least width
+     - the one that the late edge brings
+     - high
+
+The cell is then simulated at the result under each other condition, one
+change at a time: the other CKD high time (the stated least width or 4 ns), the
+other stored bit and the other CK level. A condition that stores the wrong bits
+there gets a search of its own, over a window of 32 brackets above the result
+or else over the whole range, and the table takes the latest time that passed.
+The data pin holds its old bit from before the clock pulse that loads it, which
+leaves the stack nodes of its branch charged. A first cycle in which both rails
+rose, as in TEL, discharges them and needs less setup (see the constraint bench
+below). At each point of the tables the figures therefore hold for every CKD
+high time from the stated least width up, either stored bit, either CK level
+and either history of the data pin. A CKD high time longer than 4 ns was not
+simulated, and the tables are interpolated, not simulated, between the points
+of their indices.
+
+Because a pulse of the stated width leaves the master little time to resolve,
+these setups are larger than with a long CKD high time, and a block whose CK
+stays high much longer than the stated width is timed pessimistically.
+
+Recovery and removal of RESET_B and the least low widths of CKD and RESET_B are
+single points at 0.12 ns on both pins, found with CKD high for 1 ns. Each of
+these runs twice, with CK high and with it low until the clock has fallen, and
+the Liberty file takes the larger time. The second search tests the ends of a
 window of 4 brackets (64 for a pulse width) around the first one's result and
 bisects inside it, and searches the whole range again where an end test fails.
-Inner nodes of the off stacks settle through leakage alone, so each stored state
-is set by a transient that runs on for 10 ms in steps of at most 200 us and is
-read at its end. All 80 states agreed with steps of 10 us within 0.044%.
+A constraint passes when both outputs show the bits that the cell must hold
+once the clock has fallen again. A setup search takes 12 steps over -0.4 to
+1.6 ns and a hold search 12 steps over -1.6 to 0.4 ns, a resolution of 0.49
+ps. The least high width of CKD takes 12 steps over 0 to 1.6 ns, recovery and
+removal 12 steps over -0.8 to 0.8 ns (0.39 ps), and a least low width 11 steps
+over 0 to 0.8 ns. Each search prints its final bracket and the outcome of every
+check. Inner nodes of the off stacks settle through leakage alone, so each
+stored state is set by a transient that runs on for 10 ms in steps of at most
+200 us and is read at its end. All 80 states agreed with steps of 10 us within
+0.044%.
 
-.. list-table:: ovr_ddff_1 constraints at 0.12 ns (ns), from the Liberty files written on 2026-12-21
+.. list-table:: ovr_ddff_1 constraints (ns), from the Liberty files of ``make characterise`` on 2026-12-21
    :header-rows: 1
 
    * - Constraint
      - tt_025C_1v80
      - ss_100C_1v60
-   * - setup of a rising D_T / D_F
-     - 0.145 / 0.125
-     - 0.279 / 0.242
-   * - hold of a rising D_T / D_F
-     - -0.145 / -0.124
-     - -0.279 / -0.241
-   * - setup of a falling D_T / D_F
-     - 0.356 / 0.388
-     - 0.523 / 0.579
+   * - least CKD high width at CKD slews of 0.01 / 0.12 / 1 ns
+     - 0.360 / 0.344 / 1.085
+     - 0.594 / 0.584 / 1.314
+   * - setup of a rising D_T / D_F, 0.12 ns on both pins
+     - 0.309 / 0.300
+     - 0.502 / 0.482
+   * - setup of a rising D_T / D_F, 1 ns on both pins
+     - 0.231 / 0.215
+     - 0.396 / 0.366
+   * - hold of a rising D_T / D_F, 0.12 ns on both pins
+     - -0.121 / -0.102
+     - -0.197 / -0.165
+   * - hold of a rising D_T / D_F, 1 ns on both pins
+     - -0.208 / -0.191
+     - -0.291 / -0.259
+   * - setup of a falling D_T / D_F, 0.12 ns on both pins
+     - 0.374 / 0.405
+     - 0.562 / 0.617
    * - recovery of RESET_B
      - 0.013
      - 0.103
    * - removal of RESET_B
      - -0.008
      - -0.016
-   * - least CKD high / low width
-     - 0.264 / 0.341
-     - 0.449 / 0.512
+   * - least CKD low width
+     - 0.341
+     - 0.512
    * - least RESET_B low width
      - 0.238
      - 0.316
 
-The arcs check of ``signoff run`` does not simulate these constraints,
-because no input sequence that it allows shows them. ``python -m ovrail.char
---confirm lib/ovrail__tt_025C_1v80.lib ovr_ddff_1`` (and the same with the
-slow file) simulates each of them again from the bits that RESET_B forces,
-with the middle load and the other inputs low, and requires the cell to work
-5% past each constraint and to fail 30% short of it. On 2026-12-20 it agreed
-on 10 of 13 constraints at tt_025C_1v80 and 11 of 13 at ss_100C_1v60, and on
-the same ones with the Liberty files of 2026-12-21. The hold
-of a rising D_T and the removal of RESET_B fail 5% past their Liberty values
-at both corners, and the recovery of RESET_B at tt still works 30% short of
-it. These are listed in signoff/pending.
+The arcs check of ``signoff run`` simulates the least high width of CKD, and
+not the setups, holds, recovery and removal, because no input sequence that it
+allows shows them. The constraint bench below simulates the setups and holds
+of the rising rails again. ``python -m ovrail.char --confirm
+lib/ovrail__tt_025C_1v80.lib ovr_ddff_1`` (and the same with the slow file)
+simulates every constraint of the cell again from the bits that RESET_B forces,
+with the middle load and the other inputs low, and requires the cell to work 5%
+past each constraint and to fail 30% short of it. A setup or hold first loads
+the bit of its search and keeps CKD high for the time of its search. On
+2026-12-21 it agreed on 11 of 13 constraints at tt_025C_1v80 and 12 of 13 at
+ss_100C_1v60. The removal of RESET_B fails 5% past its Liberty value at both
+corners, and the recovery of RESET_B at tt still works 30% short of it. These
+are listed in signoff/pending.
 
 In TEL a data rail rises only in evaluation and falls in precharge, so the
 rising setup bounds the latest first rail, and the falling setup has no use in
 a TEL block. The master's input nfets are 0.5 um wide and its feedback pfets
 0.42 um, so that a first rail arriving 300 ps after CK rise, half the 600 ps
-window of the order bench, is stored at ss_100C_1v60.
+window of the order bench, is stored at ss_100C_1v60 with CK high for 2.4 ns,
+as in that bench. The Liberty file asks for 0.502 ns of setup at 0.12 ns
+slews, found with CKD high for its least width of 0.584 ns, so static timing
+calls such a rail late.
 
 The specify block of each Verilog model in cells/ is written from the
 typical Liberty file by ``python -m ovrail.char --specify
 lib/ovrail__tt_025C_1v80.lib CELL ...``, with the middle entry of each delay
-table. Run it after you commit new Liberty files.
+table and each setup and hold at 0.12 ns on both pins. Run it after you commit
+new Liberty files.
 
 Arrival-order bench
 -------------------
@@ -481,6 +550,54 @@ CK-clocked register would, and the outputs must ignore it. The bench prints
 the delay from CK to Y_T instead. To run it by hand on one corner, use::
 
    signoff sim signoff/ovrail.toml order_ovr_dand2_1 --corner tt_025C_1v80
+
+Constraint bench
+----------------
+
+The sign-off runs ``python -m ovrail.benches.constraints`` on the extracted
+netlist of ovr_ddff_1 at both corners, and the row constraints_ovr_ddff_1 of
+signoff/ovrail.toml requires every check to agree with the Liberty file of the
+corner within 5% or 2 ps, whichever is larger. The bench simulates setup and
+hold of each rising rail again in three TEL cycles: one that stores the code
+that the capture must overturn, the cycle under test, and one that shows the
+stored code on Q in evaluation. A check passes when Q_T and Q_F lie on the
+sides of vdd/2 that the wanted code gives, just before the third CKD rise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - setup
+     - the first rail moves, the second rises after CKD as a post-charge rail
+       does, CKD high for the least width of the Liberty file at the check's
+       slew
+   * - hold
+     - the other rail rises first, the second rail moves, CKD high for 2.4 ns
+       and for the least width
+   * - slews
+     - 0.12 ns and 1 ns (20% to 80%) on D_T, D_F, CK and CKD, compared with
+       the Liberty's entry at that slew on both pins
+   * - CK
+     - rises 0.6 ns plus two ramps before CKD, and falls with it
+   * - load
+     - 4.5 fF on Q_T and Q_F
+   * - search
+     - 10 bisection steps over 300 ps either side of the Liberty value, a
+       resolution of 0.59 ps
+
+Each setup runs twice, after a first cycle in which both rails rise and after
+one in which the moving rail stays low, and is judged by the later of the two.
+The second history leaves the stack nodes of the moving rail's branch charged,
+as the characterisation's loading pulse does. Each hold runs with CKD high for
+2.4 ns and for the least width, and is judged by the later of the two. In
+``signoff sim`` of the bench on 2026-12-21 the second history needed 29.3 ps
+more setup for either rail at 1 ns slews at ss_100C_1v60, 10.0 ps at
+tt_025C_1v80, and 1.1 to 3.5 ps more at 0.12 ns, and every check agreed with
+the Liberty files (largest error 0.66 of its bar). The bench
+prints ``misses``, the count of checks outside the bar, and
+``worst_bar_share``, the largest error as a share of its bar. A search that
+finds no boundary within its range is a miss.
 
 Stopped-clock leakage bench
 ---------------------------
@@ -561,6 +678,11 @@ The tap columns of a row are placed as far apart as the 14 um limit allows
 ovr_ddff_1 (51 sites). Note that the last gap can be too narrow for any ovr
 cell. A core of 76 sites leaves 13 sites there, and the tour netlist does not
 fit such a floorplan (see signoff/pending).
+
+CK and CKD must stay high for at least the least CKD high width of ovr_ddff_1
+at the slew of CKD (0.584 ns at ss_100C_1v60 and 0.12 ns), which static timing
+checks as a minimum pulse width, because the setups and holds of the Liberty
+files hold only from that width up.
 
 Cells still to come
 -------------------

@@ -10,7 +10,7 @@ import sys
 import time
 import tomllib
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import z3
@@ -51,13 +51,19 @@ LOAD_STEP = 1.0                     # ns/pF, how the least of the largest time s
 # their time steps by a quarter and moves no delay or slew by more than 0.4%
 CHARGE = 1e-16                      # C
 SEARCH = (-0.8, 0.8)                # ns, range of the setup, hold, recovery and removal searches
+SETUP_SEARCH = (-0.4, 1.6)          # ns, the same for a flip-flop's setup, whose data slews reach 1 ns
+HOLD_SEARCH = (-1.6, 0.4)           # ns, and its hold
 WIDTH_SEARCH = (0.0, 0.8)           # ns, range of the pulse width searches
-SEARCH_STEPS = 12                   # bisection steps over SEARCH, a bracket of 0.39 ps
+SEARCH_STEPS = 12                   # bisection steps over SEARCH, a bracket of 0.39 ps, and 0.49 ps over SETUP_SEARCH
 WIDTH_STEPS = 11                    # the same over WIDTH_SEARCH
 SEARCH_STEP = 0.05                  # ns, largest time step of a search transient
-# A flip-flop's second search of a constraint starts from the bracket of its first: it tests
-# both ends of a window of 2**steps brackets around it, then bisects that many steps
-WINDOW_STEPS = {"setup": 2, "hold": 2, "recovery": 2, "removal": 2, "pulse": 6}
+# A flip-flop's second search of a recovery, removal or pulse width starts from the bracket of
+# its first: it tests both ends of a window of 2**steps brackets around it, then bisects that many steps
+WINDOW_STEPS = {"recovery": 2, "removal": 2, "pulse": 6}
+# A condition that fails a setup or hold at its passing end is searched over 2**steps brackets above it
+ABOVE_STEPS = 5
+# Setup and hold tables of a flip-flop, by the slew of the clock (rows) and of the data (columns)
+CONSTRAINT_SLEWS = (SLEWS[0], SLEWS[MIDDLE], SLEWS[-1])
 
 
 class CharError(RuntimeError):
@@ -567,10 +573,23 @@ def preamble(cell, corner, netlist, title, load=0.001):
 # Constraint searches
 
 KINDS = ("setup", "hold", "recovery", "removal", "pulse")
-HIGH = 1.0                          # ns, how long a flip-flop's clock stays high after the edge under test
+# A flip-flop's master resolves slowly near the clock edge, and a clock pulse only just wide
+# enough to load early data closes the slave before it follows late data. The Liberty file
+# states MARGIN_HIGH times the least high width of the clock at each clock slew, and setups
+# are found at that width. The sign-off requires a cell to fail 30% short of a pulse width,
+# so the factor stays below 1 / 0.7. Holds are found with the clock high for LONG as well,
+# which lets a late data edge through.
+HIGH = 1.0                          # ns, how long a flip-flop's clock stays high after a recovery or removal edge
+MARGIN_HIGH = 1.3
+LONG = 4.0                          # ns
+HIGH_SEARCH = (0.0, 1.6)            # ns, range of the search of the least high width, up to 1 ns slews
 EDGE = 2.0                          # ns, 50% point of a latch's clock edge under test
 FLIP_EDGE = 3.0                     # ns, the same for a flip-flop, after its loading pulse and new data
 RAISED = 5.3                        # ns, when a flip-flop's other inputs rise to show its bits, after its clock falls
+MOVED = 1.6                         # ns, when a data pin that loaded the new bit returns to the old one
+# A setup edge can start SETUP_SEARCH[1] plus half a 1 ns ramp before the clock edge
+DATA_EDGE = MOVED + SETUP_SEARCH[1] + SLEWS[-1] / 1.2 + 0.15
+SHOWN = 1.5                         # ns after the clock and data have settled, when a search reads the outputs
 
 
 @dataclass
@@ -583,6 +602,7 @@ class Constraint:
     related: str
     span: tuple           # ns, range of the search
     steps: int = SEARCH_STEPS
+    axes: int = 0         # 1: searched at each CONSTRAINT_SLEWS of the clock, 2: and of the data
 
     @property
     def key(self):
@@ -600,9 +620,11 @@ def constraints(cell):
     if not cell.storage:
         return []
     clock, clock_edge = storing_edge(cell)
-    found = [Constraint(kind, direction, pin, clock, SEARCH)
+    ff = flip_flop(cell)
+    spans = {"setup": SETUP_SEARCH, "hold": HOLD_SEARCH} if ff else {"setup": SEARCH, "hold": SEARCH}
+    found = [Constraint(kind, direction, pin, clock, spans[kind], axes=2 * ff)
              for pin in data_pins(cell) for kind in ("setup", "hold") for direction in ("rise", "fall")]
-    if not flip_flop(cell):
+    if not ff:
         return found
     for pin, (active, _) in asynchronous_pins(cell).items():
         release = "fall" if active else "rise"
@@ -610,8 +632,61 @@ def constraints(cell):
                   Constraint("pulse", "rise" if active else "fall", pin, pin, WIDTH_SEARCH, WIDTH_STEPS)]
     if clock_edge != "rise":
         raise CharError(f"{cell.name}: a flip-flop that stores at the fall of {clock} is not characterised")
-    found += [Constraint("pulse", direction, clock, clock, WIDTH_SEARCH, WIDTH_STEPS) for direction in ("rise", "fall")]
+    found += [Constraint("pulse", "rise", clock, clock, HIGH_SEARCH, SEARCH_STEPS, axes=1),
+              Constraint("pulse", "fall", clock, clock, WIDTH_SEARCH, WIDTH_STEPS)]
     return found
+
+
+def stated_widths(results, cell):
+    """{clock slew: ns} of the least high width that the Liberty file states, MARGIN_HIGH times the one found."""
+    clock = storing_edge(cell)[0]
+    constraint = next(found for found in constraints(cell) if found.key == f"pulse:rise:{clock}")
+    widths = {}
+    for slew, key in zip(CONSTRAINT_SLEWS, search_keys(cell, constraint)):
+        passed = [found["pass"] for _, found in _results_of(results, key)]
+        if not passed:
+            raise CharError(f"{cell.name}: no result for the {constraint.label} ({key})")
+        widths[slew] = round(MARGIN_HIGH * max(passed) * 1e9, 3)
+    return widths
+
+
+@dataclass(frozen=True)
+class Condition:
+    """How a flip-flop's setup or hold is searched: pin slews (ns), the clock's high time, the bit loaded before, the other inputs."""
+
+    clock_slew: float
+    data_slew: float
+    high: float
+    stored: str           # old or new: the bit that the edge under test starts from, or the one it brings
+    others: int           # 1: the other inputs stay high, 0: they stay low until the clock has fallen
+
+    least: float = None   # ns, the stated least high width of the clock at its slew
+
+
+def condition(constraint, clock_slew, data_slew, least):
+    """The condition that was found worst on the extracted cell, which the others are checked against.
+
+    A setup overturns the stored bit with the clock high for its least stated width. A hold
+    starts from the bit that its late edge brings, for a rise with the clock high for LONG
+    and the other inputs low, for a fall with the clock high for the least width and the
+    other inputs high. The least high width is searched with the data well ahead of the clock.
+    """
+    if constraint.kind == "pulse":
+        return Condition(clock_slew, data_slew, None, "old", 1)
+    if constraint.kind == "setup":
+        return Condition(clock_slew, data_slew, least, "old", 1, least)
+    if constraint.direction == "rise":
+        return Condition(clock_slew, data_slew, LONG, "new", 0, least)
+    return Condition(clock_slew, data_slew, least, "new", 1, least)
+
+
+def variants(found):
+    """{name: condition} with one of the clock's high time, the stored bit and the other inputs changed."""
+    others = {"others": replace(found, others=1 - found.others)}
+    if found.high is None:
+        return others
+    return {"width": replace(found, high=LONG if found.high == found.least else found.least),
+            "stored": replace(found, stored="new" if found.stored == "old" else "old")} | others
 
 
 @dataclass
@@ -624,43 +699,46 @@ class Bench:
     measures: list        # meas lines
     tests: list           # (measure, ">" or "<", threshold) that all hold where the cell passes
 
-    def condition(self, spelled=False):
-        """The pass test as an if line takes it, or spelled out with words as let takes it."""
-        if spelled:
-            return " and ".join(f"({name} {'gt' if sign == '>' else 'lt'} {value:g})" for name, sign, value in self.tests)
+    def condition(self):
+        """The pass test as an if line takes it."""
         return " & ".join(f"({name} {sign} {value:g})" for name, sign, value in self.tests)
 
 
 @dataclass
 class Search:
-    """One bisection of a constraint on its bench, over the whole range or around the last search's bracket."""
+    """One bisection of a constraint on its bench, over the whole range or around the last search's bracket.
+
+    A flip-flop's setup or hold is then simulated at the passing end under each of its
+    checks, which must pass too.
+    """
 
     key: str
     constraint: Constraint
     bench: Bench
     window: int = None    # None for the whole range, else WINDOW_STEPS of a second search
-    mirror: tuple = None  # (key, bench) of the constraint that the same transients decide the other way
+    checks: list = field(default_factory=list)    # (name, Bench) simulated at the passing end
+    above: float = None   # ns: a search of a check that failed there, in a window above it
 
     @property
     def steps(self):
-        return self.constraint.steps if self.window is None else self.window + 2
+        ends = 2 - (self.above is not None)
+        return (self.constraint.steps if self.window is None else self.window + ends) + len(self.checks)
 
 
-def _trial(bench, mirror):
-    """Control lines of one transient at mid, which leave the mirrored test in kept."""
-    lines = [*bench.moving, f"tran 1p {bench.stop:.6g}n 0 {SEARCH_STEP:g}n", *bench.measures]
-    if mirror:
-        lines += [f"let other = {mirror[1].condition(spelled=True)}", 'set kept = "$&other"']
-    return lines
+def _trial(bench):
+    """Control lines of one transient at mid."""
+    return [*bench.moving, f"tran 1p {bench.stop:.6g}n 0 {SEARCH_STEP:g}n", *bench.measures]
 
 
 def _bisection(search):
     """A search that keeps the least time that passes, its bracket echoed as CONSTRAINT key pass fail.
 
     A second search also echoes BRACKET key 1 where the ends of its window pass and fail as
-    they must, and a mirrored one echoes MIRROR key test-at-fail test-at-pass.
+    they must, and each check at the passing end echoes CHECKED key name 1 where it passes.
+    A search above a failed check tests only the upper end of its window, since the lower
+    one failed already.
     """
-    bench, mirror = search.bench, search.mirror
+    bench = search.bench
     steps = search.constraint.steps if search.window is None else search.window
     label = f"* {search.constraint.label}, {search.key}"
     if search.window is not None:
@@ -671,42 +749,47 @@ def _bisection(search):
     if search.window is None:
         low, high = search.constraint.span
         lines += [f"set lo = {low}e-9", f"set hi = {high}e-9"]
+    elif search.above is not None:
+        low, high = search.constraint.span
+        width = (high - low) / 2 ** search.constraint.steps
+        lines += [f"set lo = {search.above:.6g}e-9", f"set hi = {search.above + 2 ** search.window * width:.6g}e-9"]
     else:
         below, above = (2 ** (search.window - 1) - 1, 2 ** (search.window - 1)) if search.window else (0, 0)
         lines += ["let width = $hi - $lo", f"let below = $lo - {below} * width", f"let above = $hi + {above} * width",
                   'set lo = "$&below"', 'set hi = "$&above"']
-    if mirror:
-        lines += ["set keptlo = -1", "set kepthi = -1"]
 
     # Ends of a window, which must pass above and fail below
     if search.window is not None:
-        lines += ["set ends = 0", "let mid = $hi", *_trial(bench, mirror)]
-        lines += ['set kepthi = "$kept"'] if mirror else []
-        lines += [f"if {bench.condition()}", "set ends = 1", "end", "destroy all", "let mid = $lo", *_trial(bench, mirror)]
-        lines += ['set keptlo = "$kept"'] if mirror else []
-        lines += [f"if {bench.condition()}", "set ends = 0", "end", "destroy all", "if $ends"]
+        lines += ["set ends = 0", "let mid = $hi", *_trial(bench), f"if {bench.condition()}", "set ends = 1", "end",
+                  "destroy all"]
+        if search.above is None:
+            lines += ["let mid = $lo", *_trial(bench), f"if {bench.condition()}", "set ends = 0", "end", "destroy all"]
+        lines.append("if $ends")
 
-    lines += [f"repeat {steps}", "let mid = ($lo + $hi) / 2", 'set middle = "$&mid"', *_trial(bench, mirror),
-              f"if {bench.condition()}", 'set hi = "$middle"']
-    lines += ['set kepthi = "$kept"'] if mirror else []
-    lines += ["else", 'set lo = "$middle"']
-    lines += ['set keptlo = "$kept"'] if mirror else []
-    lines += ["end", "destroy all", "end"]
+    lines += [f"repeat {steps}", "let mid = ($lo + $hi) / 2", 'set middle = "$&mid"', *_trial(bench),
+              f"if {bench.condition()}", 'set hi = "$middle"', "else", 'set lo = "$middle"', "end", "destroy all", "end"]
     if search.window is not None:
         lines.append("end")
-
     lines.append(f'echo "CONSTRAINT {search.key} $hi $lo"')
     if search.window is not None:
         lines.append(f'echo "BRACKET {search.key} $ends"')
-    if mirror:
-        lines.append(f'echo "MIRROR {mirror[0]} $keptlo $kepthi"')
+
+    # The other conditions at the passing end
+    for name, check in search.checks:
+        lines += [f"* {name} at the passing end", *check.lines, "let mid = $hi", *_trial(check), "set passed = 0",
+                  f"if {check.condition()}", "set passed = 1", "end", "destroy all",
+                  f'echo "CHECKED {search.key} {name} $passed"']
     return lines
 
 
-def _edge_lines(pin, before, after, base, sign, ramp, stop):
-    """Control lines that set one moving edge of a pin, its 50% point at base (ns) plus or minus mid."""
+def _edge_lines(pin, before, after, base, sign, ramp, stop, head=()):
+    """Control lines that set one moving edge of a pin, its 50% point at base (ns) plus or minus mid.
+
+    head holds fixed (ns, V) points before the edge; without it the pin starts at before.
+    """
+    start = _pwl(head) if head else f"0 {before:g}"
     return [f"let t1 = {base:.6g}e-9 {sign} mid - {ramp / 2:.6g}e-9", f"let t2 = t1 + {ramp:.6g}e-9",
-            f"alter @v{pin.lower()}[pwl] = [ 0 {before:g} $&t1 {before:g} $&t2 {after:g} {stop * 1e-9:.6g} {after:g} ]"]
+            f"alter @v{pin.lower()}[pwl] = [ {start} $&t1 {before:g} $&t2 {after:g} {stop * 1e-9:.6g} {after:g} ]"]
 
 
 def _pulse_lines(pin, idle, active, base, ramp, head=(), tail=None, stop=None):
@@ -758,22 +841,39 @@ def _latch_search(cell, constraint, vdd):
     return Bench(lines, moving, stop, measures, [("level", ">", vdd / 2), ("peak", "<", vdd / 2)])
 
 
-def _flip_flop_search(cell, constraint, vdd, others):
+def _flip_flop_search(cell, constraint, vdd, others, found=None):
     """A constraint of a flip-flop, read from its outputs after the clock has fallen again.
 
     The clock pulses first to load the old bits. Every input but the clock, data and
-    controls stays high, or with others at 0 stays low until RAISED and is then raised
-    to read the outputs. Data and control edges are placed by their 50% points against
-    the clock's. The search passes where every output ends past half its swing on the
-    side of the bits that the cell must hold.
+    controls stays high, or with others at 0 stays low until the clock has fallen and
+    is then raised to read the outputs. Data and control edges are placed by their 50%
+    points against the clock's. The search passes where every output ends past half
+    its swing on the side of the bits that the cell must hold. A setup, a hold or the
+    clock's high width runs under its condition found, which sets the slews, the
+    clock's high time and the bit loaded first, and its own others.
     """
     clock = storing_edge(cell)[0]
     data, controls = data_pins(cell), asynchronous_pins(cell)
     pin, kind = constraint.pin, constraint.kind
-    ramp, stop, half, moved, edge = SLEWS[MIDDLE] / 0.6, 7.0, QUICK / 2, 1.6, FLIP_EDGE
+    ramp, stop, half, edge = SLEWS[MIDDLE] / 0.6, 7.0, QUICK / 2, FLIP_EDGE
+    clock_ramp, high, raised = ramp, HIGH, RAISED
+    if found is not None:
+        ramp, clock_ramp, high, others = found.data_slew / 0.6, found.clock_slew / 0.6, found.high, found.others
+        if kind == "pulse":
+            settled = edge + constraint.span[1] + clock_ramp / 2
+        else:
+            edge = DATA_EDGE
+            latest = -constraint.span[0] if kind == "setup" else constraint.span[1]
+            settled = edge + max(high + clock_ramp / 2, latest + ramp / 2)
+        raised, stop = settled + 0.3, settled + SHOWN
     bits = list(data.values())
-    closing = _loading(vdd) + [(edge - ramp / 2, 0), (edge + ramp / 2, vdd),
-                               (edge + HIGH - ramp / 2, vdd), (edge + HIGH + ramp / 2, 0), (stop, 0)]
+    closing = None
+    if found is None:
+        closing = _loading(vdd) + [(edge - clock_ramp / 2, 0), (edge + clock_ramp / 2, vdd),
+                                   (edge + high - clock_ramp / 2, vdd), (edge + high + clock_ramp / 2, 0), (stop, 0)]
+    elif high is not None:
+        # A pulse shorter than its ramps stops short of its level
+        closing = _loading(vdd) + _ramps(0, [(edge, found.clock_slew), (edge + high, found.clock_slew)], vdd, stop)[1:]
 
     # Stored bits before the event under test, the bits it must leave, and those of a failure
     if kind in ("setup", "hold"):
@@ -782,16 +882,20 @@ def _flip_flop_search(cell, constraint, vdd, others):
         wanted, lost = (new, old) if kind == "setup" else (old, new)
         waves = {name: [(0, vdd * old[bit]), (stop, vdd * old[bit])] for name, bit in data.items() if name != pin}
         waves[clock] = closing
+        # A pin that loads the new bit returns to the old one well before its edge
+        head = ()
+        if found is not None and found.stored == "new":
+            head = [(0, vdd * new[data[pin]]), (MOVED - half, vdd * new[data[pin]]), (MOVED + half, vdd * old[data[pin]])]
         moving = _edge_lines(pin, vdd * old[data[pin]], vdd * new[data[pin]], edge,
-                             "-" if kind == "setup" else "+", ramp, stop)
+                             "-" if kind == "setup" else "+", ramp, stop, head)
     elif pin == clock:
         old = {bit: index % 2 for index, bit in enumerate(bits)}
         wanted, lost = {bit: 1 - level for bit, level in old.items()}, old
         # Old bits loaded first, then new data well ahead of the edge, or while the clock stays high
-        waves = {name: [(0, vdd * old[bit]), (moved - half, vdd * old[bit]), (moved + half, vdd * wanted[bit]),
+        waves = {name: [(0, vdd * old[bit]), (MOVED - half, vdd * old[bit]), (MOVED + half, vdd * wanted[bit]),
                         (stop, vdd * wanted[bit])] for name, bit in data.items()}
         if constraint.direction == "rise":
-            moving = _pulse_lines(pin, 0, vdd, edge, ramp, head=_loading(vdd), stop=stop)
+            moving = _pulse_lines(pin, 0, vdd, edge, clock_ramp, head=_loading(vdd), stop=stop)
         else:
             moving = _pulse_lines(pin, vdd, 0, edge, ramp, head=_loading(vdd, stays=True), tail=(HIGH, 0), stop=stop)
     else:
@@ -813,7 +917,7 @@ def _flip_flop_search(cell, constraint, vdd, others):
             level = vdd * (1 - controls[name][0])
             waves[name] = [(0, level), (stop, level)]
         elif name not in waves and name != pin:
-            waves[name] = [(0, vdd), (stop, vdd)] if others else [(0, 0), (RAISED - half, 0), (RAISED + half, vdd), (stop, vdd)]
+            waves[name] = [(0, vdd), (stop, vdd)] if others else [(0, 0), (raised - half, 0), (raised + half, vdd), (stop, vdd)]
 
     # Outputs with the clock low, the controls idle and every other input high
     held = {name: 1 for name in cell.inputs} | {clock: 0} | {name: 1 - active for name, (active, _) in controls.items()}
@@ -829,38 +933,45 @@ def _flip_flop_search(cell, constraint, vdd, others):
 
 
 def search_keys(cell, constraint):
-    """The searches of a constraint: a flip-flop's runs with its other inputs high and with them low at the edge."""
+    """The first search of each result: at each clock slew, or each pair of clock and data slews, or a
+    flip-flop's runs with its other inputs high and with them low at the edge."""
+    if constraint.axes == 2:
+        return [f"{constraint.key}:{clock:g}:{data:g}" for clock in CONSTRAINT_SLEWS for data in CONSTRAINT_SLEWS]
+    if constraint.axes == 1:
+        return [f"{constraint.key}:{clock:g}" for clock in CONSTRAINT_SLEWS]
     return [f"{constraint.key}:high", f"{constraint.key}:low"] if flip_flop(cell) else [constraint.key]
 
 
-def _mirror(cell, constraint):
-    """The constraint that a flip-flop's search of this one decides the other way on the same transients, or None.
+def _points(constraint):
+    """(clock slew, data slew) of each search key; a width by clock slew holds its data at the middle slew."""
+    if constraint.axes == 2:
+        return list(itertools.product(CONSTRAINT_SLEWS, repeat=2))
+    return [(clock, SLEWS[MIDDLE]) for clock in CONSTRAINT_SLEWS]
 
-    A setup places the data edge at EDGE - t and a hold at EDGE + t, with the same old
-    and new bits, so their transients are the same with t of opposite sign. The setup
-    passes where the new bit is stored and the hold where the old one is kept.
+
+def searches(cell, constraint, vdd, widths=None):
+    """The bisections of a constraint: a flip-flop's second one starts from the bracket of its first.
+
+    A setup or hold needs the stated least high widths of the clock, {clock slew: ns}.
     """
-    if not flip_flop(cell) or constraint.kind != "setup":
-        return None
-    return next(other for other in constraints(cell)
-                if (other.kind, other.direction, other.pin) == ("hold", constraint.direction, constraint.pin))
-
-
-def searches(cell, constraint, vdd, mirrored=False):
-    """The bisections of a constraint: a flip-flop's second one starts from the bracket of its first."""
     if not flip_flop(cell):
         return [Search(constraint.key, constraint, _latch_search(cell, constraint, vdd))]
-    other = _mirror(cell, constraint) if mirrored else None
-    found = []
-    for index, (key, others) in enumerate(zip(search_keys(cell, constraint), (1, 0))):
-        mirror = (search_keys(cell, other)[index], _flip_flop_search(cell, other, vdd, others)) if other else None
-        found.append(Search(key, constraint, _flip_flop_search(cell, constraint, vdd, others),
-                            WINDOW_STEPS[constraint.kind] if index else None, mirror))
-    return found
+    if constraint.axes:
+        if constraint.axes == 2 and widths is None:
+            raise CharError(f"{cell.name}: the {constraint.label} needs the least high width of the clock")
+        found = []
+        for key, (clock, data) in zip(search_keys(cell, constraint), _points(constraint)):
+            worst = condition(constraint, clock, data, widths[clock] if constraint.axes == 2 else None)
+            checks = [(name, _flip_flop_search(cell, constraint, vdd, other.others, other))
+                      for name, other in variants(worst).items()]
+            found.append(Search(key, constraint, _flip_flop_search(cell, constraint, vdd, worst.others, worst), checks=checks))
+        return found
+    return [Search(key, constraint, _flip_flop_search(cell, constraint, vdd, others), WINDOW_STEPS[constraint.kind] if index else None)
+            for index, (key, others) in enumerate(zip(search_keys(cell, constraint), (1, 0)))]
 
 
-def _search_lines(cell, constraint, vdd):
-    return [line for search in searches(cell, constraint, vdd) for line in _bisection(search)]
+def _search_lines(cell, constraint, vdd, widths=None):
+    return [line for search in searches(cell, constraint, vdd, widths) for line in _bisection(search)]
 
 
 # Leakage states
@@ -1069,10 +1180,16 @@ def selection_runs(cell):
     return list(runs.values())
 
 
-def search_groups(cell):
-    """The constraints whose searches share a deck: a flip-flop's setup decides its hold on the same transients."""
-    mirrored = {other.key for constraint in constraints(cell) if (other := _mirror(cell, constraint))}
-    return [constraint for constraint in constraints(cell) if constraint.key not in mirrored]
+def search_groups(cell, vdd, widths=None):
+    """Searches that share a deck: a second search starts from its first's bracket, and a search at
+    one pair of slews stands alone. Without the clock's widths, the setups and holds wait for them."""
+    groups = []
+    for constraint in constraints(cell):
+        if (constraint.axes == 2) != (widths is not None):
+            continue
+        found = searches(cell, constraint, vdd, widths)
+        groups += [[search] for search in found] if constraint.axes else [found]
+    return groups
 
 
 class Characterisation:
@@ -1080,7 +1197,8 @@ class Characterisation:
 
     The selection deck runs every side state at the middle of the table, and the decks
     of the tables follow it. The searches and the leakage states need no selection, so
-    their decks can run at once.
+    their decks can run at once, but a flip-flop's setups and holds wait for the least
+    high widths of its clock.
     """
 
     def __init__(self, cell, corner, netlist, work):
@@ -1093,6 +1211,8 @@ class Characterisation:
         self.states = leak_states(cell)
         self.chosen, self.runs, self.results, self.leaks = None, [], {}, {}
         self.where = f"{cell.name} at {corner.name}"
+        self.waiting = flip_flop(cell) and any(constraint.axes == 2 for constraint in constraints(cell))
+        self.outstanding = set()      # keys of searches run again and not yet returned
 
     def text(self, deck):
         lines = preamble(self.cell, self.corner, self.netlist, deck.name)
@@ -1111,13 +1231,7 @@ class Characterisation:
             lines += _operating_lines(cell, self.states, vdd)
         decks = [Deck("select", "select", lines, sum(_run_work(cell, run, self.devices) for run in runs), runs)]
 
-        # Searches, a setup of a flip-flop with its hold, in decks of about equal work
-        found = [searches(cell, constraint, vdd, mirrored=True) for constraint in search_groups(cell)]
-        groups = _split(found, self._search_work, DECK_WORK)
-        for index, group in enumerate(groups, 1):
-            members = [search for constraint_searches in group for search in constraint_searches]
-            decks.append(Deck(f"searches{index}", "search", [line for search in members for line in _bisection(search)],
-                              self._search_work(members), searches=members))
+        decks += self._searches(search_groups(cell, vdd), "searches")
 
         # A flip-flop's leakage states, set up and settled
         if flip_flop(cell):
@@ -1125,6 +1239,15 @@ class Characterisation:
             for index, group in enumerate(groups, 1):
                 decks.append(Deck(f"leakage{index}", "leakage", _settling_lines(cell, group, vdd),
                                   self.devices * SETTLE_WORK * len(group)))
+        return decks
+
+    def _searches(self, found, name):
+        """Decks of about equal work from groups of searches."""
+        decks = []
+        for index, group in enumerate(_split(found, self._search_work, DECK_WORK), 1):
+            members = [search for searches_of in group for search in searches_of]
+            decks.append(Deck(f"{name}{index}", "search", [line for search in members for line in _bisection(search)],
+                              self._search_work(members), searches=members))
         return decks
 
     def _search_work(self, found):
@@ -1147,8 +1270,28 @@ class Characterisation:
                     results[run.tag] |= {"il": middle["il"], "ilb": middle["ilb"]}
             self.results.update(results)
         if deck.kind == "search":
-            return self._brackets(deck, results, output, log)
+            again = self._brackets(deck, results, output, log)
+            self.outstanding -= {search.key for search in deck.searches}
+            self.outstanding |= {search.key for found in again for search in found.searches}
+            return again + self._data_searches()
         return []
+
+    def _data_searches(self):
+        """The setup and hold decks, once every least high width of the clock has its result."""
+        if not self.waiting:
+            return []
+        clock = storing_edge(self.cell)[0]
+        width = next(constraint for constraint in constraints(self.cell) if constraint.key == f"pulse:rise:{clock}")
+        keys = search_keys(self.cell, width)
+        if any(f"constraint:{key}" not in self.results for key in keys):
+            return []
+        if any(key == found or key.startswith(f"{found}:") for key in self.outstanding for found in keys):
+            return []
+        self.waiting = False
+        widths = stated_widths(self.results, self.cell)
+        print(f"{self.where}: least high width of {clock} stated as "
+              + ", ".join(f"{value:.3f} ns at {slew:g} ns" for slew, value in widths.items()))
+        return self._searches(search_groups(self.cell, self.corner.vdd, widths), "setups")
 
     def _tables(self, selected):
         cell, vdd = self.cell, self.corner.vdd
@@ -1164,29 +1307,27 @@ class Characterisation:
                 for index, group in enumerate(groups, 1)]
 
     def _brackets(self, deck, results, output, log):
-        """Keep each search whose window and mirror held, and return a whole search for every other."""
+        """Keep each search whose window held, and return a whole search for every other and for every check that failed."""
         flags = _flags(output, self.cell, self.corner)
         again = []
         for search in deck.searches:
             key = f"constraint:{search.key}"
             if key not in results:
                 raise CharError(f"{self.where}: no result for the {search.constraint.label} ({search.key}), see {log}")
-            for name in ["BRACKET"] * (search.window is not None) + ["MIRROR"] * bool(search.mirror):
-                if (name, search.key if name == "BRACKET" else search.mirror[0]) not in flags:
-                    raise CharError(f"{self.where}: no {name} line for {search.key}, see {log}")
-            if search.window is not None and flags["BRACKET", search.key] != (1,):
-                again.append(Search(search.key, search.constraint, search.bench, None, search.mirror))
+            needed = [("BRACKET", search.key)] * (search.window is not None)
+            needed += [("CHECKED", search.key, name) for name, _ in search.checks]
+            for flag in needed:
+                if flag not in flags:
+                    raise CharError(f"{self.where}: no {' '.join(flag)} line, see {log}")
+            if search.window is not None and flags["BRACKET", search.key] != 1:
+                again.append(Search(search.key, search.constraint, search.bench))
                 continue
             self.results[key] = results[key]
-            _report(self, search.key, search.constraint, results[key], search.steps)
-            if search.mirror:
-                other = _mirror(self.cell, search.constraint)
-                mirrored = _mirrored(results[key], flags["MIRROR", search.mirror[0]])
-                if mirrored is None:
-                    again.append(Search(search.mirror[0], other, search.mirror[1]))
-                else:
-                    self.results[f"constraint:{search.mirror[0]}"] = mirrored
-                    _report(self, search.mirror[0], other, mirrored, 0)
+            _report(self, search, results[key], flags)
+            # A condition that stores the wrong bits at the passing end gets a search of its own above it
+            passed = results[key]["pass"] * 1e9
+            again += [Search(f"{search.key}:{name}", search.constraint, check, ABOVE_STEPS, above=passed)
+                      for name, check in search.checks if flags["CHECKED", search.key, name] != 1]
         if not again:
             return []
         print(f"{self.where}: searching {', '.join(search.key for search in again)} again over the whole range")
@@ -1205,22 +1346,14 @@ class Characterisation:
         return self.chosen, self.results, self.leaks
 
 
-def _report(job, key, constraint, found, steps):
-    """Print a search's result and its bracket, whose width is its resolution."""
-    how = f"after {steps} steps" if steps else "from the same transients"
-    print(f"{job.where}: {constraint.label} ({key}) {found['pass'] * 1e9:.4f} ns, bracket "
+def _report(job, search, found, flags):
+    """Print a search's result and its bracket, whose width is its resolution, and its checks."""
+    steps = search.steps - len(search.checks)
+    checks = [f"{name} {'holds' if flags['CHECKED', search.key, name] == 1 else 'FAILS'}" for name, _ in search.checks]
+    print(f"{job.where}: {search.constraint.label} ({search.key}) {found['pass'] * 1e9:.4f} ns, bracket "
           f"{found['fail'] * 1e9:.4f} to {found['pass'] * 1e9:.4f} ns "
-          f"({(found['pass'] - found['fail']) * 1e12:.2f} ps) {how}")
-
-
-def _mirrored(found, kept):
-    """The bracket of a mirrored constraint, from the other one's bracket and its own test at both ends, or None.
-
-    It must pass at the other's failing end and fail at its passing end.
-    """
-    if kept != (1, 0):
-        return None
-    return {"pass": -found["fail"], "fail": -found["pass"]}
+          f"({(found['pass'] - found['fail']) * 1e12:.2f} ps) after {steps} steps"
+          + (f", at which {', '.join(checks)}" if checks else ""))
 
 
 # Running
@@ -1272,16 +1405,16 @@ def _parse(output, cell, corner):
 
 
 def _flags(output, cell, corner):
-    """{(BRACKET or MIRROR, key): whole numbers} of a search deck's output; a test never run reads -1."""
+    """{(BRACKET, key) or (CHECKED, key, name): 1 where the test passed, else 0} of a search deck's output."""
     found = {}
     for line in output.splitlines():
         words = line.split()
-        if words[:1] in (["BRACKET"], ["MIRROR"]) and len(words) >= 3:
-            where = f"{cell.name} {corner.name} {words[0].lower()} of {words[1]}"
-            values = [_number(word, where) for word in words[2:]]
-            if any(value not in (-1, 0, 1) for value in values):
-                raise CharError(f"{where}: {' '.join(words[2:])} are not test results")
-            found[words[0], words[1]] = tuple(int(value) for value in values)
+        if words[:1] == ["BRACKET"] and len(words) == 3 or words[:1] == ["CHECKED"] and len(words) == 4:
+            where = f"{cell.name} {corner.name} {words[0].lower()} {' '.join(words[1:-1])}"
+            value = _number(words[-1], where)
+            if value not in (0, 1):
+                raise CharError(f"{where}: {words[-1]} is not a test result")
+            found[tuple(words[:-1])] = int(value)
     return found
 
 
@@ -1311,8 +1444,16 @@ def check_constraints(cell, corner, results):
             found = results.get(f"constraint:{key}")
             if found is None:
                 raise CharError(f"{cell.name} at {corner.name}: no result for the {constraint.label} ({key})")
-            if found["pass"] * 1e9 > high - step or found["fail"] * 1e9 < low + step:
-                raise CharError(f"{cell.name} at {corner.name}: the {constraint.label} lies outside {low} to {high} ns")
+            for name, found in _results_of(results, key):
+                if found["pass"] * 1e9 > high - step or found["fail"] * 1e9 < low + step:
+                    raise CharError(f"{cell.name} at {corner.name}: the {constraint.label} ({name}) lies outside "
+                                    f"{low} to {high} ns")
+
+
+def _results_of(results, key):
+    """(key, bracket) of a first search and of every search of its conditions."""
+    return [(name.removeprefix("constraint:"), found) for name, found in results.items()
+            if name == f"constraint:{key}" or name.startswith(f"constraint:{key}:")]
 
 
 def simulate(cell, corner, netlist, work):
@@ -1380,11 +1521,25 @@ def tables(cell, corner, chosen, results, leaks):
     for tag, value in leaks.items():
         leakage[tag] = -(value["ipwr"] + value["ipb"]) * vdd * 1e9
 
-    # Constraints in ns, the least time that passed every search of one
+    timing.update(constraint_values(cell, results))
+    return timing, power, capacitance, leakage
+
+
+def constraint_values(cell, results):
+    """{("constraint", kind, pin): (related, {edge: ns})}: the least time that passed every search of
+    a constraint, by clock slew (rows) and data slew for a setup or hold of a flip-flop."""
+    timing = {}
     for constraint in constraints(cell):
         related, values = timing.setdefault(("constraint", constraint.kind, constraint.pin), (constraint.related, {}))
-        values[constraint.direction] = max(results[f"constraint:{key}"]["pass"] for key in search_keys(cell, constraint)) * 1e9
-    return timing, power, capacitance, leakage
+        worst = [max(found["pass"] for _, found in _results_of(results, key)) * 1e9 for key in search_keys(cell, constraint)]
+        if constraint.axes == 2:
+            count = len(CONSTRAINT_SLEWS)
+            values[constraint.direction] = [worst[row * count:(row + 1) * count] for row in range(count)]
+        elif constraint.axes == 1:
+            values[constraint.direction] = list(stated_widths(results, cell).values())
+        else:
+            values[constraint.direction] = max(worst)
+    return timing
 
 
 def _energy(result, edge, vdd, load, window):
@@ -1453,6 +1608,11 @@ def liberty(corner, cells, figures):
         '  lu_table_template ("constraint_1x1") {', "    variable_1 : related_pin_transition;",
         "    variable_2 : constrained_pin_transition;",
         f'    index_1("{SLEWS[MIDDLE]:.6f}");', f'    index_2("{SLEWS[MIDDLE]:.6f}");', "  }",
+        '  lu_table_template ("constraint_3x3") {', "    variable_1 : related_pin_transition;",
+        "    variable_2 : constrained_pin_transition;",
+        f'    index_1("{_row(CONSTRAINT_SLEWS)}");', f'    index_2("{_row(CONSTRAINT_SLEWS)}");', "  }",
+        '  lu_table_template ("width_3") {', "    variable_1 : related_pin_transition;",
+        f'    index_1("{_row(CONSTRAINT_SLEWS)}");', "  }",
     ]
     for cell in sorted(cells, key=lambda cell: cell.name):
         lines += _cell(cell, figures.get(cell.name))
@@ -1536,7 +1696,15 @@ def _constraint_groups(cell, timing, pin):
 
 
 def _constraint(name, value):
-    """A constraint at the slews of the searches, both the middle of the delay tables."""
+    """A constraint by clock (rows) and data slew, a width by the pin's own slew, or one value at the middle
+    slew of the delay tables on both pins."""
+    if isinstance(value, list) and isinstance(value[0], list):
+        rows = ", \\\n".join(f'            "{_row(row)}"' for row in value)
+        return [f'        {name} ("constraint_3x3") {{', f'          index_1("{_row(CONSTRAINT_SLEWS)}");',
+                f'          index_2("{_row(CONSTRAINT_SLEWS)}");', "          values( \\", rows + ");", "        }"]
+    if isinstance(value, list):
+        return [f'        {name} ("width_3") {{', f'          index_1("{_row(CONSTRAINT_SLEWS)}");',
+                f'          values("{_row(value)}");', "        }"]
     return [f'        {name} ("constraint_1x1") {{', f'          index_1("{SLEWS[MIDDLE]:.6f}");',
             f'          index_2("{SLEWS[MIDDLE]:.6f}");', f'          values("{value:.6f}");', "        }"]
 
@@ -1643,10 +1811,16 @@ def _constraint_table(group, where):
     numbers = lambda text: [_number(value.strip(), where) for value in text.split(",")]
     indices = [re.search(rf'index_{n}\("([^"]*)"\)', group) for n in (1, 2)]
     values = re.search(r"values\((.*?)\);", group, re.DOTALL)
-    if not values or not all(indices):
+    if not values or not indices[0]:
         raise CharError(f"{where} lacks an index or its values")
-    related, constrained = (tuple(numbers(index.group(1))) for index in indices)
     rows = [numbers(row) for row in re.findall(r'"([^"]*)"', values.group(1))]
+    related = tuple(numbers(indices[0].group(1)))
+    # A table of one index holds one value for each of its slews
+    if not indices[1]:
+        if len(rows) != 1 or len(rows[0]) != len(related):
+            raise CharError(f"{where} is not one row of {len(related)}")
+        return Table(related, (0.0,), [[value] for value in rows[0]])
+    constrained = tuple(numbers(indices[1].group(1)))
     if len(rows) != len(related) or any(len(row) != len(constrained) for row in rows):
         raise CharError(f"{where} is not {len(related)} by {len(constrained)}")
     return Table(related, constrained, rows)
@@ -1737,6 +1911,7 @@ MARGIN = 0.05                       # share of a constraint past which the cell 
 SHORT = 0.3                         # share of a constraint short of which it must fail
 LEAST = 0.002                       # ns, least margin either way
 CONFIRM_EDGE = 3.0                  # ns, 50% point of the clock or control edge under test
+CONFIRM_DATA_EDGE = 4.0             # ns, the same for a setup or hold, which may first load the bit it overturns
 
 
 @dataclass
@@ -1768,12 +1943,13 @@ def _ramps(level, edges, vdd, stop):
     return points
 
 
-def confirmation_trials(cell, constraint, value, vdd):
+def confirmation_trials(cell, constraint, value, vdd, least=None):
     """Two trials of one constraint of a flip-flop (ns): the cell must work past it and fail short of it.
 
     Unlike the search, the cell starts from its control's forced bits, the clock edge is
     read by raising the other inputs after the clock falls, and the outputs carry the
-    middle load.
+    middle load. A setup or hold loads the bit and keeps the clock high for the time of
+    the characterisation's search, with least as the stated least high width (ns).
     """
     clock = storing_edge(cell)[0]
     data, controls = data_pins(cell), asynchronous_pins(cell)
@@ -1784,7 +1960,7 @@ def confirmation_trials(cell, constraint, value, vdd):
     forced = {bit: forced.get(bit, 0) for bit in bits}
     captured = {bit: 1 - level for bit, level in forced.items()}
     pin, kind, slew = constraint.pin, constraint.kind, SLEWS[MIDDLE]
-    edge, quick, stop = CONFIRM_EDGE, QUICK * 0.6, CONFIRM_EDGE + 5.0
+    edge, quick = CONFIRM_EDGE, QUICK * 0.6
     trials = []
     for name, shift in (("works", value + max(MARGIN * abs(value), LEAST)), ("short", value - max(SHORT * abs(value), LEAST))):
         # Released control, data at the forced bits, clock low, every other input low
@@ -1795,10 +1971,19 @@ def confirmation_trials(cell, constraint, value, vdd):
         if kind in ("setup", "hold"):
             old = dict(forced) | {data[pin]: int(constraint.direction == "fall")}
             new = old | {data[pin]: 1 - old[data[pin]]}
-            if old[data[pin]] != forced[data[pin]]:
-                start[pin] = old[data[pin]]
+            if least is None:
+                raise CharError(f"{cell.name}: the confirmation of the {constraint.label} needs the least high width")
+            found = condition(constraint, slew, slew, least)
+            stored = (old if found.stored == "old" else new)[data[pin]]
+            edge = CONFIRM_DATA_EDGE
+            if stored != forced[data[pin]]:
+                start[pin] = stored
                 edges[clock] += [(1.0, quick), (2.0, quick)]
+            # A loaded new bit returns to the old one before the edge
+            if stored != old[data[pin]]:
+                edges[pin].append((2.5, quick))
             edges[pin].append((edge - shift if kind == "setup" else edge + shift, slew))
+            closes, shown = edge + found.high, edge + found.high + 0.5
             edges[clock] += [(edge, slew), (closes, quick)]
             wanted, lost = (new, old) if kind == "setup" else (old, new)
         elif kind in ("recovery", "removal"):
@@ -1832,6 +2017,7 @@ def confirmation_trials(cell, constraint, value, vdd):
         if outputs == failed:
             raise CharError(f"{cell.name}: the outputs do not show whether the {kind} of {pin} held")
         sample = max(closes, shown) + 2.0
+        stop = max(CONFIRM_EDGE + 5.0, sample + 0.5)
         waves = {port: _ramps(start[port], edges[port], vdd, stop) for port in cell.inputs}
         trials.append(Trial(f"{constraint.key}:{name}", waves, sample, outputs))
     return trials
@@ -1869,6 +2055,8 @@ def confirm(cell, corner, netlist, text, work):
     if not Path(netlist).is_file():
         raise CharError(f"missing extracted netlist {netlist} (run signoff extract)")
     found = limits(text, cell.name)
+    clock = storing_edge(cell)[0]
+    least = found.get(("pulse", clock, clock), (None, {}))[1].get("rise")
     plan, trials = [], []
     for constraint in constraints(cell):
         key = (constraint.kind, constraint.pin, constraint.related)
@@ -1876,7 +2064,7 @@ def confirm(cell, corner, netlist, text, work):
         if constraint.direction not in values:
             raise CharError(f"{cell.name}: the Liberty file has no {constraint.direction} {constraint.kind} of {constraint.pin}")
         plan.append((constraint, values[constraint.direction]))
-        trials += confirmation_trials(cell, constraint, values[constraint.direction], corner.vdd)
+        trials += confirmation_trials(cell, constraint, values[constraint.direction], corner.vdd, least)
     folder = Path(work) / cell.name / corner.name
     folder.mkdir(parents=True, exist_ok=True)
     results, _, log = _ngspice(folder, "confirm.sp", confirm_deck(cell, corner, netlist, trials), cell, corner)

@@ -161,7 +161,7 @@ def test_constraint_search_must_end_inside_its_range(passed, failed, inside):
     if inside:
         char.check_constraints(conv, char.corners()[0], results)
     else:
-        with pytest.raises(char.CharError, match="setup of a rise of D lies outside"):
+        with pytest.raises(char.CharError, match=r"setup of a rise of D \(setup:rise:D\) lies outside"):
             char.check_constraints(conv, char.corners()[0], results)
 
 
@@ -237,6 +237,9 @@ def test_complemented_data_fails():
         char.data_pins(model)
 
 
+WIDTHS = {0.01: 0.5, 0.12: 0.6, 1.0: 1.2}
+
+
 def test_flip_flop_constraints():
     keys = [constraint.key for constraint in char.constraints(flip_flop())]
     assert keys == [f"{kind}:{edge}:{pin}" for pin in ("D_T", "D_F") for kind in ("setup", "hold") for edge in ("rise", "fall")] + [
@@ -245,7 +248,8 @@ def test_flip_flop_constraints():
         "setup:rise:D", "setup:fall:D", "hold:rise:D", "hold:fall:D"]
 
 
-@pytest.mark.parametrize("key, span", [("removal:rise:RESET_B:low", char.SEARCH), ("pulse:rise:CKD:high", char.WIDTH_SEARCH)])
+@pytest.mark.parametrize("key, span", [("removal:rise:RESET_B:low", char.SEARCH), ("pulse:fall:CKD:high", char.WIDTH_SEARCH),
+                                       ("setup:rise:D_T:1:0.01", char.SETUP_SEARCH), ("hold:fall:D_F:0.12:1:stored", char.HOLD_SEARCH)])
 @pytest.mark.parametrize("where, inside", [("high_inside", True), ("high_end", False), ("low_end", False)])
 def test_flip_flop_search_must_end_inside_its_range(key, span, where, inside):
     ddff = flip_flop()
@@ -256,8 +260,9 @@ def test_flip_flop_search_must_end_inside_its_range(key, span, where, inside):
     if inside:
         char.check_constraints(ddff, char.corners()[0], results)
     else:
-        label = {"removal:rise:RESET_B:low": "removal of a rise of RESET_B", "pulse:rise:CKD:high": "high pulse width of CKD"}[key]
-        with pytest.raises(char.CharError, match=f"{label} lies outside"):
+        label = {"removal:rise:RESET_B:low": "removal of a rise of RESET_B", "pulse:fall:CKD:high": "low pulse width of CKD",
+                 "setup:rise:D_T:1:0.01": "setup of a rise of D_T", "hold:fall:D_F:0.12:1:stored": "hold of a fall of D_F"}[key]
+        with pytest.raises(char.CharError, match=f"{label} \\({key}\\) lies outside"):
             char.check_constraints(ddff, char.corners()[0], results)
 
 
@@ -304,23 +309,72 @@ def test_settled_state_must_show_its_bits(leaks, words):
 def test_flip_flop_search_reads_the_stored_bits():
     ddff, vdd = flip_flop(), 1.8
     for constraint in char.constraints(ddff):
-        lines = char._search_lines(ddff, constraint, vdd)
+        lines = char._search_lines(ddff, constraint, vdd, WIDTHS)
         echoes = [line for line in lines if line.startswith('echo "CONSTRAINT')]
-        assert echoes == [f'echo "CONSTRAINT {key} $hi $lo"' for key in (f"{constraint.key}:high", f"{constraint.key}:low")]
-        # The other inputs stay high in the first search, and rise after the clock falls in the second
-        ck = [line for line in lines if line.startswith("alter @vck[pwl]")]
-        assert ck[0].endswith(" 0 1.8 7e-09 1.8 ]") and " 0 5.285e-09 0 5.315e-09 1.8 " in ck[1]
-        test = next(line for line in lines if line.startswith("if "))
+        assert echoes == [f'echo "CONSTRAINT {key} $hi $lo"' for key in char.search_keys(ddff, constraint)]
+        tests = [line for line in lines if line.startswith("if (")]
         # Setup of a rise of D_T stores 1 in the true branch; the false branch keeps its 0
         if constraint.key == "setup:rise:D_T":
-            assert test == "if (level0 > 0.9) & (level1 < 0.9)"
+            assert set(tests) == {"if (level0 > 0.9) & (level1 < 0.9)"}
         if constraint.key == "hold:rise:D_T":
-            assert test == "if (level0 < 0.9) & (level1 < 0.9)"
+            assert set(tests) == {"if (level0 < 0.9) & (level1 < 0.9)"}
         # Removal keeps the reset code, recovery takes the data
         if constraint.key == "removal:rise:RESET_B":
-            assert test == "if (level0 < 0.9) & (level1 > 0.9)"
+            assert set(tests) == {"if (level0 < 0.9) & (level1 > 0.9)"}
         if constraint.key == "recovery:rise:RESET_B":
-            assert test == "if (level0 > 0.9) & (level1 < 0.9)"
+            assert set(tests) == {"if (level0 > 0.9) & (level1 < 0.9)"}
+
+
+def test_other_inputs_are_high_or_rise_after_the_clock_falls():
+    ddff, vdd = flip_flop(), 1.8
+    constraint = next(constraint for constraint in char.constraints(ddff) if constraint.key == "recovery:rise:RESET_B")
+    high, low = (char._flip_flop_search(ddff, constraint, vdd, others) for others in (1, 0))
+    ck = [next(line for line in bench.lines if line.startswith("alter @vck[pwl]")) for bench in (high, low)]
+    assert ck[0].endswith(" 0 1.8 7e-09 1.8 ]") and " 0 5.285e-09 0 5.315e-09 1.8 " in ck[1]
+
+
+def pwl_points(line):
+    numbers = [float(word) for word in line[line.index("= [") + 3:line.rindex("]")].split() if not word.startswith("$")]
+    return [(time * 1e9, volts) for time, volts in zip(numbers[0::2], numbers[1::2])]
+
+
+@pytest.mark.parametrize("kind, stored, high, others", [("setup", "old", 1.2, 1), ("hold", "new", char.LONG, 0)])
+def test_setup_and_hold_start_from_the_bit_that_they_overturn(kind, stored, high, others):
+    ddff, vdd = flip_flop(), 1.8
+    constraint = next(constraint for constraint in char.constraints(ddff) if constraint.key == f"{kind}:rise:D_T")
+    worst = char.condition(constraint, 1.0, 0.01, 1.2)
+    assert (worst.high, worst.stored, worst.others) == (high, stored, others)
+    bench = char._flip_flop_search(ddff, constraint, vdd, worst.others, worst)
+    ckd = pwl_points(next(line for line in bench.lines if line.startswith("alter @vckd[pwl]")))
+    # The loading pulse, then a 1 ns ramp whose 50% points lie the high time apart
+    assert crossing(ckd, 0.9) == pytest.approx(char.LOAD_PULSE[0])
+    late = [point for point in ckd if point[0] > char.MOVED]
+    assert crossing(late, 0.9) == pytest.approx(char.DATA_EDGE)
+    assert crossing([(time, vdd - volts) for time, volts in late if time > char.DATA_EDGE + 0.5], 0.9) == pytest.approx(
+        char.DATA_EDGE + high)
+    # The data loads its old bit for a setup, the new one for a hold, and starts the edge from the old one
+    data = next(line for line in bench.moving if line.startswith("alter @vd_t[pwl]"))
+    loaded = float(data.split()[5])
+    assert loaded == (vdd if stored == "new" else 0.0)
+    assert "$&t1 0 $&t2 1.8" in data
+
+
+def test_each_condition_changes_one_thing():
+    constraint = next(constraint for constraint in char.constraints(flip_flop()) if constraint.key == "hold:fall:D_F")
+    worst = char.condition(constraint, 0.12, 1.0, 0.6)
+    found = char.variants(worst)
+    assert found["width"].high == char.LONG and found["stored"].stored == "old" and found["others"].others == 0
+    for name, other in found.items():
+        changed = [key for key in ("clock_slew", "data_slew", "high", "stored", "others")
+                   if getattr(other, key) != getattr(worst, key)]
+        assert changed == [{"width": "high", "stored": "stored", "others": "others"}[name]]
+
+
+def test_setup_edge_stays_clear_of_the_loaded_bit():
+    """At the far end of either range a 1 ns data ramp still starts after the pin returns from the loaded bit."""
+    for start in (char.DATA_EDGE - char.SETUP_SEARCH[1], char.DATA_EDGE + char.HOLD_SEARCH[0]):
+        assert start - char.SLEWS[-1] / 0.6 / 2 > char.MOVED + char.QUICK / 2
+    assert char.DATA_EDGE - char.SLEWS[-1] / 1.2 > char.LOAD_PULSE[1] + char.QUICK
 
 
 # Pulses and the second simulation of flip-flop constraints
@@ -350,22 +404,37 @@ def test_edge_past_the_end_fails():
 def trials(key, value):
     ddff = flip_flop()
     constraint = next(constraint for constraint in char.constraints(ddff) if constraint.key == key)
-    return char.confirmation_trials(ddff, constraint, value, 1.8)
+    return char.confirmation_trials(ddff, constraint, value, 1.8, 0.6)
 
 
-@pytest.mark.parametrize("key, value, pin, sign", [
-    ("setup:rise:D_T", 0.2, "D_T", -1), ("hold:fall:D_F", -0.1, "D_F", 1),
-    ("recovery:rise:RESET_B", 0.15, "RESET_B", -1), ("removal:rise:RESET_B", -0.05, "RESET_B", 1),
+@pytest.mark.parametrize("key, value, pin, sign, base", [
+    ("setup:rise:D_T", 0.2, "D_T", -1, char.CONFIRM_DATA_EDGE), ("hold:fall:D_F", -0.1, "D_F", 1, char.CONFIRM_DATA_EDGE),
+    ("recovery:rise:RESET_B", 0.15, "RESET_B", -1, char.CONFIRM_EDGE),
+    ("removal:rise:RESET_B", -0.05, "RESET_B", 1, char.CONFIRM_EDGE),
 ])
-def test_confirmation_places_edges_against_the_clock(key, value, pin, sign):
+def test_confirmation_places_edges_against_the_clock(key, value, pin, sign, base):
     works, short = trials(key, value)
     for trial, shift in ((works, value + max(0.05 * abs(value), 0.002)), (short, value - max(0.3 * abs(value), 0.002))):
         clock = [time for time in (crossing(trial.waves["CKD"][k:], 0.9) for k in range(len(trial.waves["CKD"]))) if time]
         edge = min(time for time in clock if time > 2.5)
         moved = [crossing(trial.waves[pin][k:], 0.9) for k in range(len(trial.waves[pin]))]
-        moved = [time for time in moved if time and time > 2.0]
-        assert edge == pytest.approx(char.CONFIRM_EDGE)
+        moved = [time for time in moved if time and time > 2.6]
+        assert edge == pytest.approx(base)
         assert min(moved) == pytest.approx(edge + sign * shift)
+
+
+@pytest.mark.parametrize("key, value, loaded, high", [
+    ("setup:rise:D_T", 0.2, 0.0, 0.6), ("hold:rise:D_T", -0.2, 1.8, char.LONG), ("hold:fall:D_F", -0.3, 0.0, 0.6)])
+def test_confirmation_of_data_loads_the_bit_it_overturns(key, value, loaded, high):
+    for trial in trials(key, value):
+        pin = key.split(":")[2]
+        # The data pin's level while the clock pulses to load it, and the clock's high time
+        assert [volts for time, volts in trial.waves[pin] if 1.0 <= time <= 2.0] == [loaded] * len(
+            [time for time, _ in trial.waves[pin] if 1.0 <= time <= 2.0])
+        clock = trial.waves["CKD"]
+        fall = crossing([(time, 1.8 - volts) for time, volts in clock if time > char.CONFIRM_DATA_EDGE], 0.9)
+        assert fall == pytest.approx(char.CONFIRM_DATA_EDGE + high, abs=0.02)
+        assert trial.sample < max(points[-1][0] for points in trial.waves.values())
 
 
 def test_confirmation_wants_the_bits_of_each_kind():
@@ -373,7 +442,6 @@ def test_confirmation_wants_the_bits_of_each_kind():
     assert works.wanted == short.wanted == {"Q_T": 0, "Q_F": 1}
     assert trials("hold:fall:D_T", -0.2)[0].wanted == {"Q_T": 1, "Q_F": 1}
     assert trials("pulse:fall:RESET_B", 0.2)[0].wanted == {"Q_T": 0, "Q_F": 1}
-    assert trials("pulse:rise:CKD", 0.15)[0].wanted == {"Q_T": 1, "Q_F": 0}
     assert trials("pulse:fall:CKD", 0.15)[0].wanted == {"Q_T": 1, "Q_F": 0}
 
 
@@ -430,8 +498,9 @@ def test_constraint_table_interpolates_by_both_slews():
     assert table.at(0.56, 0.065) == pytest.approx(0.35 + 0.005)
     with pytest.raises(char.CharError, match="slew 1.5 ns lies outside"):
         table.at(1.5, 0.12)
-    # A 1x1 table holds at every slew
-    assert tables["pulse", "CKD", "CKD"][1]["rise"].at(1.0, 0.01) == pytest.approx(0.5)
+    # A table of one index is read by the first slew, and a 1x1 table holds at every slew
+    assert tables["pulse", "CKD", "CKD"][1]["rise"].at(1.0, 0.01) == pytest.approx(1.2)
+    assert tables["pulse", "CKD", "CKD"][1]["fall"].at(1.0, 0.01) == pytest.approx(0.34)
 
 
 @pytest.mark.parametrize("old, new, words", [
@@ -478,7 +547,8 @@ def fake_figures(model):
                                            for edge, _ in arc.edges
                                            for kind in (f"cell_{edge}", f"{edge}_transition", f"{edge}_power")}
     for constraint in char.constraints(model):
-        timing.setdefault(("constraint", constraint.kind, constraint.pin), (constraint.related, {}))[1][constraint.direction] = 0.1
+        value = {0: 0.1, 1: [0.5, 0.6, 1.2], 2: [[0.1 + 0.01 * i + 0.001 * j for j in range(3)] for i in range(3)]}[constraint.axes]
+        timing.setdefault(("constraint", constraint.kind, constraint.pin), (constraint.related, {}))[1][constraint.direction] = value
     capacitance = {pin: (0.002, 0.0021) for pin in model.inputs}
     power = {pin: (0.01, 0.011) for pin in model.inputs}
     leakage = {char.leak_tag(*state): 0.02 for state in char.leak_states(model)}
@@ -495,7 +565,14 @@ def test_flip_flop_liberty_groups():
         assert f"timing_type : {kind};" in text
     delays = char.delays(text, "ovr_ddff_1")
     assert delays["RESET_B", "Q_T"][0] is None and delays["RESET_B", "Q_F"][1] is None
-    assert char.limits(text, "ovr_ddff_1")["pulse", "CKD", "CKD"] == (None, {"rise": 0.1, "fall": 0.1})
+    assert char.limits(text, "ovr_ddff_1")["pulse", "CKD", "CKD"] == (None, {"rise": 0.6, "fall": 0.1})
+    width = char.constraint_tables(text, "ovr_ddff_1")["pulse", "CKD", "CKD"][1]["rise"]
+    assert width.at(1.0, 0.0) == pytest.approx(1.2) and width.at(0.065, 0.0) == pytest.approx(0.55)
+    # Setup and hold by the clock's slew in rows and the data's in columns, read at the middle on both
+    setup = char.constraint_tables(text, "ovr_ddff_1")["setup", "D_T", "CKD"][1]["rise"]
+    assert setup.related == setup.constrained == char.CONSTRAINT_SLEWS
+    assert setup.at(1.0, 0.01) == pytest.approx(0.12) and setup.at(0.01, 1.0) == pytest.approx(0.102)
+    assert char.limits(text, "ovr_ddff_1")["hold", "D_F", "CKD"] == ("rising", {"rise": pytest.approx(0.111), "fall": pytest.approx(0.111)})
 
 
 def test_opensta_and_yosys_read_two_flip_flops(tmp_path):
@@ -515,7 +592,7 @@ def test_opensta_and_yosys_read_two_flip_flops(tmp_path):
 
 def test_flip_flop_pulse_search_sets_data_well_before_the_clock():
     ddff = flip_flop()
-    for key in ("pulse:rise:CKD", "pulse:fall:CKD"):
+    for key in ("pulse:fall:CKD",):
         constraint = next(constraint for constraint in char.constraints(ddff) if constraint.key == key)
         lines = char._search_lines(ddff, constraint, 1.8)
         data = next(line for line in lines if line.startswith("alter @vd_t[pwl]"))
@@ -602,75 +679,186 @@ def answer(deck, drop=(), **flags):
             lines.append(f"CONSTRAINT {search.key} 1.45313E-10 1.44923E-10")
         if search.window is not None:
             lines.append(f"BRACKET {search.key} {flags.get(search.key, '1')}")
-        if search.mirror:
-            lines.append(f"MIRROR {search.mirror[0]} {flags.get(search.mirror[0], '1 0')}")
+        for name, _ in search.checks:
+            lines.append(f"CHECKED {search.key} {name} {flags.get(f'{search.key}:{name}', '1')}")
     return "\n".join(lines) + "\n"
 
 
-def setup_deck(job):
-    return next(deck for deck in job.first() if any(search.key == "setup:rise:D_T:low" for search in deck.searches))
+def deck_of(job, key):
+    """The deck that holds a search, a setup or hold once the clock's least high widths have their results."""
+    decks = job.first()
+    found = [deck for deck in decks if any(search.key == key for search in deck.searches)]
+    if found:
+        return found[0]
+    widths = [deck for deck in decks if any(search.key.startswith("pulse:rise:CKD") for search in deck.searches)]
+    later = [more for deck in widths for more in job.take(deck, answer(deck), "log")]
+    return next(deck for deck in later if any(search.key == key for search in deck.searches))
 
 
-def test_flip_flop_decks_pair_each_setup_with_its_hold(tmp_path):
-    decks = ddff_job(tmp_path).first()
-    keys = [search.key for deck in decks for search in deck.searches]
-    assert not any(key.startswith("hold:") for key in keys)
-    assert sorted(keys) == sorted(key for constraint in char.constraints(flip_flop()) if constraint.kind != "hold"
-                                  for key in char.search_keys(flip_flop(), constraint))
-    assert [deck.kind for deck in decks].count("select") == 1 and "leakage1" in [deck.name for deck in decks]
+SETUP = "setup:rise:D_T:0.12:0.12"
+WINDOWED = "recovery:rise:RESET_B:low"
 
 
-def test_held_window_and_mirror_are_kept(tmp_path, capsys):
+def test_flip_flop_decks_hold_every_search_once(tmp_path, capsys):
     job = ddff_job(tmp_path)
-    deck = setup_deck(job)
-    assert job.take(deck, answer(deck), tmp_path / "log") == []
-    assert job.results["constraint:hold:rise:D_T:low"] == {"pass": -1.44923e-10, "fail": -1.45313e-10}
-    assert job.results["constraint:setup:rise:D_T:low"] == {"pass": 1.45313e-10, "fail": 1.44923e-10}
+    decks = job.first()
+    # Setups and holds wait for the least high widths of the clock
+    keys = [search.key for deck in decks for search in deck.searches]
+    assert len(keys) == 3 + 3 * 2 + 2 and not any(key.startswith(("setup", "hold")) for key in keys)
+    widths = [deck for deck in decks if any(search.key.startswith("pulse:rise:CKD") for search in deck.searches)]
+    later = [more for deck in widths for more in job.take(deck, answer(deck), tmp_path / "log")]
+    keys += [search.key for deck in later for search in deck.searches]
+    assert sorted(keys) == sorted(key for constraint in char.constraints(flip_flop())
+                                  for key in char.search_keys(flip_flop(), constraint))
+    assert "least high width of CKD stated as 0.189 ns at 0.01 ns, 0.189 ns at 0.12 ns, 0.189 ns at 1 ns" in capsys.readouterr().out
+    # Each setup keeps its clock high for the stated width of its clock slew
+    setup = next(search for deck in later for search in deck.searches if search.key == "setup:rise:D_T:0.01:1")
+    ckd = pwl_points(next(line for line in setup.bench.lines if line.startswith("alter @vckd")))
+    falls = [(time, 1.8 - volts) for time, volts in ckd if time > char.DATA_EDGE]
+    assert crossing(falls, 0.9) == pytest.approx(char.DATA_EDGE + 0.189)
+    assert [deck.kind for deck in decks].count("select") == 1 and "leakage1" in [deck.name for deck in decks]
+    # A second search shares the deck of its first, right behind it
+    deck = deck_of(ddff_job(tmp_path), WINDOWED)
+    order = [search.key for search in deck.searches]
+    assert order[order.index(WINDOWED) - 1] == "recovery:rise:RESET_B:high"
+
+
+def test_held_window_and_checks_are_kept(tmp_path, capsys):
+    job = ddff_job(tmp_path)
+    for key in (SETUP, WINDOWED):
+        deck = deck_of(job, key)
+        assert job.take(deck, answer(deck), tmp_path / "log") == []
+        assert job.results[f"constraint:{key}"] == {"pass": 1.45313e-10, "fail": 1.44923e-10}
     printed = capsys.readouterr().out
-    assert "(setup:rise:D_T:high) 0.1453 ns, bracket 0.1449 to 0.1453 ns (0.39 ps) after 12 steps" in printed
-    assert "(setup:rise:D_T:low) 0.1453 ns, bracket 0.1449 to 0.1453 ns (0.39 ps) after 4 steps" in printed
-    assert "(hold:rise:D_T:low) -0.1449 ns, bracket -0.1453 to -0.1449 ns (0.39 ps) from the same transients" in printed
+    assert (f"({SETUP}) 0.1453 ns, bracket 0.1449 to 0.1453 ns (0.39 ps) after 12 steps, "
+            "at which width holds, stored holds, others holds") in printed
+    assert f"({WINDOWED}) 0.1453 ns, bracket 0.1449 to 0.1453 ns (0.39 ps) after 4 steps" in printed
 
 
 def test_missed_window_is_searched_again_over_the_range(tmp_path):
     job = ddff_job(tmp_path)
-    deck = setup_deck(job)
-    again, = job.take(deck, answer(deck, **{"setup:rise:D_T:low": "0"}), tmp_path / "log")
-    assert [(search.key, search.window) for search in again.searches] == [("setup:rise:D_T:low", None)]
-    assert again.searches[0].mirror[0] == "hold:rise:D_T:low"
-    assert "constraint:setup:rise:D_T:low" not in job.results and "constraint:hold:rise:D_T:low" not in job.results
+    deck = deck_of(job, WINDOWED)
+    again, = job.take(deck, answer(deck, **{WINDOWED: "0"}), tmp_path / "log")
+    assert [(search.key, search.window) for search in again.searches] == [(WINDOWED, None)]
+    assert f"constraint:{WINDOWED}" not in job.results
     assert "repeat 12" in again.lines and "set lo = -0.8e-9" in again.lines
 
 
-@pytest.mark.parametrize("kept, held", [("1 0", True), ("1 1", False), ("0 0", False), ("0 1", False), ("-1 0", False)])
-def test_mirror_must_pass_at_the_fail_end_and_fail_at_the_pass_end(tmp_path, kept, held):
+def test_failed_check_gets_a_search_of_its_own(tmp_path):
     job = ddff_job(tmp_path)
-    deck = setup_deck(job)
-    again = job.take(deck, answer(deck, **{"hold:rise:D_T:high": kept}), tmp_path / "log")
-    assert ("constraint:hold:rise:D_T:high" in job.results) is held
-    assert [search.key for deck in again for search in deck.searches] == ([] if held else ["hold:rise:D_T:high"])
-    if not held:
-        assert again[0].searches[0].mirror is None and again[0].searches[0].window is None
+    deck = deck_of(job, SETUP)
+    again, = job.take(deck, answer(deck, **{f"{SETUP}:stored": "0"}), tmp_path / "log")
+    search, = again.searches
+    assert (search.key, search.window, search.checks, search.above) == (f"{SETUP}:stored", char.ABOVE_STEPS, [], 0.145313)
+    assert f"constraint:{SETUP}" in job.results
+    # A window of 32 brackets above the passing end, whose upper end alone is tested
+    width = 2.0 / 2 ** 12
+    assert "set lo = 0.145313e-9" in again.lines and f"set hi = {0.145313 + 32 * width:.6g}e-9" in again.lines
+    assert again.lines.count("let mid = $hi") == 1 and "let mid = $lo" not in again.lines
+    assert "repeat 5" in again.lines and search.steps == 6
+
+
+def test_missed_window_above_a_check_is_searched_over_the_range(tmp_path):
+    job = ddff_job(tmp_path)
+    deck = deck_of(job, SETUP)
+    above, = job.take(deck, answer(deck, **{f"{SETUP}:others": "0"}), tmp_path / "log")
+    again, = job.take(above, f"CONSTRAINT {SETUP}:others 1.7E-10 1.69E-10\nBRACKET {SETUP}:others 0\n", tmp_path / "log")
+    search, = again.searches
+    assert (search.key, search.window, search.above) == (f"{SETUP}:others", None, None)
+    assert f"constraint:{SETUP}:others" not in job.results
+    assert "repeat 12" in again.lines and "set lo = -0.4e-9" in again.lines
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_table_takes_the_latest_pass_of_each_point(order):
+    ddff = flip_flop()
+    results = constraint_results(ddff, SETUP, 0.2e-9, 0.19e-9)
+    found = [(f"{SETUP}:width", 0.25e-9), (f"{SETUP}:others", 0.22e-9)]
+    for index in order:
+        key, value = found[index]
+        results[f"constraint:{key}"] = {"pass": value, "fail": value - 1e-12}
+    values = char.constraint_values(ddff, results)
+    rows = values["constraint", "setup", "D_T"][1]["rise"]
+    assert rows[1][1] == pytest.approx(0.25) and rows[0][0] == pytest.approx(0.1) and rows[2][0] == pytest.approx(0.1)
+    assert values["constraint", "pulse", "CKD"][1] == {"fall": pytest.approx(0.1), "rise": [0.13, 0.13, 0.13]}
+
+
+def test_table_rows_follow_the_clock_slew():
+    ddff = flip_flop()
+    results = constraint_results(ddff, "hold:fall:D_F:1:0.01", 0.3e-9, 0.29e-9)
+    rows = char.constraint_values(ddff, results)["constraint", "hold", "D_F"][1]["fall"]
+    assert rows[2][0] == pytest.approx(0.3) and rows[0][2] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_stated_width_is_a_margin_over_the_latest_pass(order):
+    ddff = flip_flop()
+    results = constraint_results(ddff, "pulse:rise:CKD:0.12", 0.26e-9, 0.259e-9)
+    found = [("pulse:rise:CKD:1:others", 0.84e-9), ("pulse:rise:CKD:1", 0.83e-9)]
+    for index in order:
+        key, value = found[index]
+        results[f"constraint:{key}"] = {"pass": value, "fail": value - 1e-12}
+    assert char.stated_widths(results, ddff) == {0.01: 0.13, 0.12: round(1.3 * 0.26, 3), 1.0: round(1.3 * 0.84, 3)}
+    # The sign-off wants a cell to fail 30% short of a pulse width
+    assert 0.7 * char.MARGIN_HIGH < 1
+
+
+def test_stated_width_without_a_result_fails():
+    ddff = flip_flop()
+    results = constraint_results(ddff, "pulse:rise:CKD:0.12", 0.26e-9, 0.259e-9)
+    del results["constraint:pulse:rise:CKD:1"]
+    with pytest.raises(char.CharError, match=r"no result for the high pulse width of CKD \(pulse:rise:CKD:1\)"):
+        char.stated_widths(results, ddff)
+
+
+def test_setups_wait_for_a_width_searched_again(tmp_path):
+    job = ddff_job(tmp_path)
+    width = next(deck for deck in job.first() if any(search.key.startswith("pulse:rise:CKD") for search in deck.searches))
+    again, = job.take(width, answer(width, **{"pulse:rise:CKD:0.12:others": "0"}), tmp_path / "log")
+    assert [search.key for search in again.searches] == ["pulse:rise:CKD:0.12:others"]
+    later = job.take(again, "CONSTRAINT pulse:rise:CKD:0.12:others 1.6E-10 1.59E-10\nBRACKET pulse:rise:CKD:0.12:others 1\n",
+                     tmp_path / "log")
+    assert later and all(search.key.startswith(("setup", "hold")) for deck in later for search in deck.searches)
+
+
+def test_setup_without_widths_fails():
+    ddff = flip_flop()
+    constraint = next(constraint for constraint in char.constraints(ddff) if constraint.key == "setup:rise:D_T")
+    with pytest.raises(char.CharError, match="needs the least high width"):
+        char.searches(ddff, constraint, 1.8)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('values("0.500000, 0.600000, 1.200000")', 'values("0.500000, 0.600000")', "is not one row of 3"),
+    ('values("0.500000, 0.600000, 1.200000")', 'values("0.5, 0.6, 1.2", "1, 2, 3")', "is not one row of 3"),
+    ('values("0.500000, 0.600000, 1.200000")', 'values("0.5, 0.6x, 1.2")', "'0.6x' is not a number"),
+])
+def test_garbled_width_table_fails(old, new, words):
+    ddff = flip_flop()
+    text = char.liberty(char.corners()[0], [ddff], {"ovr_ddff_1": fake_figures(ddff)})
+    assert old in text
+    with pytest.raises(char.CharError, match=words):
+        char.constraint_tables(text.replace(old, new, 1), "ovr_ddff_1")
 
 
 @pytest.mark.parametrize("change, words", [
-    ({"setup:rise:D_T:low": "2"}, "are not test results"),
-    ({"hold:rise:D_T:high": "1 x"}, "'x' is not a number"),
+    ({f"{SETUP}:others": "2"}, "2 is not a test result"),
+    ({WINDOWED: "x"}, "'x' is not a number"),
 ])
 def test_garbled_search_flags_fail(tmp_path, change, words):
     job = ddff_job(tmp_path)
-    deck = setup_deck(job)
+    deck = deck_of(job, next(iter(change)).removesuffix(":others") if SETUP in next(iter(change)) else WINDOWED)
     with pytest.raises(char.CharError, match=words):
         job.take(deck, answer(deck, **change), tmp_path / "log")
 
 
-@pytest.mark.parametrize("text, words", [
-    ("BRACKET setup:rise:D_T:low", "no BRACKET line for setup:rise:D_T:low"),
-    ("MIRROR hold:rise:D_F:high", "no MIRROR line for setup:rise:D_F:high"),
+@pytest.mark.parametrize("key, text, words", [
+    (WINDOWED, f"BRACKET {WINDOWED}", f"no BRACKET {WINDOWED} line"),
+    (SETUP, f"CHECKED {SETUP} width", f"no CHECKED {SETUP} width line"),
 ])
-def test_missing_search_flag_fails(tmp_path, text, words):
+def test_missing_search_flag_fails(tmp_path, key, text, words):
     job = ddff_job(tmp_path)
-    deck = setup_deck(job)
+    deck = deck_of(job, key)
     output = "".join(line + "\n" for line in answer(deck).splitlines() if not line.startswith(text))
     with pytest.raises(char.CharError, match=words):
         job.take(deck, output, tmp_path / "log")
@@ -678,17 +866,17 @@ def test_missing_search_flag_fails(tmp_path, text, words):
 
 def test_missing_search_result_fails(tmp_path):
     job = ddff_job(tmp_path)
-    deck = setup_deck(job)
-    with pytest.raises(char.CharError, match=r"no result for the setup of a fall of D_T \(setup:fall:D_T:high\)"):
-        job.take(deck, answer(deck, drop=("setup:fall:D_T:high",)), tmp_path / "log")
+    deck = deck_of(job, SETUP)
+    with pytest.raises(char.CharError, match=rf"no result for the setup of a rise of D_T \({SETUP}\)"):
+        job.take(deck, answer(deck, drop=(SETUP,)), tmp_path / "log")
 
 
 @pytest.mark.parametrize("window, below, above, repeat", [(0, 0, 0, 0), (2, 1, 2, 2), (6, 31, 32, 6)])
 def test_second_search_tests_the_ends_of_its_window(window, below, above, repeat):
     ddff = flip_flop()
-    constraint = next(constraint for constraint in char.constraints(ddff) if constraint.key == "pulse:rise:CKD")
+    constraint = next(constraint for constraint in char.constraints(ddff) if constraint.key == "pulse:fall:CKD")
     bench = char._flip_flop_search(ddff, constraint, 1.8, 0)
-    lines = char._bisection(char.Search("pulse:rise:CKD:low", constraint, bench, window))
+    lines = char._bisection(char.Search("pulse:fall:CKD:low", constraint, bench, window))
     assert f"let below = $lo - {below} * width" in lines and f"let above = $hi + {above} * width" in lines
     # The upper end first, which must pass, then the lower, which must fail, before any bisection
     ends = [index for index, line in enumerate(lines) if line.startswith("let mid = $")]
@@ -697,10 +885,11 @@ def test_second_search_tests_the_ends_of_its_window(window, below, above, repeat
     assert char.Search("k", constraint, bench, window).steps == window + 2
 
 
-def test_pulse_search_brackets_as_finely_as_the_others():
+def test_searches_bracket_within_a_picosecond():
     ddff = flip_flop()
-    spans = {(constraint.span[1] - constraint.span[0]) / 2 ** constraint.steps for constraint in char.constraints(ddff)}
-    assert spans == {0.8 / 2 ** 11}
+    spans = {constraint.kind: (constraint.span[1] - constraint.span[0]) / 2 ** constraint.steps for constraint in char.constraints(ddff)}
+    assert spans["recovery"] == spans["pulse"] == 0.8 / 2 ** 11
+    assert spans["setup"] == spans["hold"] == 2.0 / 2 ** 12 < 0.0005
 
 
 @pytest.mark.parametrize("where, inside", [("high_inside", True), ("high_end", False), ("low_end", False)])
@@ -713,7 +902,7 @@ def test_pulse_search_must_end_inside_its_range(where, inside):
     if inside:
         char.check_constraints(ddff, char.corners()[0], results)
     else:
-        with pytest.raises(char.CharError, match="low pulse width of CKD lies outside"):
+        with pytest.raises(char.CharError, match=r"low pulse width of CKD \(pulse:fall:CKD:low\) lies outside"):
             char.check_constraints(ddff, char.corners()[0], results)
 
 

@@ -42,9 +42,37 @@ def test_boundary_at_the_end_of_the_span_is_a_miss():
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_summary_takes_the_largest_share_in_either_order(order):
     checks = [judged(0.2, 0.2 - 0.005), judged(0.1, 0.1 + 0.004)]
+    checks[1].pin = "D_F"
     misses, worst = constraints.summary([checks[index] for index in order])
     assert misses == 0
     assert worst == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_hold_is_judged_by_its_latest_width(order):
+    long, least = judged(-0.21, -0.2, "hold"), judged(-0.195, -0.2, "hold")
+    long.high, least.high = constraints.HOLD_HIGH, 0.6
+    assert constraints.latest([(long, least)[index] for index in order]) == [least]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_constraint_is_judged_by_its_latest_history(order):
+    full, held = judged(0.2, 0.21), judged(0.215, 0.21)
+    held.held = True
+    checks = [(full, held)[index] for index in order]
+    assert constraints.latest(checks) == [held]
+    assert constraints.summary(checks) == (0, pytest.approx(0.005 / (0.05 * 0.215)))
+
+
+def test_held_history_keeps_the_moving_rail_low_in_the_first_cycle():
+    full = constraints.Check("setup", "D_T", 0.12, 2.0, 0.2)
+    held = constraints.Check("setup", "D_T", 0.12, 2.0, 0.2, held=True)
+    t2 = constraints.schedule(full).t2
+    for check, risen in ((full, True), (held, False)):
+        fixed, before, _, _ = constraints.waves(check, 1.8)
+        assert max(volts for time, volts in before if time < t2 - 1.5) == (1.8 if risen else 0.0)
+        # The other rail stores the starting code either way
+        assert max(volts for time, volts in fixed["D_F"] if time < t2 - 1.5) == 1.8
 
 
 def test_check_without_a_result_fails():
@@ -82,13 +110,14 @@ def test_edges_keep_their_order_over_the_whole_span(kind, pin, liberty, high, sl
 # Liberty
 def test_checks_come_from_the_liberty():
     checks = constraints.read_checks(LIBERTY.read_text(), "tt_025C_1v80")
-    assert [(check.kind, check.pin, check.slew) for check in checks] == [
-        (kind, pin, slew) for kind in ("setup", "hold") for pin in ("D_T", "D_F") for slew in constraints.SLEWS]
-    found = {(check.kind, check.pin, check.slew): (check.liberty, check.high) for check in checks}
-    # Equal slews on both pins: the diagonal of each rise table
-    assert found["setup", "D_T", 0.12] == (pytest.approx(0.31), 0.5)
-    assert found["setup", "D_F", 1.0] == (pytest.approx(0.47), 0.5)
-    assert found["hold", "D_T", 1.0] == (pytest.approx(-0.08), constraints.HOLD_HIGH)
+    assert [(check.kind, check.pin, check.slew, check.held) for check in checks] == [
+        (kind, pin, slew, held) for kind in ("setup", "hold") for pin in ("D_T", "D_F") for slew in constraints.SLEWS
+        for held in (False, kind == "setup")]
+    found = {(check.kind, check.pin, check.slew, round(check.high, 3)): check.liberty for check in checks}
+    # Equal slews on both pins: the diagonal of each rise table, and the least CKD high width at that slew
+    assert found["setup", "D_T", 0.12, 0.6] == pytest.approx(0.31)
+    assert found["setup", "D_F", 1.0, 1.2] == pytest.approx(0.47)
+    assert found["hold", "D_T", 1.0, constraints.HOLD_HIGH] == found["hold", "D_T", 1.0, 1.2] == pytest.approx(-0.08)
 
 
 @pytest.mark.parametrize("old, new, words", [

@@ -23,8 +23,8 @@ LOAD = 0.0045             # pF on each output rail
 SLEWS = (0.12, 1.0)       # ns, 20% to 80%, on every edge of a check
 
 # Bisection around the Liberty value
-SPAN = 0.5                # ns either side
-STEPS = 11                # a bracket of 0.49 ps
+SPAN = 0.3                # ns either side
+STEPS = 10                # a bracket of 0.59 ps
 SHARE = 0.05              # the bar: 5% of the simulated time or FLOOR, whichever is larger
 FLOOR = 0.002             # ns
 
@@ -53,6 +53,7 @@ class Check:
     liberty: float        # ns, the Liberty's constraint at this slew
     found: float = None   # ns, least time that stored the wanted code
     failed: float = None  # ns, the other end of the final bracket
+    held: bool = False    # the moving rail stays low in the first cycle, so its branch's stack nodes stay charged
 
     @property
     def other(self):
@@ -74,8 +75,9 @@ class Check:
 
     def label(self):
         rail = "first" if self.kind == "setup" else "second"
+        held = f", {self.pin} low in the first cycle" if self.held else ""
         return (f"{self.kind} of a rising {self.pin} ({rail} rail), slew {self.slew:g} ns, "
-                f"CKD high {self.high:.3f} ns, stored {self.start}")
+                f"CKD high {self.high:.3f} ns, stored {self.start}{held}")
 
     @property
     def inside(self):
@@ -95,18 +97,30 @@ class Check:
         return not self.inside or abs(self.error) > self.bar
 
 
-def summary(checks):
-    """(misses, the largest error as a share of its bar over the checks whose boundary lies inside the span, or None)."""
+def latest(checks):
+    """The check with the latest passing time of each constraint and slew, over its histories and CKD high times."""
     if not checks or any(check.found is None for check in checks):
         raise BenchError("a check has no result")
-    shares = [abs(check.error) / check.bar for check in checks if check.inside]
-    return sum(check.miss for check in checks), max(shares) if shares else None
+    found = {}
+    for check in checks:
+        key = (check.kind, check.pin, check.slew)
+        if key not in found or check.found > found[key].found:
+            found[key] = check
+    return list(found.values())
+
+
+def summary(checks):
+    """(misses, the largest error as a share of its bar over the checks whose boundary lies inside the span, or None)."""
+    judged = latest(checks)
+    shares = [abs(check.error) / check.bar for check in judged if check.inside]
+    return sum(check.miss for check in judged), max(shares) if shares else None
 
 
 # Liberty
 
 def read_checks(text, corner):
-    """Every check of the corner from the Liberty text: setup at the least CKD high width, hold at HOLD_HIGH."""
+    """Every check of the corner from the Liberty text: setup at the least CKD high width at its slew, hold at
+    HOLD_HIGH and at that width."""
     try:
         tables = char.constraint_tables(text, CELL)
     except char.CharError as error:
@@ -114,7 +128,6 @@ def read_checks(text, corner):
     width = tables.get(("pulse", "CKD", "CKD"), (None, {}))[1].get("rise")
     if width is None:
         raise BenchError(f"the Liberty file of {corner} gives {CELL} no least high width of CKD")
-    least = width.at(SLEWS[0], SLEWS[0])
     checks = []
     for kind in ("setup", "hold"):
         for pin in CODES:
@@ -124,9 +137,15 @@ def read_checks(text, corner):
             for slew in SLEWS:
                 try:
                     value = found[1]["rise"].at(slew, slew)
+                    least = width.at(slew, slew)
                 except char.CharError as error:
                     raise BenchError(f"{kind} of {pin}: {error}") from error
-                checks.append(Check(kind, pin, slew, least if kind == "setup" else HOLD_HIGH, value))
+                # A setup also starts from a first cycle that leaves the stack nodes of its branch charged,
+                # and a hold also runs with CKD high for the least width
+                if kind == "setup":
+                    checks += [Check(kind, pin, slew, least, value), Check(kind, pin, slew, least, value, held=True)]
+                else:
+                    checks += [Check(kind, pin, slew, HOLD_HIGH, value), Check(kind, pin, slew, least, value)]
     return checks
 
 
@@ -198,9 +217,11 @@ def waves(check, vdd):
     # First cycle: the starting code, its first rail early and its second with the post-charge
     first, second = ("D_T", "D_F") if check.start == (1, 0) else ("D_F", "D_T")
     _ramp(rails[first], plan.t1 - evaluation + ramp / 2 + GAP, vdd, ramp)
-    _ramp(rails[second], plan.t1 + ramp / 2 + GAP, vdd, ramp)
+    if not (check.held and second == check.pin):
+        _ramp(rails[second], plan.t1 + ramp / 2 + GAP, vdd, ramp)
     for pin in CODES:
-        _ramp(rails[pin], plan.falls[0], 0.0, ramp)
+        if rails[pin][-1][1]:
+            _ramp(rails[pin], plan.falls[0], 0.0, ramp)
 
     # Cycle under test: the rail that does not move
     if check.kind == "setup":
@@ -297,13 +318,16 @@ def simulate(folder, text, checks):
     parse(output, checks)
 
 
-def describe(check):
+def describe(check, judged=True):
     if not check.inside:
         side = "above" if check.found >= check.liberty + SPAN else "below"
-        return f"no boundary within {SPAN * 1e3:.0f} ps of the Liberty's {check.liberty * 1e3:.1f} ps ({side} it): miss"
+        return (f"no boundary within {SPAN * 1e3:.0f} ps of the Liberty's {check.liberty * 1e3:.1f} ps ({side} it)"
+                + (": miss" if judged else ""))
+    found = f"simulated {check.found * 1e3:.1f} ps (bracket {check.failed * 1e3:.1f} to {check.found * 1e3:.1f})"
+    if not judged:
+        return found
     verdict = "miss" if check.miss else "within"
-    return (f"simulated {check.found * 1e3:.1f} ps (bracket {check.failed * 1e3:.1f} to {check.found * 1e3:.1f}), "
-            f"Liberty {check.liberty * 1e3:.1f} ps, error {check.error * 1e3:+.1f} ps, bar {check.bar * 1e3:.1f} ps: {verdict}")
+    return f"{found}, Liberty {check.liberty * 1e3:.1f} ps, error {check.error * 1e3:+.1f} ps, bar {check.bar * 1e3:.1f} ps: {verdict}"
 
 
 def run(netlist, header, folder, vdd, corner, liberty):
@@ -329,9 +353,12 @@ def run(netlist, header, folder, vdd, corner, liberty):
     simulate(folder, deck(checks, header.resolve(), netlist.resolve(), vdd, corner), checks)
     print(f"ngspice ran {len(checks) * STEPS} transients in {time.monotonic() - started:.0f} s")
     for check in checks:
-        print(f"{check.label()}: {describe(check)}")
+        print(f"{check.label()}: {describe(check, judged=False)}")
+    print("each constraint is judged by its latest history:")
+    for check in latest(checks):
+        print(f"  {check.kind} of a rising {check.pin} at {check.slew:g} ns: {describe(check)}")
     misses, worst = summary(checks)
-    outside = sum(not check.inside for check in checks)
+    outside = sum(not check.inside for check in latest(checks))
     if outside:
         print(f"{outside} checks found no boundary within {SPAN * 1e3:.0f} ps of the Liberty value, so they miss by more")
     print(f"misses = {misses}")

@@ -1,5 +1,5 @@
 /* ovr_ddff_1 with 3 by 3 setup and hold tables whose entries are base + 0.1 i + 0.01 j (i: CKD slew, j: data slew),
-   and a least CKD high width of 0.5 ns. */
+   and least CKD high widths of 0.5, 0.6 and 1.2 ns by the slew of CKD. */
 library ("constraints") {
   cell ("ovr_ddff_1") {
     pin ("D_T") {
@@ -86,10 +86,9 @@ library ("constraints") {
       timing () {
         related_pin : "CKD";
         timing_type : min_pulse_width;
-        rise_constraint ("constraint_1x1") {
-          index_1("0.120000");
-          index_2("0.120000");
-          values("0.500000");
+        rise_constraint ("width_3") {
+          index_1("0.010000, 0.120000, 1.000000");
+          values("0.500000, 0.600000, 1.200000");
         }
         fall_constraint ("constraint_1x1") {
           index_1("0.120000");
