@@ -148,8 +148,11 @@ outputs. The nfets are 0.42 um and the pfets 0.79 um wide.
      - 64
      - 4
 
-Each output rail rises only after both input pairs have evaluated, so its
-delay does not depend on the data. Each tied gate shares its column with the
+No output rail rises before both input pairs have evaluated, but the delay of
+each rail depends on the data, and the Liberty files give each rail's arcs. At
+tt_025C_1v80, 0.12 ns and 4.5 fF the rising delays of ovr_dand2_1 run from
+228.7 ps (A_T to Y_T) to 291.8 ps (B_F to Y_F), and those of ovr_dxor2_1 from
+232.0 ps (A_T to Y_T) to 302.9 ps (B_T to Y_F). Each tied gate shares its column with the
 other tied device of its stage. The tie is drawn as a stub over that column
 towards both supplies in both branches, and only the segment that joins the
 stub to its supply differs, so the ties are the only geometry outside the
@@ -188,7 +191,11 @@ back, and the same again for the slave, which is open while CKD is high. The
 output stage is that of the converter, so Q is in TEL whatever is stored. With
 D = (1, 1) at CKD rise both branches store 1, and the next evaluation gives
 Q = (1, 1), as the model of one state bit a branch says. RESET_B, active low,
-leaves the code for 0 in master and slave. The true branch's storage gates are
+leaves the code for 0 in master and slave. You must hold RESET_B low while the
+supply rises and until the clock runs. Each branch is a flip-flop of its own,
+so a cell can power up holding (1, 1) or (0, 0), and no gate turns either code
+into a valid one. In a feedback loop with RESET_B tied high, a register that
+powers up with such a code stays invalid in every cycle after power-up. The true branch's storage gates are
 NOR-like, cut from VPWR and pulled low by reset (RESET_B inverted in the
 branch), and the false branch's are NAND-like, cut from VGND and pulled high by
 RESET_B. Each storage gate holds both a series and a parallel device of each
@@ -317,7 +324,9 @@ are written by ``python -m ovrail.char`` from the netlists that
 specification. ``make`` rebuilds them into build/lib, and the sign-off
 compares the committed files with the rebuilt ones. Every delay and
 transition table is 5 by 5, with the kit's thresholds (delay at 50%,
-transition from 20% to 80%) and a ramp input.
+transition from 20% to 80%) and a ramp input. The library is characterised at
+25 C and 100 C only, and ss_100C_1v60 does not bound the delays below 25 C: at
+1.6 V and -40 C the cells are slower than at ss_100C_1v60.
 
 .. list-table::
    :header-rows: 1
@@ -683,6 +692,15 @@ CK and CKD must stay high for at least the least CKD high width of ovr_ddff_1
 at the slew of CKD (0.584 ns at ss_100C_1v60 and 0.12 ns), which static timing
 checks as a minimum pulse width, because the setups and holds of the Liberty
 files hold only from that width up.
+
+CK must stay low for the evaluation window plus the precharge of the deepest
+path, from the CKD fall until the last rail has fallen, which the falling arcs
+of the Liberty files give at the real loads. Static timing with the setup
+multicycle of 0 checks the CK high time and the window, never the CK low time,
+so you must check it yourself. The CK low time of 2 teval in the order bench is
+enough for its 5 fF loads only. With one ovr_dand2_1 input on each rail as
+well, ovr_ddff_1 fails that bench's precharge rule at ss_100C_1v60, because Q
+has not fallen below 10% of VDD when CK rises again.
 
 Cells still to come
 -------------------
