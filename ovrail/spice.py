@@ -1,5 +1,6 @@
 """ngspice deck and netlist helpers"""
 
+import os
 import re
 from pathlib import Path
 
@@ -38,3 +39,11 @@ def subcircuits(path):
             count = 4 if head[0] in "xm" else 2
             found[current][1].update(word for word in words[1:1 + count] if "=" not in word)
     return {name: (ports, sorted(nets - set(ports))) for name, (ports, nets) in found.items()}
+
+
+def environment(folder):
+    """The sign-off's ngspice start-up file where it gives one, else the kit's compatibility settings."""
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return dict(os.environ, OMP_NUM_THREADS="1")
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    return dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")

@@ -273,14 +273,6 @@ def deck(checks, header, netlist, vdd, corner):
     return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
 
 
-def environment(folder):
-    """The sign-off's ngspice start-up file where it gives one, else the kit's compatibility settings."""
-    if os.environ.get("SPICE_USERINIT_DIR"):
-        return dict(os.environ, OMP_NUM_THREADS="1")
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    return dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-
-
 def parse(output, checks):
     """Store each CHECK line's bracket (ns) in its check; a missing or garbled line fails."""
     seen = set()
@@ -307,7 +299,7 @@ def simulate(folder, text, checks):
     (folder / DECK).write_text(text)
     with open(folder / LOG, "w") as log:
         try:
-            done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, env=environment(folder), stdout=log,
+            done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, env=spice.environment(folder), stdout=log,
                                   stderr=subprocess.STDOUT)
         except FileNotFoundError:
             raise BenchError("ngspice is not on PATH") from None

@@ -504,21 +504,13 @@ def judge(waves, vectors, vdd):
                   delay(waves, data, vdd), [d for d in decoded if d.vector.invalid])
 
 
-def environment(folder):
-    """The sign-off's ngspice start-up file where it gives one, else the kit's compatibility settings."""
-    if os.environ.get("SPICE_USERINIT_DIR"):
-        return dict(os.environ, OMP_NUM_THREADS="1")
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    return dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-
-
 def simulate(folder, text, stop, rails=RAILS):
     """Run the deck in one ngspice process and return its waveforms."""
     (folder / DECK).write_text(text)
     (folder / DATA).unlink(missing_ok=True)
     with open(folder / LOG, "w") as log:
         try:
-            done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, env=environment(folder), stdout=log,
+            done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, env=spice.environment(folder), stdout=log,
                                   stderr=subprocess.STDOUT)
         except FileNotFoundError:
             raise OrderError("ngspice is not on PATH") from None
