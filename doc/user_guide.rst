@@ -358,8 +358,9 @@ and takes its standing current from the full run of the same state at the
 middle of the table. The table runs and the searches use a charge tolerance of
 1e-16 C and a largest time step of 10 ps plus 1 ps a femtofarad of load, and
 the selection keeps 1e-17 C, because near-tied side states changed places at
-1e-16 C. The whole stage took 481 s for the five cells on two cores
-(``taskset -c 2,3 make characterise``, 2026-12-21).
+1e-16 C. The whole stage took 1,034 s for the five cells on two cores
+(``taskset -c 2,3 make characterise``, 2026-12-21), most of it in the setup
+and hold tables of ovr_ddff_1.
 
 doc/datasheet.md compares area, delay and energy per cycle with the nearest
 sky130_fd_sc_hd cells, simulated with the same decks on their extracted
