@@ -71,18 +71,18 @@ Everything that the build writes goes to build/, which is not committed.
 
 CI runs `.ci/run`, which installs the system packages it needs, checks the tools and the PDK, and calls `make test` with a limit of 60 minutes for the whole run. It prints the time of each stage as it goes, the sign-off verdicts and signoff/pending.
 
-The table gives two runs of `.ci/run` on clean clones on 2026-12-21, with five cells: one on the whole 8-core machine (commit 556895a) and one pinned to 2 cores with `taskset -c 0,1 .ci/run` (commit 8006355, which differs from 556895a only in the user guide and the design review). Each stage stands beside its budget on 2 cores. The characterisation runs beside the unit tests, so the two stages overlap, and the library's sign-off includes its five fault entries.
+The table gives two runs of `.ci/run` on clean clones of commit c145e36 on 2026-12-21, with five cells: one on the whole 8-core machine and one pinned to 2 cores with `taskset -c 0,1 .ci/run`. Each stage stands beside its budget on 2 cores. The characterisation runs beside the unit tests, so the two stages overlap, and the library's sign-off includes its five fault entries.
 
 | stage | budget on 2 cores | 8 cores | 2 cores |
 |---|---|---|---|
-| install (system packages and .venv) | 2 min | 31 s | 42 s |
-| build cells (CP-SAT synthesis) | 8 min | 246 s | 293 s |
-| extract (signoff extract) | | 3 s | 5 s |
-| characterise (Liberty, two corners) | 10 min | 191 s | 559 s |
-| unit tests | 4 min | 192 s | 173 s |
-| place and route (blocks/tour) | 4 min | 13 s | 19 s |
-| sign-off of the library, faults included | 12 min | 164 s | 349 s |
-| sign-off of the PCell grid | 1 min | 8 s | 14 s |
-| whole CI run | 60 min | 657 s | 1,282 s |
+| install (system packages and .venv) | 2 min | 29 s | 35 s |
+| build cells (CP-SAT synthesis) | 8 min | 207 s | 185 s |
+| extract (signoff extract) | | 2 s | 4 s |
+| characterise (Liberty, two corners) | 10 min | 313 s | 1,033 s |
+| unit tests | 4 min | 141 s | 107 s |
+| place and route (blocks/tour) | 4 min | 9 s | 11 s |
+| sign-off of the library, faults included | 12 min | 290 s | 395 s |
+| sign-off of the PCell grid | 1 min | 7 s | 14 s |
+| whole CI run | 60 min | 857 s | 1,678 s |
 
-Both runs end with SIGNOFF OPEN for the library and the PCell grid, with the same checks passing and the same items open. The build stage waits on ovr_ddff_1, whose placement takes most of it on one core, and ovr_ddff_1 and ovr_conv_1 build in more than their deterministic limits plus one minute (signoff/pending, ci:build_cells). The PRESENT slices and their study are not built, so their stage is not in the table.
+Both runs end with SIGNOFF OPEN for the library and the PCell grid, with the same checks passing and the same items open. The characterisation takes most of the 2-core run, in the setup and hold tables of ovr_ddff_1, and is over its budget (signoff/pending, ci:characterise). The build stage waits on ovr_ddff_1, whose placement takes most of it on one core, and ovr_ddff_1 and ovr_conv_1 build in more than their deterministic limits plus one minute (signoff/pending, ci:build_cells). The PRESENT slices and their study are not built, so their stage is not in the table.
