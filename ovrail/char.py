@@ -1861,12 +1861,7 @@ def lookup(rows, slew, load):
     """Bilinear interpolation in a slew by load table, inside its index range."""
     if not (SLEWS[0] <= slew <= SLEWS[-1] and LOADS[0] <= load <= LOADS[-1]):
         raise CharError(f"slew {slew} ns and load {load} pF lie outside the table")
-    i = min(max(k for k in range(len(SLEWS)) if SLEWS[k] <= slew), len(SLEWS) - 2)
-    j = min(max(k for k in range(len(LOADS)) if LOADS[k] <= load), len(LOADS) - 2)
-    u = (slew - SLEWS[i]) / (SLEWS[i + 1] - SLEWS[i])
-    v = (load - LOADS[j]) / (LOADS[j + 1] - LOADS[j])
-    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
-            + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
+    return _bilinear(SLEWS, LOADS, rows, slew, load)
 
 
 def specify(text, cell, source):

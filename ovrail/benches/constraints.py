@@ -235,10 +235,6 @@ def waves(check, vdd):
     return points, rails[check.pin], after, stop
 
 
-def _pwl(points):
-    return " ".join(f"{time * 1e-9:.6g} {volts:.6g}" for time, volts in points)
-
-
 def check_lines(check, index, vdd):
     """Control lines of one bisection: the least time that stores the wanted code, echoed as CHECK index pass fail."""
     fixed, before, after, stop = waves(check, vdd)
@@ -248,11 +244,11 @@ def check_lines(check, index, vdd):
     wanted_t, wanted_f = check.wanted
     test = f"(qtlevel {'>' if wanted_t else '<'} {vdd / 2:g}) & (qflevel {'>' if wanted_f else '<'} {vdd / 2:g})"
     lines = [f"* {check.label()}"]
-    lines += [f"alter @v{pin.lower()}[pwl] = [ {_pwl(points)} ]" for pin, points in fixed.items()]
+    lines += [f"alter @v{pin.lower()}[pwl] = [ {char._pwl(points)} ]" for pin, points in fixed.items()]
     lines += [f"set lo = {check.liberty - SPAN:.6g}e-9", f"set hi = {check.liberty + SPAN:.6g}e-9", f"repeat {STEPS}",
               "let mid = ($lo + $hi) / 2", 'set middle = "$&mid"',
               f"let t1 = {plan.t2:.6g}e-9 {sign} mid - {ramp / 2:.6g}e-9", f"let t2 = t1 + {ramp:.6g}e-9",
-              f"alter @v{check.pin.lower()}[pwl] = [ {_pwl(before)} $&t1 0 $&t2 {vdd:g} {_pwl(after)} ]",
+              f"alter @v{check.pin.lower()}[pwl] = [ {char._pwl(before)} $&t1 0 $&t2 {vdd:g} {char._pwl(after)} ]",
               f"tran 1p {stop:.6g}n 0 {step:.6g}n",
               f"meas tran qtlevel find v(q_t) at={plan.t3 - READ:.6g}n",
               f"meas tran qflevel find v(q_f) at={plan.t3 - READ:.6g}n",
