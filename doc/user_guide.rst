@@ -690,18 +690,21 @@ cell. A core of 76 sites leaves 13 sites there, and the tour netlist does not
 fit such a floorplan (see signoff/pending).
 
 CK and CKD must stay high for at least the least CKD high width of ovr_ddff_1
-at the slew of CKD (0.584 ns at ss_100C_1v60 and 0.12 ns), which static timing
-checks as a minimum pulse width, because the setups and holds of the Liberty
-files hold only from that width up.
+at the slew of CKD (0.584 ns at ss_100C_1v60 and 0.12 ns), because the setups
+and holds of the Liberty files hold only from that width up. OpenSTA 3.1.0 does
+not check this width on ovr_ddff_1, because it finds no register in the cell
+(all_registers is empty and report_check_types -min_pulse_width reports
+nothing), so you must check the CK and CKD high times yourself.
 
 CK must stay low for the evaluation window plus the precharge of the deepest
 path, from the CKD fall until the last rail has fallen, which the falling arcs
 of the Liberty files give at the real loads. Static timing with the setup
-multicycle of 0 checks the CK high time and the window, never the CK low time,
-so you must check it yourself. The CK low time of 2 teval in the order bench is
-enough for its 5 fF loads only. With one ovr_dand2_1 input on each rail as
-well, ovr_ddff_1 fails that bench's precharge rule at ss_100C_1v60, because Q
-has not fallen below 10% of VDD when CK rises again.
+multicycle of 0 checks the window from the CK rise to the CKD rise, never the
+CK high or low time, so you must check the CK low time yourself as well. The CK
+low time of 2 teval in the order bench is enough for its 5 fF loads only. With
+one ovr_dand2_1 input on each rail as well, ovr_ddff_1 fails that bench's
+precharge rule at ss_100C_1v60, because Q has not fallen below 10% of VDD when
+CK rises again.
 
 Cells still to come
 -------------------
